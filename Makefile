@@ -1,0 +1,50 @@
+# HOHGRID: `make` draws every test instance, `make test` runs pytest and then sign-off.
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+CONFIGS := signoff/primitives.toml
+SINGLE_NET := tap_p:VSS tap_n:VDD ring_psub:VSS ring_nwell:VDD
+
+.PHONY: all venv layouts views signoff test pytest check-nets check-layout check-schematic \
+        mc500 crossings datasheet clean
+
+all: layouts
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir --upgrade pip
+	$(PY) -m pip install --quiet --no-cache-dir -e ".[test]"
+	touch $@
+
+venv: $(STAMP)
+
+layouts: $(STAMP)
+	$(PY) -m hohgrid.build
+
+# copy the built netlists and schemas over the committed ones, after a change
+views: layouts
+	cp build/netlist/*.spice netlist/primitives/
+	cp build/schemas/*.json schemas/
+
+check-nets: layouts
+	@for item in $(SINGLE_NET); do \
+	  cell=$${item%%:*}; port=$${item##*:}; \
+	  $(PY) -m hohgrid.checks.single_net build/gds/$$cell.gds $$cell $$port || exit 1; \
+	done
+
+pytest: $(STAMP)
+	$(PY) -m pytest -q
+
+signoff: layouts
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest check-nets signoff
+
+check-layout check-schematic mc500 crossings datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build spec

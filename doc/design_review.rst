@@ -1,0 +1,252 @@
+Design review
+=============
+
+The plan of the similarity cell and its library had one design review before
+any design work, and its fifteen findings (R1 to R15) are listed below with the
+fix that was made and the test or run that covers each. Their fixes are already
+part of the architecture, mostly in the sections Two variants of the sum,
+Baseline circuit, Budgets and Verification. A second review of the plan read
+the plan and the specification and raised three more cases, entered here as
+S1 to S3.
+
+Most of the tests and runs named here belong to parts that are not built yet.
+For those, the state gives the row of the sign-off pending list
+(``signoff/pending``) that carries the part until it lands. A state of "built"
+means the test exists in the repository. So far that is the simple mirror,
+well tap and guard-ring primitives, the GDS exporter, the schema tests, the
+test on the layout of ``tests/``, the GDS read-back test, and signoff drc and
+lvs on the primitives that are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 18 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+     - state
+   * - R1
+     - high
+     - Mismatch in the Ib/2 replica and in the PMOS mirror is weighted by
+       Ib, so IL + IR drifts away from Ix and the peak moves with m on every
+       die. The planning run of variant A gave a peak sigma of 21 % of Ix at
+       m = 4 and a peak change sigma of 10 %, and no bench printed either.
+     - The mc bench prints the peak error, peak change and width ratio of
+       every sample, and stretch rows judge them. Variant B, which holds the
+       sum with a loop, is carried into the sizing study beside variant A.
+     - Stretch rows ``peak_error_mc``, ``peak_change_mc`` and
+       ``width_ratio_mc``, ``make mc500``, and the comparison of the two
+       variants in the sizing study.
+     - Not built yet (``hohgrid:stretch:mismatch_peak``,
+       ``hohgrid:study:mc500``, ``hohgrid:sizing:variants``).
+   * - R2
+     - medium
+     - MIR was drawn with two units while it carries the current of a
+       four-unit input device. Its VGS sat about 25 mV high, and MBH did not
+       see the tail's VDS.
+     - MIR is drawn as a full copy of one input device.
+     - Sizing test that holds the drain of MBH within 3 mV of the tail at
+       m = 1.25 and m = 4, and the row ``peak_change``.
+     - Not built yet (``hohgrid:sizing:netlist``,
+       ``similarity:spec:peak_change``).
+   * - R3
+     - medium
+     - The port table promised an IOUT range of 0.35 V to VDD that no bench
+       ran. DIBL in the stack devices moves the peak by 11 to 29 points
+       across that range.
+     - The benches hold IOUT at 0.6 V. The dc bench also prints the peak error
+       at 0.35 V and at VDD for a compliance stretch row, and the datasheet
+       gives the range that was measured.
+     - Stretch row ``compliance`` and the range in the datasheet.
+     - Not built yet (``hohgrid:stretch:compliance``,
+       ``hohgrid:view:datasheet``).
+   * - R4
+     - low
+     - The supply figure could count the IB and IX references twice, or come
+       out negative.
+     - The references are fed from the bench's VDD source, and ``supply_na``
+       is the current that source delivers, in nA, as a positive number.
+     - Row ``supply``, and one comparison at tt with the 125 nA hand budget
+       of the architecture, section Budgets.
+     - Not built yet (``similarity:spec:supply``).
+   * - R5
+     - low
+     - Fault patches were planned under ``tests/faults/``, outside the two
+       folders the requirements allow. Extraction would also have defaulted to
+       C only, where R and C are both required.
+     - Patches go to ``tests/cases/faults/``, and the similarity cell sets
+       ``parasitics = "rc"``.
+     - A test that fails on any file under ``tests/`` outside
+       ``tests/cases/`` and ``tests/fixtures/``. The sign-off report of the
+       cell must show an RC extraction.
+     - The folder test is built. The RC extraction is not built yet
+       (``similarity:spec:area``).
+   * - R6
+     - high
+     - Under a top-source imbalance the centre, taken as the midpoint of the
+       half-maximum crossings, moves 1/(1 - 1/(2 m^2)) times as far as the
+       peak (1.47 at m = 1.25 and 1.70 at m = 1.1). The offset budget left
+       this factor out, so a fallback to m = 1.1 could break ``offset_wide``.
+     - The factor is in the offset budget and in the sizing code. The widest
+       setting moves to m = 1.1 only after the mc bench shows that the offset
+       still fits.
+     - Unit test of the relation with a 1 % top-source imbalance, in which
+       the midpoint must move 1.47 times as far as the peak at m = 1.25.
+       ``make mc500`` at any new widest setting.
+     - Not built yet (``hohgrid:sizing:relation``,
+       ``hohgrid:study:mc500``).
+   * - R7
+     - high
+     - The CI budget had no run count, and its own table came to more than
+       60 minutes on 2 cores. The rows need about 340 ngspice runs, and each
+       spends about 4 s loading the kit models before it simulates.
+     - The plan counts the runs and keeps a dc run near 6 s on one core, with
+       coarse sweeps refined near the crossings and stretch rows cut to 15
+       points. The measured budget must stay below 45 minutes under
+       ``taskset -c 0,1``.
+     - ``.ci/run`` printing the time of each step, and a timed signoff run on
+       2 cores whenever an issue adds runs.
+     - Not measured yet, because no ngspice bench exists. It has no pending
+       row of its own and is first due with the primitive benches
+       (``primitives:spec:mirror_ratio``).
+   * - R8
+     - high
+     - The peak-change budget counted only the Ib/2 replica, but the gain
+       error of the PMOS mirror weighs the same, and at sf, -40 C, 1.08 V MPA
+       sits 0.3 V to 0.5 V below the diode's VSD. Lowering INN to 0.5 V was
+       not taken up because it would leave the tail in triode at ss, -40 C.
+     - All three error terms are budgeted, and MPA and MPD must see matched
+       VSD. The dc bench prints I(MPA)/I(MPD) and I(MT)/(2 I(MBH)).
+     - Those two ratios in the dc bench, and ``make crossings`` at sf,
+       -40 C, 1.08 V.
+     - Not built yet (``similarity:spec:peak_change``,
+       ``hohgrid:study:crossings``).
+   * - R9
+     - medium
+     - Mismatch reaches the peak multiplied by about m + 1, and no bench
+       printed it. A behavioural estimate over 3000 dies put the width ratio
+       below 3 on about 8 % of them.
+     - As for R1.
+     - Stretch row ``width_ratio_mc``.
+     - Not built yet (``hohgrid:stretch:mismatch_peak``).
+   * - R10
+     - medium
+     - The area estimate of about 1450 um2 was smaller than the gate area it
+       contained. From rule pitches the baseline needs about 1750 um2, and
+       the cascodes and the loop bring it to 2200 um2 to 2500 um2.
+     - The area is budgeted from rule pitches, with the PMOS mirror folded and
+       the cascodes and loop included. The sizing code computes area from the
+       same pitches.
+     - Row ``area`` after each layout change, and the sizing-code area
+       against the bounding box of the layout at one point.
+     - Not built yet (``similarity:spec:area``).
+   * - R11
+     - high
+     - At fs, 85 C, 1.08 V the VDS of the input devices is the VSG of the
+       folding devices, which run about 200 times below the current density
+       of MPD. That leaves 0.05 V to 0.09 V at the half-maximum points and a
+       width ratio of 2.5 to 3.1.
+     - The folding devices are drawn long and narrow (about 1/4) and the top
+       sources wider. The sizing code asserts VDS(MI) of at least 4 VT at
+       0.15 Ix when hot and VSD(MPA) of at least VDsat + 2 VT when cold.
+     - ``make crossings`` printing VDS(MI1) and VSD(MPA) at fs, 85 C, 1.08 V
+       and at sf, -40 C, 1.08 V, and the asserts in the sizing code.
+     - Not built yet (``hohgrid:study:crossings``,
+       ``hohgrid:study:headroom``).
+   * - R12
+     - high
+     - laygo2 writes its GDS through gdspy, which drops instance transforms,
+       references cells it never writes and skips text, with only a printed
+       warning. Mirrored units and vias would come out wrong while the report
+       says that laygo2 ran.
+     - laygo2 is used for its object model only. The project's own exporter
+       in klayout.db writes the GDS, applies every transform and raises on
+       any object it cannot resolve. The read-back GDS, not an exception,
+       decides when a primitive is drawn directly in klayout.db.
+     - A test that reads every primitive's GDS back and fails on an
+       unresolved cell, and signoff drc and lvs on every primitive.
+     - Built for the simple mirror, well tap and guard rings. The cascoded
+       mirror, pair and quad are not drawn yet
+       (``hohgrid:primitive:cascode_mirror``, ``hohgrid:primitive:pair``,
+       ``hohgrid:primitive:quad``).
+   * - R13
+     - medium
+     - Two faults could not turn a passing row into a failing one. A pair
+       primitive with one W for both sides cannot take one device at double W
+       as a sizing parameter, and the Ib/2 ratio fault has no passing
+       ``peak_change`` row to break while the cold corners miss it.
+     - ``pair_double_w`` is a patch to the pair primitive that doubles every
+       unit of MI1 in netlist and layout together (about 25 mV of centre
+       shift). ``ib_half_ratio`` stays pending until ``peak_change`` passes.
+     - Each fault run alone under signoff, and ``signoff run --only drawn``
+       on the patched copy.
+     - Not built yet (``similarity:faults:pair_double_w``,
+       ``similarity:faults:ib_half_ratio``).
+   * - R14
+     - medium
+     - Model tracking had no valid tolerance while the peak error stays above
+       about 15 %. The planted faults give 0.61 to 0.74 of Ix, which caps the
+       tolerance at 0.30, but twice the raw error was 0.28 to 0.36.
+     - Kappa and a peak gain are calibrated from the extracted cell, and
+       kappa, m and the centre stay absolute. The tolerance lies between twice
+       the measured error and half the smallest fault error.
+     - A test that fails when that window is empty, and the faults
+       ``model_kappa``, ``model_swap`` and ``model_centre``.
+     - Not built yet (``hohgrid:model:tracking``,
+       ``similarity:faults:model_kappa``, ``similarity:faults:model_swap``,
+       ``similarity:faults:model_centre``).
+   * - R15
+     - low
+     - The input pair reaches strong inversion only near 34 uA of Ib, which
+       the 1/20 top sources cannot carry at 1.2 V. A cell sized for 10 nA
+       will hardly reach the square mode.
+     - ``square_error`` stays a measured stretch row, and the square bench
+       prints the inversion coefficient of the pair beside the error.
+     - Square bench.
+     - Not built yet (``hohgrid:stretch:square_error``).
+   * - S1
+     - not rated
+     - The held-sum loop of variant B may oscillate at the planned sizes. By
+       a hand estimate its unity-gain frequency lies above the sum of its two
+       lag poles, and since every sign-off bench is DC the rows would still
+       pass.
+     - Variant B gets a compensation capacitor at the loop device's gate,
+       budgeted in area, and a transient testbench on the extracted cell over
+       the corners and Ib settings that fails on sustained or excessive
+       ringing.
+     - That transient testbench.
+     - Not built yet, because the similarity cell does not exist
+       (``hohgrid:study:stability``).
+   * - S2
+     - not rated
+     - Nothing limits Io far from the centre. In planning, variant B left 6 %
+       of Ix at Vin = -200 mV and m = 1.25 (15 % at fs, 85 C), and the rows
+       would pass because they look only at the peak and the half-maximum
+       crossings.
+     - The dc bench prints Io at Vin = -200 mV and +200 mV over the peak at
+       every setting and corner. A variant must meet a project limit on that
+       figure before it is chosen.
+     - The dc bench with that limit, applied in the comparison of the
+       variants.
+     - Not built yet, because the similarity cell does not exist
+       (``hohgrid:sizing:variants``).
+   * - S3
+     - not rated
+     - INN sets the centre, but its range is neither stated nor tested, since
+       every bench holds it at 0.65 V. At INN = 0.85 V, sf, -40 C, 1.08 V and
+       m = 4 the top sources lose another 0.2 V of VSD, and a 5 % drop in
+       their current lowers the peak by 25 % of Ix.
+     - The port table states an INN range. The dc bench runs at both ends of
+       it over the corners against the same limits, and the datasheet prints
+       the range.
+     - The dc bench at both ends of the INN range, and the range in the
+       datasheet.
+     - Not built yet, because the similarity cell does not exist
+       (``hohgrid:view:datasheet``).
+
+The second review gave no severities, and none of its three cases has been
+simulated. They come from reading the plan and may turn out wrong once the cell
+exists. Until then each one is a rule that the part named in its pending row
+must follow when it is built.

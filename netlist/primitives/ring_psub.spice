@@ -1,0 +1,3 @@
+* ring_psub, written by hohgrid.build
+.subckt ring_psub VSS
+.ends ring_psub

@@ -1,0 +1,3 @@
+* tap_n, written by hohgrid.build
+.subckt tap_n VDD
+.ends tap_n

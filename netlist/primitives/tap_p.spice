@@ -1,0 +1,3 @@
+* tap_p, written by hohgrid.build
+.subckt tap_p VSS
+.ends tap_p
