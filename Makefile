@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
 CONFIGS := signoff/primitives.toml
-SINGLE_NET := tap_p:VSS tap_n:VDD ring_psub:VSS ring_nwell:VDD
+SINGLE_NET := tap_p:VSS tap_p_long:VSS tap_n:VDD ring_psub:VSS ring_nwell:VDD
 
 .PHONY: all venv layouts views signoff test pytest check-nets check-layout check-schematic \
         mc500 crossings datasheet clean

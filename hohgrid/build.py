@@ -36,6 +36,10 @@ def read_back(path, drawn):
     for cell in layout.each_cell():
         if cell.is_ghost_cell():
             raise ReadBackError(f"{path}: unresolved cell {cell.name}")
+    if layout.cells() != 1:
+        # the exporter flattens everything, so any second cell is a stray reference
+        names = sorted(cell.name for cell in layout.each_cell())
+        raise ReadBackError(f"{path}: cells {names}, expected the one flat cell")
     top = layout.top_cells()[0]
 
     def region(name):

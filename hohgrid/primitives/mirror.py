@@ -15,7 +15,9 @@ from hohgrid.tech.sky130 import FLAVOURS, PITCH
 
 class MirrorParams(DeviceParams):
     """Units of the reference and of each output give the ratios. Dummies are
-    counted per row end. The rail is VSS for an nfet mirror and VDD for a pfet one."""
+    counted per row end. The rail is VSS for an nfet mirror and VDD for a pfet
+    one. Without its guard ring the mirror has no tap, and the cell that holds
+    it must enclose it in a ring of its own."""
 
     reference_units: int = 1
     output_units: List[int]
@@ -96,14 +98,20 @@ def generate(params, cellname):
         right = max(pin.bbox[1][0] for pin in pins)
         return left // PITCH, (right - 1) // PITCH
 
+    def join(pins, row):
+        first, last = columns_of(pins)
+        if last > first:
+            design.route(grid=routing, mn=[[first, row], [last, row]])
+        return first, last
+
     gate_row = origin + geo.gate_track
-    first, last = columns_of(gate_columns)
-    design.route(grid=routing, mn=[[first, gate_row], [last, gate_row]])
+    join(gate_columns, gate_row)
     for net in nets:
-        row = gate_row + 1 + nets.index(net)
-        first, last = columns_of(pads[net])
-        design.route(grid=routing, mn=[[first, row], [last, row]])
-        design.pin(name=net, grid=routing, mn=[[first, row], [last, row]], netname=net)
+        join(pads[net], gate_row + 1 + nets.index(net))
+        x0 = min(pin.bbox[0][0] for pin in pads[net])
+        x1 = max(pin.bbox[1][0] for pin in pads[net])
+        (_, y0), (_, y1) = pads[net][0].bbox
+        design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=["met1", "pin"], netname=net, name=net))
 
     # diode: the reference drain track down to the gate track on met2
     first, last = columns_of(pads["D"])

@@ -12,6 +12,7 @@ from hohgrid.tech.sky130 import PITCH, RULES, um_to_nm
 TAP_WIDTH = RULES["licon"] + 2 * 60
 MIN_BAND = 2 * PITCH
 MIN_CONTACT_PITCH = RULES["mcon"] + RULES["mcon_space"]
+CORNER = 310
 
 
 class RingParams(Params):
@@ -83,17 +84,16 @@ def shapes(params, origin=(0, 0)):
         well = tap_inset - RULES["nwell_enc_ntap"]
         out.append(("nwell", ox + well, oy + well, ox + width - well, oy + height - well))
 
-    # contacts along the centre line; a corner contact would sit 60 nm from two
-    # tap edges, short of the one-direction enclosure of 120 nm
+    # contacts along the centre line of each side, none at the corners: a corner
+    # contact would have 60 nm of tap on two sides, short of 120 nm in one
+    # direction, and CORNER keeps the two sides' contacts 190 nm apart
     half = RULES["licon"] // 2
     centres = []
     for length, place in ((width, lambda a, b: [(a, b), (a, height - b)]),
                           (height, lambda a, b: [(b, a), (width - b, a)])):
-        run = length - 2 * middle - 2 * pitch
-        if run < 0:
-            continue
+        run = length - 2 * middle - 2 * CORNER
         count = run // pitch + 1
-        start = middle + pitch + (run - (count - 1) * pitch) // 2 // 5 * 5
+        start = middle + CORNER + (run - (count - 1) * pitch) // 2 // 5 * 5
         for k in range(count):
             centres += place(start + k * pitch, middle)
     for cx, cy in centres:

@@ -9,9 +9,9 @@ from pydantic import field_validator
 from hohgrid.primitives.base import Drawn, Params
 from hohgrid.tech.sky130 import PITCH, RULES
 
-# the tap keeps clear of the boundary by the ring's inner clearance, so that
-# a tap can sit beside a unit or another tap without a spacing fault
-INSET = {"p": 150, "n": 150 + RULES["nwell_enc_ntap"]}
+# a p tap keeps 150 nm from the boundary, so that it clears the diffusion of a
+# unit beside it; an n tap keeps the n-well enclosure, its well fills the cell
+INSET = {"p": 150, "n": RULES["nwell_enc_ntap"]}
 
 
 class TapParams(Params):

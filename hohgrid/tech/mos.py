@@ -170,10 +170,16 @@ def shapes(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tra
         if kind == "S":
             rect("licon1", cx - half_contact, y_gate - half_contact, cx + half_contact,
                  y_gate + half_contact)
-            rect("li1", cx - pad_half, y_gate - pad_half, cx + pad_half, y_gate + pad_half)
             if not dummy:
+                rect("li1", cx - pad_half, y_gate - pad_half, cx + pad_half, y_gate + pad_half)
                 rect("mcon", cx - half_contact, y_gate - half_contact, cx + half_contact,
                      y_gate + half_contact)
+
+    # a dummy's gate pads become one li1 bar, since pads on neighbouring
+    # columns of a short gate would sit closer than the li1 spacing
+    if dummy:
+        rect("li1", source_x[0] - pad_half, y_gate - pad_half, source_x[-1] + pad_half,
+             y_gate + pad_half)
 
     # met1 on the tracks
     end = half_contact + RULES["met1_enc_mcon_adjacent"]

@@ -1,0 +1,3 @@
+* tap_p_long, written by hohgrid.build
+.subckt tap_p_long VSS
+.ends tap_p_long
