@@ -1,4 +1,4 @@
-# HOHGRID: `make` draws every test instance, `make test` runs pytest and then sign-off.
+# HOHGRID: `make` draws every test instance, `make test` runs pytest, the layout checks and sign-off.
 
 PYTHON ?= python3
 VENV := .venv
@@ -29,6 +29,9 @@ views: layouts
 	cp build/netlist/*.spice netlist/primitives/
 	cp build/schemas/*.json schemas/
 
+check-layout: layouts
+	$(PY) -m hohgrid.checks.layout build/gds/*.gds
+
 check-nets: layouts
 	@for item in $(SINGLE_NET); do \
 	  cell=$${item%%:*}; port=$${item##*:}; \
@@ -41,9 +44,9 @@ pytest: $(STAMP)
 signoff: layouts
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest check-nets signoff
+test: pytest check-layout check-nets signoff
 
-check-layout check-schematic mc500 crossings datasheet:
+check-schematic mc500 crossings datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

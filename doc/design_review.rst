@@ -12,10 +12,12 @@ S1 to S3.
 Most of the tests and runs named here belong to parts that are not built yet.
 For those, the state gives the row of the sign-off pending list
 (``signoff/pending``) that carries the part until it lands. A state of "built"
-means the test exists in the repository. So far that is the simple mirror,
-well tap and guard-ring primitives, the GDS exporter, the schema tests, the
-test on the layout of ``tests/``, the GDS read-back test, and signoff drc and
-lvs on the primitives that are drawn.
+means the test exists in the repository. So far that is every primitive of
+the library (simple and cascoded mirror, common-centroid pair, correlator quad,
+well tap and guard rings), the GDS exporter, the schema tests, the test on the
+layout of ``tests/``, the GDS read-back test, the guard-ring and dummy check,
+and signoff drc, lvs, pex and the three primitive rows on the primitives that
+are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +110,11 @@ lvs on the primitives that are drawn.
        ``taskset -c 0,1``.
      - ``.ci/run`` printing the time of each step, and a timed signoff run on
        2 cores whenever an issue adds runs.
-     - Not measured yet, because no ngspice bench exists. It has no pending
-       row of its own and is first due with the primitive benches
-       (``primitives:spec:mirror_ratio``).
+     - Measured for the primitives: a fresh clone of this change ran
+       ``.ci/run`` in CI_MINUTES under ``taskset -c 0,1``, with the 130
+       primitive runs (mirror 45, cascode 45, pair 40). The similarity cell's
+       benches are not built yet (``similarity:spec:peak_error`` and the other
+       rows of that configuration).
    * - R8
      - high
      - The peak-change budget counted only the Ib/2 replica, but the gain
@@ -167,10 +171,10 @@ lvs on the primitives that are drawn.
        decides when a primitive is drawn directly in klayout.db.
      - A test that reads every primitive's GDS back and fails on an
        unresolved cell, and signoff drc and lvs on every primitive.
-     - Built for the simple mirror, well tap and guard rings. The cascoded
-       mirror, pair and quad are not drawn yet
-       (``hohgrid:primitive:cascode_mirror``, ``hohgrid:primitive:pair``,
-       ``hohgrid:primitive:quad``).
+     - Built for every primitive. The read-back runs on each drawn cell in
+       ``make``, and every test instance passes signoff drc, lvs and pex,
+       except that lvs refuses the taps and rings, which hold no device. Those
+       have ``tool:`` rows and ``make check-nets`` stands in for them.
    * - R13
      - medium
      - Two faults could not turn a passing row into a failing one. A pair

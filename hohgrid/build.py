@@ -10,14 +10,20 @@ import klayout.db as kdb
 
 from hohgrid import export
 from hohgrid.instances import INSTANCES
-from hohgrid.primitives import mirror, ring, tap
+from hohgrid.primitives import cascode_mirror, mirror, pair, quad, ring, tap
 from hohgrid.tech.sky130 import LAYERS
 
-PRIMITIVES = {"mirror": mirror, "tap": tap, "ring": ring}
+PRIMITIVES = {
+    "mirror": mirror, "cascode_mirror": cascode_mirror, "pair": pair, "quad": quad, "tap": tap,
+    "ring": ring,
+}
 SCHEMAS = {
     "mirror": mirror.MirrorParams,
     "tap": tap.TapParams,
     "ring": ring.RingParams,
+    "pair": pair.PairParams,
+    "cascode_mirror": cascode_mirror.CascodeMirrorParams,
+    "quad": quad.QuadParams,
 }
 GENERATOR = "hohgrid.build"
 

@@ -1,6 +1,9 @@
 """Test instances of the primitives, each signed off on its own."""
 
+from hohgrid.primitives.cascode_mirror import CascodeMirrorParams
 from hohgrid.primitives.mirror import MirrorParams
+from hohgrid.primitives.pair import PairParams
+from hohgrid.primitives.quad import QuadParams
 from hohgrid.primitives.ring import RingParams
 from hohgrid.primitives.tap import TapParams
 
@@ -21,6 +24,21 @@ INSTANCES = {
         device="pfet_01v8_lvt", w=0.42, l=0.35, output_units=[1])),
     "mirror_p_fingers": ("mirror", MirrorParams(
         device="pfet_01v8_lvt", w=5, l=0.5, fingers=5, output_units=[1, 1], dummies=2)),
+    "cascode_n": ("cascode_mirror", CascodeMirrorParams(
+        device="nfet_01v8_lvt", w=2, l=8, output_units=[1, 2], cascode_w=8, cascode_l=1)),
+    "cascode_n_pin": ("cascode_mirror", CascodeMirrorParams(
+        device="nfet_01v8_lvt", w=1, l=4, segments=2, output_units=[1], cascode_w=1, cascode_l=1,
+        cascode_bias="pin")),
+    "cascode_p": ("cascode_mirror", CascodeMirrorParams(
+        device="pfet_01v8_lvt", w=1, l=20, segments=2, output_units=[1, 2], cascode_w=4,
+        cascode_l=0.5, cascode_fingers=2)),
+    "pair_n": ("pair", PairParams(device="nfet_01v8_lvt", w=2, l=2, units_a=4, units_b=4)),
+    "pair_n_fine": ("pair", PairParams(
+        device="nfet_01v8_lvt", w=1, l=0.5, fingers=2, units_a=4, units_b=4, dummies=2,
+        pattern="ABBAABBA")),
+    "pair_p": ("pair", PairParams(device="pfet_01v8_lvt", w=2, l=1, units_a=2, units_b=2)),
+    "quad_n": ("quad", QuadParams(device="nfet_01v8_lvt", w=4, l=8, a=2)),
+    "quad_n_wide": ("quad", QuadParams(device="nfet_01v8_lvt", w=1, l=1, a=4, dummies=2)),
     "tap_p": ("tap", TapParams(kind="p", nx=2, ny=2)),
     "tap_p_long": ("tap", TapParams(kind="p", nx=3, ny=5)),
     "tap_n": ("tap", TapParams(kind="n", nx=2, ny=2)),

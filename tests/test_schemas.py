@@ -9,6 +9,9 @@ NFET = dict(device="nfet_01v8_lvt", w=1, l=1, output_units=[1])
 PFET = dict(device="pfet_01v8_lvt", w=1, l=1, output_units=[1])
 TAP = dict(kind="p")
 RING = dict(kind="psub", width=0.96, height=0.96)
+PAIR = dict(device="nfet_01v8_lvt", w=2, l=2)
+CASCODE = dict(device="nfet_01v8_lvt", w=2, l=8, output_units=[1], cascode_w=8, cascode_l=2)
+QUAD = dict(device="nfet_01v8_lvt", w=1, l=1)
 
 REFUSED = [
     pytest.param("mirror", {**NFET, "w": 0.415}, "w", id="nfet-w-below-min"),
@@ -29,6 +32,27 @@ REFUSED = [
     pytest.param("tap", {**TAP, "nx": 1}, "nx", id="tap-too-small"),
     pytest.param("ring", {**RING, "contact_pitch": 0.355}, "contact_pitch",
                  id="contact-pitch-below-min"),
+    pytest.param("pair", {**PAIR, "units_a": 3}, "units_a", id="pair-odd-units-a"),
+    pytest.param("pair", {**PAIR, "units_b": 5}, "units_b", id="pair-odd-units-b"),
+    pytest.param("pair", {**PAIR, "units_a": 0}, "units_a", id="pair-zero-units"),
+    pytest.param("pair", {**PAIR, "dummies": 0}, "dummies", id="pair-zero-dummies"),
+    pytest.param("pair", {**PAIR, "pattern": "ABAB"}, "pattern", id="pair-unknown-pattern"),
+    pytest.param("pair", {**PAIR, "pattern": "ABBAABBA", "units_a": 6}, "units_a",
+                 id="pair-units-off-pattern"),
+    pytest.param("pair", {**PAIR, "kit": "nokit"}, "kit", id="pair-kit"),
+    pytest.param("cascode_mirror", {**CASCODE, "cascode_l": 2.001}, "cascode_l",
+                 id="cascode-l-off-grid"),
+    pytest.param("cascode_mirror", {**CASCODE, "cascode_w": 0.41}, "cascode_w",
+                 id="cascode-w-below-min"),
+    pytest.param("cascode_mirror", {**CASCODE, "cascode_w": 7.995}, "cascode_w",
+                 id="cascode-self-bias-ratio-below-16"),
+    pytest.param("cascode_mirror", {**CASCODE, "cascode_bias": "diode"}, "cascode_bias",
+                 id="cascode-unknown-bias"),
+    pytest.param("cascode_mirror", {**CASCODE, "kit": "nokit"}, "kit", id="cascode-kit"),
+    pytest.param("quad", {**QUAD, "a": 3}, "a", id="quad-odd-a"),
+    pytest.param("quad", {**QUAD, "a": 0}, "a", id="quad-zero-a"),
+    pytest.param("quad", {**QUAD, "dummies": 0}, "dummies", id="quad-zero-dummies"),
+    pytest.param("quad", {**QUAD, "kit": "nokit"}, "kit", id="quad-kit"),
 ]
 
 ACCEPTED = [
@@ -39,6 +63,12 @@ ACCEPTED = [
     pytest.param("mirror", {**NFET, "w": 0.84, "fingers": 2}, id="fingers-at-min"),
     pytest.param("tap", {**TAP, "nx": 2}, id="tap-at-min"),
     pytest.param("ring", {**RING, "contact_pitch": 0.36}, id="contact-pitch-at-min"),
+    pytest.param("pair", {**PAIR, "units_a": 2, "units_b": 2}, id="pair-two-units"),
+    pytest.param("pair", {**PAIR, "dummies": 1}, id="pair-one-dummy"),
+    pytest.param("cascode_mirror", CASCODE, id="cascode-self-bias-ratio-at-16"),
+    pytest.param("cascode_mirror", {**CASCODE, "cascode_w": 1, "cascode_bias": "pin"},
+                 id="cascode-pin-any-ratio"),
+    pytest.param("quad", {**QUAD, "a": 2}, id="quad-a-at-min"),
 ]
 
 

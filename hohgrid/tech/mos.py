@@ -52,8 +52,10 @@ def _margin(polarity):
     return RULES["diff_space"] // 2
 
 
-def plan(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tracks=1):
-    """Return the unit's geometry plan. w and l are the unit's totals in nm."""
+def plan(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tracks=1,
+         source_rail=True, min_columns=1):
+    """Return the unit's geometry plan. w and l are the unit's totals in nm, and
+    the unit is at least min_columns lattice pitches wide."""
     spec = FLAVOURS[flavour]
     finger_w = w // fingers
     segment_l = l // segments
@@ -82,7 +84,7 @@ def plan(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, track
             x += END_WIDTH
     diff_width = x
     raw = diff_width + 2 * margin
-    width = snap_up(raw, PITCH)
+    width = max(snap_up(raw, PITCH), min_columns * PITCH)
     shift = margin + ((width - raw) // 2) // 5 * 5
     columns = tuple((cx + shift, kind) for cx, kind in columns)
     gates = tuple((x0 + shift, x1 + shift) for x0, x1 in gates)
@@ -111,10 +113,14 @@ def _licon_rows(bottom, top):
     return [(first + i * LICON_PITCH, first + i * LICON_PITCH + CONTACT) for i in range(count)]
 
 
-def shapes(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tracks=1):
-    """Rectangles of one unit as (layer, purpose, x0, y0, x1, y1), and its pins."""
+def shapes(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tracks=1,
+           source_rail=True, min_columns=1):
+    """Rectangles of one unit as (layer, purpose, x0, y0, x1, y1), and its pins.
+    With source_rail the source track runs across the whole unit, so that units
+    in a row share it; without, the sources get a pad of their own."""
     spec = FLAVOURS[flavour]
-    geo = plan(flavour, w, l, fingers, segments, dummy, drain_track, tracks)
+    geo = plan(flavour, w, l, fingers, segments, dummy, drain_track, tracks, source_rail,
+               min_columns)
     out = []
     pins = {}
 
@@ -190,8 +196,12 @@ def shapes(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tra
         grow = max(0, MIN_PAD - (x1 - x0)) // 2
         return (x0 - grow, y - half_track, x1 + grow, y + half_track)
 
-    rect("met1", 0, y_source - half_track, geo.width, y_source + half_track)
-    pins["S"] = (0, y_source - half_track, geo.width, y_source + half_track)
+    if source_rail:
+        box = (0, y_source - half_track, geo.width, y_source + half_track)
+    else:
+        box = pad(source_x, y_source)
+    rect("met1", *box)
+    pins["S"] = box
     if not dummy:
         drain_x = [cx for cx, kind in geo.columns if kind == "D"]
         box = pad(source_x, y_gate)

@@ -1,0 +1,200 @@
+"""Figures computed by a bench's post script from what ngspice wrote."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sweep:
+    path: Path
+    names: tuple
+    columns: dict
+
+    @property
+    def scale(self):
+        return self.names[0]
+
+    def column(self, name):
+        if name not in self.columns:
+            raise MeasureError(f"{self.path}:1: no column {name!r}, the header names "
+                               f"{', '.join(self.names)}")
+        return self.columns[name]
+
+
+def read_wrdata(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such file")
+    if not path.is_file():
+        raise MeasureError(f"{path}: not a file")
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"{path}: unreadable ({error.strerror})") from error
+    if not data:
+        raise MeasureError(f"{path}:1: empty file, expected a header of vector names")
+
+    # ngspice ends every line with a newline, so a last line without one was cut short
+    raw_lines = data.split(b"\n")
+    if raw_lines[-1]:
+        raise MeasureError(f"{path}:{len(raw_lines)}: last line has no line end, "
+                           "the file is incomplete")
+    lines = []
+    for number, raw in enumerate(raw_lines[:-1], start=1):
+        try:
+            lines.append(raw.decode("ascii"))
+        except UnicodeDecodeError as error:
+            raise MeasureError(f"{path}:{number}: not ASCII text") from error
+
+    # header
+    names = tuple(lines[0].split())
+    if not names:
+        raise MeasureError(f"{path}:1: blank header, expected vector names (set wr_vecnames)")
+    if any(NUMBER.fullmatch(name) for name in names):
+        raise MeasureError(f"{path}:1: the first line holds numbers, not vector names "
+                           "(set wr_vecnames before wrdata)")
+    if len(names) < 2:
+        raise MeasureError(f"{path}:1: only the scale {names[0]!r} is named, no vector")
+    for name in names:
+        if names.count(name) > 1:
+            raise MeasureError(f"{path}:1: column {name!r} is named twice (written without "
+                               "wr_singlescale, or a complex vector)")
+
+    # rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, the header names "
+                               f"{len(names)}")
+        row = []
+        for position, field in enumerate(fields, start=1):
+            if not NUMBER.fullmatch(field):
+                raise MeasureError(f"{path}:{number}: column {position} ({field!r}) "
+                                   "is not a number")
+            value = float(field)
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: column {position} ({field!r}) "
+                                   "is out of range")
+            row.append(value)
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}:{len(lines)}: {len(rows)} sweep point(s), "
+                           "at least two are needed")
+
+    # sweep scale
+    scale = [row[0] for row in rows]
+    rising = scale[1] > scale[0]
+    for index in range(1, len(scale)):
+        step = scale[index] - scale[index - 1]
+        if step == 0 or (step > 0) != rising:
+            raise MeasureError(f"{path}:{index + 2}: the scale {names[0]} goes from "
+                               f"{scale[index - 1]:g} to {scale[index]:g}, not monotonic")
+
+    columns = {name: [row[position] for row in rows] for position, name in enumerate(names)}
+    return Sweep(path, names, columns)
+
+
+def offset(vin, ida, idb):
+    """Input offset in mV: the vin (V) at which ida equals idb.
+
+    The crossing is interpolated linearly between the two points where ida - idb changes
+    sign. A point where ida equals idb exactly is itself the crossing.
+    """
+    if not len(vin) == len(ida) == len(idb):
+        raise MeasureError(f"vin, ida and idb differ in length ({len(vin)}, {len(ida)}, "
+                           f"{len(idb)})")
+    if len(vin) < 2:
+        raise MeasureError(f"{len(vin)} sweep point(s), at least two are needed")
+    if not all(math.isfinite(value) for value in (*vin, *ida, *idb)):
+        raise MeasureError("vin, ida or idb holds a value that is not finite")
+    rising = vin[1] > vin[0]
+    for index in range(1, len(vin)):
+        step = vin[index] - vin[index - 1]
+        if step == 0 or (step > 0) != rising:
+            raise MeasureError(f"vin is not monotonic at point {index}")
+
+    difference = [a - b for a, b in zip(ida, idb)]
+    crossings = []
+    for index, here in enumerate(difference):
+        if here == 0:
+            crossings.append(vin[index])
+        if index + 1 == len(difference):
+            break
+
+        # compare signs, not the product, which can underflow to zero
+        after = difference[index + 1]
+        if (here < 0 < after) or (after < 0 < here):
+            fraction = here / (here - after)
+            crossings.append(vin[index] + fraction * (vin[index + 1] - vin[index]))
+
+    if not crossings:
+        raise MeasureError(f"no crossing, ida - idb keeps its sign from vin = "
+                           f"{vin[0] * 1e3:g} mV to {vin[-1] * 1e3:g} mV")
+    if len(crossings) > 1:
+        where = ", ".join(f"{value * 1e3:.4g}" for value in crossings)
+        raise MeasureError(f"{len(crossings)} crossings of ida - idb (vin = {where} mV), "
+                           "expected one")
+    return crossings[0] * 1e3
+
+
+def run_offset(args):
+    path = Path(args.file)
+    signoff_dir = os.environ.get("SIGNOFF_DIR")
+    if not path.is_absolute() and signoff_dir:
+        path = Path(signoff_dir) / path
+    if args.a == args.b:
+        raise MeasureError(f"--a and --b both name {args.a!r}")
+
+    sweep = read_wrdata(path)
+    if sweep.scale != args.vin:
+        raise MeasureError(f"{path}:1: the sweep scale is {sweep.scale!r}, expected {args.vin!r}")
+    vin, ida, idb = (sweep.column(name) for name in (args.vin, args.a, args.b))
+    try:
+        value = offset(vin, ida, idb)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from error
+
+    # round away a negative zero, which would print as -0.0000
+    print(f"offset_mv = {round(value, 4) + 0.0:.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hohgrid.measure", allow_abbrev=False)
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser(
+        "offset", allow_abbrev=False,
+        help="input offset of a pair from a dc sweep of its two drain currents")
+    command.add_argument("file", help="wrdata table, relative to $SIGNOFF_DIR when that is set")
+    command.add_argument("--vin", default="v-sweep", help="sweep scale (default v-sweep)")
+    command.add_argument("--a", default="i(vda)", help="drain current of side A (default i(vda))")
+    command.add_argument("--b", default="i(vdb)", help="drain current of side B (default i(vdb))")
+
+    # argparse has printed its message by the time it exits
+    try:
+        args = parser.parse_args(argv)
+    except SystemExit as stop:
+        return stop.code
+
+    try:
+        run_offset(args)
+    except MeasureError as error:
+        print(f"measure offset: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,282 @@
+"""Rows of MOS units stacked into one block, with every net on its own met1 track.
+
+Each row has a band of met1 tracks above its gate track, one per net that the
+row needs. A drain pad lands on its net's track directly. Gates, and sources
+that are not on a shared rail, reach their track on a met2 column with a via1
+at each end, and a net that has tracks in two places is strapped the same way.
+Columns are handed out so that no two met2 runs share a track of one column.
+"""
+
+from dataclasses import dataclass, field
+from typing import List, Optional
+
+from laygo2.object.physical import Pin, Rect
+
+from hohgrid.primitives.base import mos_lines
+from hohgrid.tech import sky130
+from hohgrid.tech.mos import MOS_UNIT, plan, track_y
+from hohgrid.tech.sky130 import PITCH, TRACK_WIDTH, VIA_PAD
+
+HALF_TRACK = TRACK_WIDTH // 2
+HALF_PAD = VIA_PAD // 2
+
+
+class BlockError(Exception):
+    pass
+
+
+@dataclass
+class Slot:
+    """One unit of a row. A dummy ties gate, drain and source to one net."""
+
+    name: str
+    drain: str = ""
+    gate: str = ""
+    source: str = ""
+    dummy: bool = False
+
+
+@dataclass
+class Row:
+    device: object            # DeviceParams of every unit in the row
+    slots: List[Slot]
+    body: str
+    rail: Optional[str] = None  # the net of a source track shared by the whole row
+    band: List[str] = field(default_factory=list)
+
+
+@dataclass
+class Block:
+    width: int
+    height: int
+    spice: str
+    gates: int
+    rails: dict                 # net: (y, x0, x1) of its lowest rail
+    tracks: dict                # net: [(y, x0, x1)] of every track that carries it
+
+
+class Columns:
+    """met2 columns and the tracks each one already uses."""
+
+    def __init__(self, count):
+        self.used = [[] for _ in range(count)]
+
+    def free(self, column, low, high):
+        return all(high < a or low > b for a, b in self.used[column])
+
+    def take(self, candidates, low, high):
+        for column in candidates:
+            if 0 <= column < len(self.used) and self.free(column, low, high):
+                self.used[column].append((low, high))
+                return column
+        raise BlockError(f"no free met2 column for tracks {low} to {high}")
+
+
+def _bands(rows):
+    """The nets of each row's track band, in first-use order."""
+    for index, row in enumerate(rows):
+        nets = []
+
+        def need(net):
+            if net and net not in nets:
+                nets.append(net)
+
+        for slot in row.slots:
+            if slot.dummy:
+                continue
+            need(slot.drain)
+            need(slot.gate)
+        row.band = nets
+    # a source off the rail, and a dummy's net, join a track of the band below
+    for index, row in enumerate(rows):
+        below = rows[index - 1].band if index else row.band
+        for slot in row.slots:
+            net = slot.drain if slot.dummy else slot.source
+            if row.rail is None and net and net not in below:
+                below.append(net)
+    for row in rows:
+        if not row.band:
+            row.band.append(rows[0].body)
+
+
+def compose(design, rows, origin=(0, 0)):
+    """Place rows bottom up from origin (nm, on the lattice). Returns the Block."""
+    grid = sky130.placement_grid(rows[0].device.device)
+    routing = sky130.routing_grid_m1m2()
+    _bands(rows)
+    ox, oy = origin
+    if ox % PITCH or oy % PITCH:
+        raise BlockError(f"origin {origin} is off the {PITCH} nm lattice")
+    base_col, base_row = ox // PITCH, oy // PITCH
+
+    # unit plans, widths and row heights
+    plans = []
+    for row in rows:
+        need = 2 if row.rail is not None else 3
+        common = dict(tracks=len(row.band), source_rail=row.rail is not None,
+                      min_columns=need)
+        plans.append((row.device.unit(**common), plan(**row.device.unit(**common))))
+    width = max(len(row.slots) * geo.width for row, (_, geo) in zip(rows, plans))
+    columns = Columns(width // PITCH)
+
+    spice = []
+    gates = 0
+    track_rows = {}      # net: [absolute track row]
+    rails = {}
+    verticals = []       # (column, low row, high row)
+    extensions = []      # met1 boxes that carry a pad out to its via
+    items = {}           # absolute track row: [x0, x1] of pads and vias on it
+    row_base = base_row
+
+    def mark(track, x0, x1):
+        span = items.setdefault(track, [x0, x1])
+        span[0], span[1] = min(span[0], x0), max(span[1], x1)
+
+    def column_x(column):
+        return (base_col + column) * PITCH + PITCH // 2
+
+    layout = []
+    for index, (row, (unit, geo)) in enumerate(zip(rows, plans)):
+        gate_track = row_base + geo.gate_track
+        band = {net: gate_track + 1 + k for k, net in enumerate(row.band)}
+        below = layout[index - 1][1] if index else band
+        for net, track in band.items():
+            track_rows.setdefault(net, []).append(track)
+        if row.rail is not None:
+            rails.setdefault(row.rail, []).append(row_base)
+            track_rows.setdefault(row.rail, []).append(row_base)
+        layout.append((row_base, band))
+
+        for position, slot in enumerate(row.slots):
+            x_unit = ox + position * geo.width
+            drain_track = 0 if slot.dummy else row.band.index(slot.drain)
+            params = dict(unit, dummy=slot.dummy, drain_track=drain_track)
+            inst = MOS_UNIT.generate(name=slot.name, params=params)
+            design.place(inst, grid, [x_unit // PITCH, row_base])
+            gates += unit["fingers"] * unit["segments"]
+            x_left = x_unit
+            first_column = (x_left - ox) // PITCH
+            unit_columns = range(first_column, first_column + geo.width // PITCH)
+
+            def box(name):
+                (x0, y0), (x1, y1) = inst.pins[name].bbox
+                return (int(x0), int(y0), int(x1), int(y1))
+
+            def local(candidates_from):
+                return sorted(unit_columns, key=lambda c: abs(column_x(c) - candidates_from))
+
+            if slot.dummy:
+                net = row.rail if row.rail is not None else slot.drain
+                spice.append(mos_lines(slot.name, net, net, net, row.body, unit))
+                if row.rail is None:
+                    pad = box("S")
+                    target = below[net]
+                    column = columns.take(local((pad[0] + pad[2]) // 2), *sorted((row_base, target)))
+                    _land(extensions, verticals, items, pad, column_x(column), column,
+                          row_base, target)
+                continue
+
+            spice.append(mos_lines(slot.name, slot.drain, slot.gate, slot.source or row.rail,
+                                   row.body, unit))
+            pad = box("D")
+            mark(band[slot.drain], pad[0], pad[2])
+            pad = box("G")
+            target = band[slot.gate]
+            column = columns.take(local((pad[0] + pad[2]) // 2), gate_track, target)
+            _land(extensions, verticals, items, pad, column_x(column), column, gate_track, target)
+            if row.rail is None:
+                pad = box("S")
+                target = below[slot.source]
+                column = columns.take(local((pad[0] + pad[2]) // 2), *sorted((row_base, target)))
+                _land(extensions, verticals, items, pad, column_x(column), column, row_base,
+                      target)
+        row_base += geo.height // PITCH
+
+    height = (row_base - base_row) * PITCH
+
+    # straps between the tracks of one net, nearest first
+    for net, tracks in track_rows.items():
+        tracks = sorted(set(tracks))
+        for low, high in zip(tracks, tracks[1:]):
+            spans = [items.get(t) for t in (low, high) if items.get(t)]
+            centre = sum((a + b) // 2 for a, b in spans) // len(spans) if spans else ox
+            order = sorted(range(len(columns.used)), key=lambda c: abs(column_x(c) - centre))
+            column = columns.take(order, low, high)
+            x = column_x(column)
+            verticals.append((column, low, high))
+            for track in (low, high):
+                if track not in rails.get(net, []):
+                    mark(track, x - HALF_PAD, x + HALF_PAD)
+
+    # met2 runs with their vias, then the met1 of pads and tracks
+    for column, low, high in verticals:
+        design.route(grid=routing, mn=[[base_col + column, low], [base_col + column, high]],
+                     via_tag=[True, True])
+    for x0, y0, x1, y1 in extensions:
+        design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=["met1", "drawing"]))
+    spans = {}
+    for net, tracks in track_rows.items():
+        for track in sorted(set(tracks)):
+            if track in rails.get(net, []):
+                continue
+            if track not in items:
+                raise BlockError(f"track of {net} at row {track} has nothing on it")
+            x0, x1 = items[track]
+            y = track_y(track)
+            design.append(Rect(xy=[[x0, y - HALF_TRACK], [x1, y + HALF_TRACK]],
+                               layer=["met1", "drawing"]))
+            spans.setdefault(net, []).append((y, x0, x1))
+    # rails run the whole block width, so that a strap may land anywhere on them
+    rail_spans = {}
+    for net, tracks in rails.items():
+        for track in tracks:
+            y = track_y(track)
+            design.append(Rect(xy=[[ox, y - HALF_TRACK], [ox + width, y + HALF_TRACK]],
+                               layer=["met1", "drawing"]))
+            rail_spans.setdefault(net, (y, ox, ox + width))
+    return Block(width=width, height=height, spice="".join(spice), gates=gates,
+                 rails=rail_spans, tracks=spans)
+
+
+def _land(extensions, verticals, items, pad, x, column, start, target):
+    """Carry a pad along its track to the column, and mark the target track."""
+    x0, y0, x1, y1 = pad
+    extensions.append((min(x0, x - HALF_PAD), y0, max(x1, x + HALF_PAD), y1))
+    verticals.append((column, min(start, target), max(start, target)))
+    span = items.setdefault(target, [x - HALF_PAD, x + HALF_PAD])
+    span[0], span[1] = min(span[0], x - HALF_PAD), max(span[1], x + HALF_PAD)
+
+
+def label(design, net, box):
+    x0, y0, x1, y1 = box
+    design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=["met1", "pin"], netname=net, name=net))
+
+
+def port_box(block, net):
+    """A met1 box of the net to carry its label: a track, else its rail."""
+    if net in block.tracks:
+        y, x0, x1 = block.tracks[net][0]
+    elif net in block.rails:
+        y, x0, x1 = block.rails[net]
+    else:
+        raise BlockError(f"net {net} has no track or rail to carry its label")
+    return (x0, y - HALF_TRACK, x1, y + HALF_TRACK)
+
+
+def enclose(design, block, device, net, ties, band=None):
+    """Close a guard ring of the device's kind around the block, placed at
+    (band, band), and run each met1 row at a y of ties out to it."""
+    from hohgrid.primitives import ring
+    from hohgrid.tech.sky130 import FLAVOURS
+
+    band = ring.MIN_BAND if band is None else band
+    kind = "psub" if FLAVOURS[device]["polarity"] == "n" else "nwell"
+    params = ring.RingParams(kind=kind, width=block.width / 1000, height=block.height / 1000,
+                             net=net)
+    boundary = ring.add_to(design, params)
+    for y in ties:
+        design.append(Rect(xy=[[band // 2, y - HALF_TRACK],
+                               [band + block.width + band // 2, y + HALF_TRACK]],
+                           layer=["met1", "drawing"]))
+    label(design, net, ring.pin_box(params))
+    return boundary

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
 | command | does |
 |---|---|
 | `make` | makes the virtual environment `.venv`, installs the package into it, then writes every netlist and draws every test instance into `build/` |
-| `make test` | pytest, then the stand-in net check of the taps and rings, then sign-off of every configuration |
+| `make test` | pytest, then the guard-ring and dummy check and the stand-in net check of the taps and rings, then sign-off of every configuration |
 
 Nothing has to be installed by hand. The Makefile creates `.venv` with `python3 -m venv` (Python 3.11 or newer) and installs `hohgrid` with its dependencies from PyPI. Note that laygo2 0.6.9 imports numpy, matplotlib and PyYAML without declaring them, so `pyproject.toml` lists all three.
 
@@ -26,19 +26,32 @@ We use laygo2 for its object model only. Its own GDS writer goes through gdspy, 
 | primitive | file | parameters |
 |---|---|---|
 | simple mirror | `hohgrid/primitives/mirror.py` | device, W, L, fingers, series segments, reference units, a list of output units, dummies per row end, guard ring |
+| cascoded mirror | `hohgrid/primitives/cascode_mirror.py` | the simple mirror's, plus the cascode's W, L, fingers and segments, and the cascode bias (self-biased from the reference stack, or from the pin VC) |
+| common-centroid pair | `hohgrid/primitives/pair.py` | device, W, L, fingers, segments, units of side A and of side B (even), dummies per row end (at least 1), pattern (ABBA or ABBAABBA) |
+| correlator quad | `hohgrid/primitives/quad.py` | device, W, L of one diode unit, width ratio a of a stack device to a diode (even), dummies per row end |
 | well tap | `hohgrid/primitives/tap.py` | n or p, size in lattice pitches |
 | guard ring | `hohgrid/primitives/ring.py` | n-well ring with n+ tap or p-substrate ring with p+ tap, enclosed width and height, band width, contact pitch |
 
 A bad parameter is refused with a message that names the field, and nothing is written. The JSON Schema of every parameter model is in `schemas/`. After a change to a generator, `make views` copies the rebuilt netlists and schemas over the committed ones, and sign-off checks that the two agree.
 
-The test instances are listed in `hohgrid/instances.py` and signed off in `signoff/primitives.toml`.
+The simple mirror, tap and ring draw their own shapes. The cascoded mirror, pair and quad are built by `hohgrid/primitives/block.py`, which stacks rows of MOS units and gives every net its own met1 track above the row, reached on met2.
+
+The test instances are listed in `hohgrid/instances.py` and signed off in `signoff/primitives.toml`. The main ones are below, and the others cover short, long, multi-finger and stacked devices.
 
 | cell | what it is |
 |---|---|
 | `mirror_n` | nfet_01v8_lvt 2/8 mirror, one reference unit, outputs of 1 and 2 units, one dummy at each end, p-substrate ring |
 | `mirror_p` | pfet_01v8_lvt 1/20 mirror in two series segments of 10 um, the same ratios, n-well ring |
+| `cascode_n` | nfet_01v8_lvt 2/8 mirror with self-biased 8/1 cascodes, outputs of 1 and 2 units, p-substrate ring |
+| `cascode_p` | pfet_01v8_lvt 1/20 mirror with self-biased cascodes of two 2/0.5 fingers, the same ratios, n-well ring |
+| `pair_n` | nfet_01v8_lvt 2/2 pair, four units a side in the pattern ABBA, one dummy at each end, p-substrate ring |
+| `quad_n` | nfet_01v8_lvt correlator quad of 4/8 units with a = 2 and its two diodes, p-substrate ring |
 | `tap_p`, `tap_n` | a p+ tap and an n+ tap in its own n-well |
 | `ring_psub`, `ring_nwell` | one guard ring of each kind around an empty 2.88 um by 1.92 um box |
+
+The benches are ngspice decks in `benches/`. `mirror.sp` and `cascode.sp` print the ratio error of every output over the corners, temperatures and supplies of the locked rows. `pair.sp` sweeps the differential input of `pair_n`, and its post script (`python -m hohgrid.measure offset`) prints the offset at which the two drain currents are equal, once per mismatch sample. `quad.sp` prints the output of `quad_n` at two input pairs for comparison with the weak-inversion hand calculation, and no row judges it.
+
+`make check-layout` reads every drawn GDS with klayout.db and fails when a device is not inside a closed guard ring of its kind, when a ring is open or has no contacts, or when a pair row lacks a dummy at either end.
 
 Sign-off's LVS refuses a cell that holds no device, so the taps and rings have `tool:` rows in `signoff/pending`, and `make check-nets` stands in for them: the drawn conductors must form exactly one net, labelled with the port, with no gate.
 
@@ -46,10 +59,10 @@ Sign-off's LVS refuses a cell that holds no device, so the taps and rings have `
 
 | folder | contents |
 |---|---|
-| `hohgrid/` | the package: `tech/`, `primitives/`, `checks/`, `export.py`, `build.py` |
+| `hohgrid/` | the package: `tech/`, `primitives/`, `checks/`, `measure.py`, `export.py`, `build.py` |
 | `netlist/` | subcircuits written by the generators, committed with a line naming their generator |
 | `schemas/` | JSON Schema of every parameter model, written by `hohgrid.build` |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, whose post scripts are in `hohgrid/measure.py` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs we write and `tests/fixtures/` for files from elsewhere |
 | `doc/` | design notes and the design review table |

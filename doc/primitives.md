@@ -20,6 +20,34 @@ Implant, lvtn and (for the pfet) n-well cover the whole unit, so units abut in a
 
 A guard ring sits in a band of two pitches (0.96 um) on every side of the box it closes: a 0.29 um tap with li1 and met1 over it, licons and mcons stacked along the centre line at the contact pitch, and for the n-well ring the well 0.18 um past the tap. Corner contacts are left out, because a contact there would have only 0.06 um of tap on two sides.
 
+## Rows and tracks
+
+The simple mirror routes its few nets by hand. The cascoded mirror, the pair and the quad have more nets than fit that way, so they are built by `hohgrid/primitives/block.py` from rows of MOS units stacked bottom up. Each row has a band of met1 tracks above its gate track, one per net the row needs, and the unit is drawn tall enough to hold them. A drain pad lands on its net's track directly. A gate pad, or a source pad where the row has no shared rail, is carried along its own track to a met2 column inside the unit and climbs to its net's track, with a via1 at each end. A source off the rail joins a track of the band below, which lies just under it. A net with tracks in two bands, or a track and a rail, is strapped the same way. Columns are handed out so that no two met2 runs share a track in one column, and a row without a rail widens its units to at least three columns so that the gate and source runs have room.
+
+## Cascoded mirror
+
+The cascoded mirror is a simple mirror's row with a row of cascodes above it, one cascode unit over each mirror unit, so the arrangement and dummies of the simple mirror carry over. The mirror gates sit on D in both forms. With `cascode_bias = "pin"` the cascode gates sit on the pin VC, the wide-swing form, and the user sets the bias. With `cascode_bias = "self"` (the default) the cascode of the reference branch is diode-connected on top of the reference device and every gate sits on D. In weak inversion the node X between the two then sits at VT ln(1 + S_c / S_m), where S is W/L, and each output's middle node follows it as long as its cascode stays saturated. The schema asks for S_c at least 16 times S_m, which puts X near 2.8 VT. That form needs no bias pin and leaves the output compliance near X + 4 VT, about 0.2 V, where the classic two-diode stack needs one VGS more.
+
+Before choosing, we compared the two self-biased forms at 20 nA, outputs at vdd/2 and 1.08 V, on the bare devices outside the project (a throw-away deck, tt, ss, ff, sf and fs at -40 C and 85 C). The classic stack with 2/8 cascodes held the ratio within 0.13 %, but put D at 1.03 V at fs, -40 C, which leaves no room for the PMOS that feeds it in the cell. The self-biased form with 8/1 cascodes held it within 0.27 % with D at 0.47 V.
+
+## Common-centroid pair
+
+The pair places the units of sides A and B in one row, in groups given by the pattern, with dummies at both ends. Each letter of the pattern is one group, and a side's units split evenly over its groups, so four units a side give AABBBBAA with ABBA and ABBAABBA with ABBAABBA. Both are symmetric about the row centre, so a linear gradient along the row moves both sides alike. Units are given per side, so that one side can be changed alone. The dummies tie gate, drain and source to the common source S and conduct nothing. The body is the guard ring's net.
+
+The offset testbench (`benches/pair.sp`) holds both drains at vdd/2, sinks 20 nA from S, sweeps Vin = V(GA) - V(GB) from -20 mV to +20 mV in 0.5 mV steps, and writes both drain currents. `python -m hohgrid.measure offset` finds the one sign change of I(DA) - I(DB) and interpolates it. A positive offset means that side A needs the higher gate voltage.
+
+As a hand check, the kit's 5.5 mV um over the 16 um2 of one side gives a sigma(dVth) of 1.4 mV. The 40 samples at tt give a sigma of about 1.9 mV, and the rest is the current-factor mismatch, which in weak inversion reaches the input as n VT times its relative sigma.
+
+## Correlator quad
+
+The quad holds the two correlator diodes M3 (IL) and M4 (IR) and the four stack devices, MC1 over MC2 and MC3 over MC4, whose gates cross: MC1 and MC4 sit on IL, MC2 and MC3 on IR. Each stack device is a units of the diode's size. In weak inversion a stack passes a IL IR / (IL + IR), so the two give
+
+    Io = 2 a IL IR / (IL + IR)
+
+which is a (IL + IR) / 2 at IL = IR. Both rows hold half the units of every stack device, and the top row is the bottom row turned about the block centre, so all four devices share one centroid. The diodes sit in the middle of the two rows, one each, with a dummy tied to VSS at every row end. a must be even for that split, and the cell's a = 2 is.
+
+The quad testbench (`benches/quad.sp`) feeds IL and IR from VDD and holds the output at 0.6 V. At tt, 27 C on the schematic it printed 10.92 nA for IL = IR = 5 nA against 10 nA by hand, and 8.06 nA for 2.5 nA and 7.5 nA against 7.5 nA. The excess comes from the stack devices, whose drains sit at 0.6 V while the diodes sit at one VGS. That is the stack-against-diode term of the peak error that the cell has to close.
+
 ## Test instances
 
 The test instances are listed in `hohgrid/instances.py`. Every one passes the kit's KLayout deck and Magic's full rules. The two mirrors pass LVS, and the taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device. The figures below come from the CI run of `signoff run signoff/primitives.toml` on 2 cores.
