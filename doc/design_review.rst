@@ -111,7 +111,7 @@ are drawn.
      - ``.ci/run`` printing the time of each step, and a timed signoff run on
        2 cores whenever an issue adds runs.
      - Measured for the primitives: a fresh clone of this change ran
-       ``.ci/run`` in CI_MINUTES under ``taskset -c 0,1``, with the 130
+       ``.ci/run`` in 100 s under ``taskset -c 0,1``, with the 130
        primitive runs (mirror 45, cascode 45, pair 40). The similarity cell's
        benches are not built yet (``similarity:spec:peak_error`` and the other
        rows of that configuration).

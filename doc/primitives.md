@@ -36,7 +36,9 @@ The pair places the units of sides A and B in one row, in groups given by the pa
 
 The offset testbench (`benches/pair.sp`) holds both drains at vdd/2, sinks 20 nA from S, sweeps Vin = V(GA) - V(GB) from -20 mV to +20 mV in 0.5 mV steps, and writes both drain currents. `python -m hohgrid.measure offset` finds the one sign change of I(DA) - I(DB) and interpolates it. A positive offset means that side A needs the higher gate voltage.
 
-As a hand check, the kit's 5.5 mV um over the 16 um2 of one side gives a sigma(dVth) of 1.4 mV. The 40 samples at tt give a sigma of about 1.9 mV, and the rest is the current-factor mismatch, which in weak inversion reaches the input as n VT times its relative sigma.
+As a hand check, the kit's 5.5 mV um over the 16 um2 of one side gives a sigma(dVth) of 1.4 mV. The 40 samples at tt give a sigma of about 1.9 mV, and the rest is the current-factor mismatch, which in weak inversion reaches the input as n VT times its relative sigma. A second check on the nominal pair (`tests/test_pair_bench.py`, tt, 27 C, schematic): with every unit of side A widened by 10 % the bench reads -3.47 mV, which is n VT ln 1.1 for n = 1.41, with the sign that a stronger side A needs.
+
+Outside CI we also ran the 40 samples of the schematic at every process, at -40 C and 85 C and at 1.08 V and 1.32 V (`signoff sim signoff/primitives.toml pair --corner PROCESS --at temp=-40,85 --at vdd=1.08,1.32`). The sigma stayed between 1.85 mV and 1.87 mV and every sample between -3.9 mV and 5.0 mV.
 
 ## Correlator quad
 
@@ -46,19 +48,43 @@ The quad holds the two correlator diodes M3 (IL) and M4 (IR) and the four stack 
 
 which is a (IL + IR) / 2 at IL = IR. Both rows hold half the units of every stack device, and the top row is the bottom row turned about the block centre, so all four devices share one centroid. The diodes sit in the middle of the two rows, one each, with a dummy tied to VSS at every row end. a must be even for that split, and the cell's a = 2 is.
 
-The quad testbench (`benches/quad.sp`) feeds IL and IR from VDD and holds the output at 0.6 V. At tt, 27 C on the schematic it printed 10.92 nA for IL = IR = 5 nA against 10 nA by hand, and 8.06 nA for 2.5 nA and 7.5 nA against 7.5 nA. The excess comes from the stack devices, whose drains sit at 0.6 V while the diodes sit at one VGS. That is the stack-against-diode term of the peak error that the cell has to close.
+The quad testbench (`benches/quad.sp`) feeds IL and IR from VDD and holds the output at 0.6 V. At tt, 27 C on the schematic (`signoff sim signoff/primitives.toml quad --corner tt --schematic`) it printed 10.92 nA for IL = IR = 5 nA against 10 nA by hand, and 8.06 nA for 2.5 nA and 7.5 nA against 7.5 nA. Over every process at -40 C, 27 C and 85 C and 1.08 V and 1.32 V the first figure stayed between 10.59 nA and 11.20 nA, cold lowest and hot highest. The excess comes from the stack devices, whose drains sit at 0.6 V while the diodes sit at one VGS. That is the stack-against-diode term of the peak error that the cell has to close.
 
 ## Test instances
 
-The test instances are listed in `hohgrid/instances.py`. Every one passes the kit's KLayout deck and Magic's full rules. The two mirrors pass LVS, and the taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device. The figures below come from the CI run of `signoff run signoff/primitives.toml` on 2 cores.
+The test instances are listed in `hohgrid/instances.py`. Every one passes the kit's KLayout deck and Magic's full rules, every cell with a device passes LVS, and the taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device. The figures below come from the CI run of this change, `taskset -c 0,1 bash .ci/run` on a fresh clone, which took 100 s in all. Size is from the build report and area and wiring from `signoff run signoff/primitives.toml`.
 
 | cell | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
 | `mirror_n` | 56.64 x 6.72 | 380.6 | 16.2 |
-| `mirror_p` | 128.64 x 5.76 | 741.0 | 134.0 |
+| `mirror_p` | 128.64 x 5.76 | 741.0 | 133.3 |
+| `mirror_n_short` | 5.76 x 4.80 | 27.6 | 1.2 |
+| `mirror_n_fingers` | 48.00 x 6.24 | 299.5 | 21.8 |
+| `mirror_n_stack` | 61.92 x 4.80 | 297.2 | 15.0 |
+| `mirror_p_short` | 7.68 x 4.80 | 36.9 | 6.9 |
+| `mirror_p_fingers` | 35.52 x 5.76 | 204.6 | 35.1 |
+| `cascode_n` | 56.64 x 18.24 | 1033.1 | 36.8 |
+| `cascode_n_pin` | 23.04 x 10.08 | 232.2 | 10.1 |
+| `cascode_p` | 128.64 x 11.52 | 1481.9 | 256.1 |
+| `pair_n` | 30.72 x 7.20 | 221.2 | 22.5 |
+| `pair_n_fine` | 30.72 x 5.76 | 176.9 | 22.5 |
+| `pair_p` | 13.44 x 7.20 | 96.8 | 22.9 |
+| `quad_n` | 65.76 x 17.76 | 1167.9 | 63.8 |
+| `quad_n_wide` | 26.88 x 12.00 | 322.6 | 37.4 |
 | `tap_p` | 0.96 x 0.96 | 0.92 | 0 |
-| `tap_n` | 1.44 x 0.96 | 1.38 | 0.32 |
+| `tap_p_long` | 1.44 x 2.40 | 3.46 | 0 |
+| `tap_n` | 0.96 x 0.96 | 0.92 | 0.3 |
 | `ring_psub`, `ring_nwell` | 4.80 x 3.84 | 18.4 | 0, 3.0 |
+
+The same run judged the three rows on the extracted cells:
+
+| row | limit | result | worst point |
+|---|---|---|---|
+| `mirror_ratio` | -1 % to 1 % | 1.8e-8 % | tt, 85 C, 1.08 V |
+| `cascode_ratio` | -1 % to 1 % | 0.43 % | ff, -40 C, 1.32 V |
+| `pair_offset` | -8 mV to 8 mV, mean plus and minus 3 sigma of 40 samples | -5.42 mV to 5.74 mV | tt, 27 C |
+
+The fault `poly_spacing` (`tests/cases/faults/poly_spacing.patch`) cuts the contacted column between two fingers of the MOS unit to 200 nm, and drc fails on the patched copy, as it must.
 
 The mirror bench (`benches/mirror.sp`) feeds each diode 20 nA and holds every output at its diode's voltage, so only a systematic error shows. Over the 45 corners, temperatures and supplies of the row the largest ratio error was 1.8e-8 % (tt, 85 C, 1.08 V), far inside the 1 % limit. The outputs repeat the reference unit exactly and see the same terminal voltages, so nothing but numerical noise remains. The resistance and capacitance corners do not enter this DC bench, because the extraction holds capacitance only and an operating point does not see it.
 
