@@ -1,39 +1,25 @@
 """The cascode bench on the schematic, clean and with planted faults in cascode_n."""
 
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import edit, project_copy, signoff_sim
+
 FIGURE = re.compile(r"^ratio_error_pct = (\S+)$", re.MULTILINE)
 LIMIT_PCT = 1
 
 
-def project_copy(tmp_path):
-    for folder in ("signoff", "benches", "netlist"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    return tmp_path
-
-
 def run_bench(project):
     # We pin vdd too, because the cascode_ratio row would otherwise add runs at 1.08 V and 1.32 V.
-    result = subprocess.run(
-        ["signoff", "sim", "signoff/primitives.toml", "cascode", "--corner", "tt", "--schematic",
-         "--at", "temp=27", "--at", "vdd=1.2"],
-        cwd=project, capture_output=True, text=True, timeout=600)
+    result = signoff_sim(project, "cascode", "--at", "temp=27", "--at", "vdd=1.2")
     logs = sorted((project / "build").rglob("run.log"))
     values = [float(value) for log in logs for value in FIGURE.findall(log.read_text())]
     return result, logs, values
 
 
 def edit_netlist(project, pattern, replacement, count):
-    path = project / "netlist" / "primitives" / "cascode_n.spice"
-    text, made = re.subn(pattern, replacement, path.read_text(), flags=re.MULTILINE)
-    assert made == count, f"{pattern!r} matched {made} lines of cascode_n, expected {count}"
-    path.write_text(text)
+    edit(project / "netlist" / "primitives" / "cascode_n.spice", pattern, replacement, count)
 
 
 # the bench prints cascode_n O1, cascode_n O2, cascode_p O1, cascode_p O2, in that order

@@ -10,6 +10,8 @@ from hohgrid.primitives import ring
 from hohgrid.tech.mos import plan, shapes, track_y
 from hohgrid.tech.sky130 import LAYERS, TRACK_WIDTH
 
+from conftest import edited
+
 NFET = {"flavour": "nfet_01v8_lvt", "w": 840, "l": 500}
 PFET = {"flavour": "pfet_01v8_lvt", "w": 840, "l": 500}
 BAND = ring.MIN_BAND
@@ -67,14 +69,6 @@ def ringed_row(roles, device=NFET, kind="psub", join_gates=False):
     box = sketch.row(roles, device, x=BAND, y=BAND, join_gates=join_gates)
     sketch.ring(kind, box)
     return sketch
-
-
-def edited(source, target, change):
-    layout = kdb.Layout()
-    layout.read(str(source))
-    change(layout, layout.top_cell())
-    layout.write(str(target))
-    return target
 
 
 def cut(layout, top, names, box):

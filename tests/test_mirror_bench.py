@@ -1,25 +1,14 @@
 """The mirror bench on the schematic, clean and with planted ratio faults in mirror_n."""
 
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import project_copy, signoff_sim
+
 FIGURE = re.compile(r"^ratio_error_pct = (\S+)$", re.MULTILINE)
 
 
-def project_copy(tmp_path):
-    for folder in ("signoff", "benches", "netlist"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    return tmp_path
-
-
 def run_bench(project):
-    result = subprocess.run(
-        ["signoff", "sim", "signoff/primitives.toml", "mirror", "--corner", "tt", "--schematic",
-         "--at", "temp=27"],
-        cwd=project, capture_output=True, text=True, timeout=600)
+    result = signoff_sim(project, "mirror", "--at", "temp=27")
     values = []
     for log in sorted((project / "build").rglob("run.log")):
         values += [float(value) for value in FIGURE.findall(log.read_text())]

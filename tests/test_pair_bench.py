@@ -2,14 +2,12 @@
 
 import math
 import re
-import shutil
 import statistics
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import edit, project_copy, signoff_sim
+
 FIGURE = re.compile(r"^offset_mv = (\S+)$", re.MULTILINE)
 VT_MV = 1e3 * 1.380649e-23 * 300.15 / 1.602176634e-19
 
@@ -17,32 +15,16 @@ VT_MV = 1e3 * 1.380649e-23 * 300.15 / 1.602176634e-19
 SHIFT_MV = (1.2 * VT_MV * math.log(1.1), 1.5 * VT_MV * math.log(1.1))
 
 
-def project_copy(tmp_path):
-    for folder in ("signoff", "benches", "netlist"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-
-    # the post command runs .venv/bin/python from the project's root
-    (tmp_path / ".venv").symlink_to(ROOT / ".venv")
-    return tmp_path
-
-
 def run_bench(project, samples=0):
     # Without --samples, signoff sim runs the 40 mismatch samples of the pair_offset row.
     # --samples 0 gives one nominal run.
-    command = ["signoff", "sim", "signoff/primitives.toml", "pair", "--corner", "tt",
-               "--schematic", "--at", "temp=27"]
+    options = ["--at", "temp=27"]
     if samples is not None:
-        command += ["--samples", str(samples)]
-    result = subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=600)
+        options += ["--samples", str(samples)]
+    result = signoff_sim(project, "pair", *options)
     logs = sorted((project / "build").rglob("post.log"))
     values = [float(value) for log in logs for value in FIGURE.findall(log.read_text())]
     return result, logs, values
-
-
-def edit(path, pattern, replacement, count):
-    text, made = re.subn(pattern, replacement, path.read_text(), flags=re.MULTILINE)
-    assert made == count, f"{pattern!r} matched {made} lines of {path.name}, expected {count}"
-    path.write_text(text)
 
 
 def test_clean_pair_has_no_offset(tmp_path):

@@ -1,13 +1,11 @@
 """The quad bench on the schematic against the weak-inversion hand calculation."""
 
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import edit, project_copy, signoff_sim
+
 FIGURE = re.compile(r"^(out_equal_na|out_split_na) = (\S+)$", re.MULTILINE)
 INPUTS_NA = {"out_equal_na": (5, 5), "out_split_na": (2.5, 7.5)}
 
@@ -32,17 +30,8 @@ def in_band(value, hand):
     return LOW * hand <= value <= HIGH * hand
 
 
-def project_copy(tmp_path):
-    for folder in ("signoff", "benches", "netlist"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    return tmp_path
-
-
 def run_bench(project):
-    result = subprocess.run(
-        ["signoff", "sim", "signoff/primitives.toml", "quad", "--corner", "tt", "--schematic",
-         "--at", "temp=27"],
-        cwd=project, capture_output=True, text=True, timeout=600)
+    result = signoff_sim(project, "quad", "--at", "temp=27")
     figures = {}
     for log in sorted((project / "build").rglob("run.log")):
         for name, value in FIGURE.findall(log.read_text()):
@@ -51,10 +40,7 @@ def run_bench(project):
 
 
 def edit_netlist(project, pattern, replacement):
-    path = project / "netlist" / "primitives" / "quad_n.spice"
-    text, made = re.subn(pattern, replacement, path.read_text(), flags=re.MULTILINE)
-    assert made == 1, f"{pattern!r} matched {made} lines of quad_n, expected one"
-    path.write_text(text)
+    edit(project / "netlist" / "primitives" / "quad_n.spice", pattern, replacement, count=1)
 
 
 def single(figures):

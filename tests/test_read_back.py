@@ -7,6 +7,8 @@ from hohgrid.build import PRIMITIVES, ReadBackError, draw, read_back
 from hohgrid.instances import INSTANCES
 from hohgrid.tech.sky130 import LAYERS
 
+from conftest import edited
+
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
@@ -16,14 +18,6 @@ def built(tmp_path_factory):
         draw(primitive, name, params, out)
         cells[name] = (out / "gds" / f"{name}.gds", PRIMITIVES[primitive].generate(params, name))
     return cells
-
-
-def edited(source, target, change):
-    layout = kdb.Layout()
-    layout.read(str(source))
-    change(layout, layout.top_cell())
-    layout.write(str(target))
-    return target
 
 
 @pytest.mark.parametrize("name", list(INSTANCES))

@@ -9,6 +9,8 @@ from hohgrid.checks.single_net import CheckError, check
 from hohgrid.instances import INSTANCES
 from hohgrid.tech.sky130 import LAYERS
 
+from conftest import edited
+
 CELLS = ["tap_p", "tap_n", "ring_psub", "ring_nwell", "mirror_n"]
 
 
@@ -19,14 +21,6 @@ def gds(tmp_path_factory):
         primitive, params = INSTANCES[name]
         draw(primitive, name, params, out)
     return {name: out / "gds" / f"{name}.gds" for name in CELLS}
-
-
-def edited(source, target, change):
-    layout = kdb.Layout()
-    layout.read(str(source))
-    change(layout, layout.top_cell())
-    layout.write(str(target))
-    return target
 
 
 @pytest.mark.parametrize("name, port", [("tap_p", "VSS"), ("tap_n", "VDD"),
