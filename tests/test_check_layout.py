@@ -25,7 +25,7 @@ def drawn(tmp_path_factory):
     return {name: out / "gds" / f"{name}.gds" for name in INSTANCES}
 
 
-# cells built by hand
+# sketched cells
 
 class Sketch:
     def __init__(self, name="sketch"):

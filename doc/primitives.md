@@ -22,7 +22,7 @@ A guard ring sits in a band of two pitches (0.96 um) on every side of the box it
 
 ## Rows and tracks
 
-The simple mirror routes its few nets by hand. The cascoded mirror, the pair and the quad have more nets than fit that way, so they are built by `hohgrid/primitives/block.py` from rows of MOS units stacked bottom up. Each row has a band of met1 tracks above its gate track, one per net the row needs, and the unit is drawn tall enough to hold them. A drain pad lands on its net's track directly. A gate pad, or a source pad where the row has no shared rail, is carried along its own track to a met2 column inside the unit and climbs to its net's track, with a via1 at each end. A source off the rail joins a track of the band below, which lies just under it. A net with tracks in two bands, or a track and a rail, is strapped the same way. Columns are handed out so that no two met2 runs share a track in one column, and a row without a rail widens its units to at least three columns so that the gate and source runs have room.
+The simple mirror joins its few nets with routes of its own. The cascoded mirror, the pair and the quad have more nets than fit that way, so they are built by `hohgrid/primitives/block.py` from rows of MOS units stacked bottom up. Each row has a band of met1 tracks above its gate track, one per net the row needs, and the unit is drawn tall enough to hold them. A drain pad lands on its net's track directly. A gate pad, or a source pad where the row has no shared rail, is carried along its own track to a met2 column inside the unit and climbs to its net's track, with a via1 at each end. A source off the rail joins a track of the band below, which lies just under it. A net with tracks in two bands, or a track and a rail, is strapped the same way. Columns are handed out so that no two met2 runs share a track in one column, and a row without a rail widens its units to at least three columns so that the gate and source runs have room.
 
 ## Cascoded mirror
 
@@ -48,7 +48,7 @@ The quad holds the two correlator diodes M3 (IL) and M4 (IR) and the four stack 
 
 which is a (IL + IR) / 2 at IL = IR. Both rows hold half the units of every stack device, and the top row is the bottom row turned about the block centre, so all four devices share one centroid. The diodes sit in the middle of the two rows, one each, with a dummy tied to VSS at every row end. a must be even for that split, and the cell's a = 2 is.
 
-The quad testbench (`benches/quad.sp`) feeds IL and IR from VDD and holds the output at 0.6 V. At tt, 27 C on the schematic (`signoff sim signoff/primitives.toml quad --corner tt --schematic`) it printed 10.92 nA for IL = IR = 5 nA against 10 nA by hand, and 8.06 nA for 2.5 nA and 7.5 nA against 7.5 nA. Over every process at -40 C, 27 C and 85 C and 1.08 V and 1.32 V the first figure stayed between 10.59 nA and 11.20 nA, cold lowest and hot highest. The excess comes from the stack devices, whose drains sit at 0.6 V while the diodes sit at one VGS. That is the stack-against-diode term of the peak error that the cell has to close.
+The quad testbench (`benches/quad.sp`) feeds IL and IR from VDD and holds the output at 0.6 V. At tt, 27 C on the schematic (`signoff sim signoff/primitives.toml quad --corner tt --schematic`) it printed 10.92 nA for IL = IR = 5 nA against 10 nA from the formula above, and 8.06 nA for 2.5 nA and 7.5 nA against 7.5 nA. Over every process at -40 C, 27 C and 85 C and 1.08 V and 1.32 V the first figure stayed between 10.59 nA and 11.20 nA, cold lowest and hot highest. The excess comes from the stack devices, whose drains sit at 0.6 V while the diodes sit at one VGS. That is the stack-against-diode term of the peak error that the cell has to close.
 
 ## Test instances
 
