@@ -23,14 +23,19 @@ venv: $(STAMP)
 
 layouts: $(STAMP)
 	$(PY) -m hohgrid.build
+	$(PY) -m hohgrid.sizing.netlist --out build/cell
 
 # copy the built netlists and schemas over the committed ones, after a change
 views: layouts
 	cp build/netlist/*.spice netlist/primitives/
+	cp build/cell/*.spice netlist/
 	cp build/schemas/*.json schemas/
 
 check-layout: layouts
 	$(PY) -m hohgrid.checks.layout build/gds/*.gds
+
+check-schematic: $(STAMP)
+	$(PY) -m hohgrid.checks.schematic
 
 check-nets: layouts
 	@for item in $(SINGLE_NET); do \
@@ -44,9 +49,9 @@ pytest: $(STAMP)
 signoff: layouts
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest check-layout check-nets signoff
+test: pytest check-layout check-schematic check-nets signoff
 
-check-schematic mc500 crossings datasheet:
+mc500 crossings datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

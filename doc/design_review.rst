@@ -51,8 +51,10 @@ are drawn.
      - MIR is drawn as a full copy of one input device.
      - Sizing test that holds the drain of MBH within 3 mV of the tail at
        m = 1.25 and m = 4, and the row ``peak_change``.
-     - Not built yet (``hohgrid:sizing:netlist``,
-       ``similarity:spec:peak_change``).
+     - Sizing test built (``tests/test_sizing_sim.py``): at tt, 27 C the
+       drain of MBH sits 0.81 mV and 1.18 mV from the tail at m = 1.25 and
+       m = 4 in variant A. The row ``peak_change`` is not built yet
+       (``similarity:spec:peak_change``).
    * - R3
      - medium
      - The port table promised an IOUT range of 0.35 V to VDD that no bench
@@ -72,7 +74,10 @@ are drawn.
        is the current that source delivers, in nA, as a positive number.
      - Row ``supply``, and one comparison at tt with the 125 nA hand budget
        of the architecture, section Budgets.
-     - Not built yet (``similarity:spec:supply``).
+     - The supply figure and its comparison are built in the sizing code:
+       variant A at tt, m = 4 draws 124.7 nA from the VDD source against the
+       125 nA budget (``tests/test_sizing_sim.py``, limit 5 %). The row is
+       not built yet (``similarity:spec:supply``).
    * - R5
      - low
      - Fault patches were planned under ``tests/faults/``, outside the two
@@ -97,8 +102,10 @@ are drawn.
      - Unit test of the relation with a 1 % top-source imbalance, in which
        the midpoint must move 1.47 times as far as the peak at m = 1.25.
        ``make mc500`` at any new widest setting.
-     - Not built yet (``hohgrid:sizing:relation``,
-       ``hohgrid:study:mc500``).
+     - The unit test is built (``tests/test_relation.py``, 1.49 at
+       m = 1.25 against the factor 1.47, with the change of IL + IR that the
+       imbalance brings). ``make mc500`` is not built yet
+       (``hohgrid:study:mc500``).
    * - R7
      - high
      - The CI budget had no run count, and its own table came to more than
@@ -145,7 +152,10 @@ are drawn.
        same pitches.
      - Row ``area`` after each layout change, and the sizing-code area
        against the bounding box of the layout at one point.
-     - Not built yet (``similarity:spec:area``).
+     - The sizing code computes the device area from rule pitches (780 um2
+       for variant A, 1032 um2 for variant B, rings and routing not
+       included). The row and the comparison with a layout are not built yet
+       (``similarity:spec:area``).
    * - R11
      - high
      - At fs, 85 C, 1.08 V the VDS of the input devices is the VSG of the
@@ -157,8 +167,10 @@ are drawn.
        0.15 Ix when hot and VSD(MPA) of at least VDsat + 2 VT when cold.
      - ``make crossings`` printing VDS(MI1) and VSD(MPA) at fs, 85 C, 1.08 V
        and at sf, -40 C, 1.08 V, and the asserts in the sizing code.
-     - Not built yet (``hohgrid:study:crossings``,
-       ``hohgrid:study:headroom``).
+     - The headroom asserts are built (``python -m hohgrid.sizing.report``).
+       Variant A holds both, variant B misses VSD(MPA) at sf, -40 C, 1.08 V by
+       0.1 mV and 8.7 mV (``doc/sizing.md``). ``make crossings`` is not built
+       yet (``hohgrid:study:crossings``, ``hohgrid:study:headroom``).
    * - R12
      - high
      - laygo2 writes its GDS through gdspy, which drops instance transforms,
@@ -221,8 +233,12 @@ are drawn.
        the corners and Ib settings that fails on sustained or excessive
        ringing.
      - That transient testbench.
-     - Not built yet, because the similarity cell does not exist
-       (``hohgrid:study:stability``).
+     - Confirmed on the schematic of variant B: without compensation the
+       output swings between 3 nA and 69 nA at tt, 27 C. Fixed in the
+       parameter set with MCC, a 10/10 pfet gate of about 0.8 pF at NS, after
+       which ``benches/study/loop_step.sh`` settles at every process at -40 C
+       and 85 C. The bench on the extracted cell with a ringing limit is not
+       built yet (``hohgrid:study:stability``).
    * - S2
      - not rated
      - Nothing limits Io far from the centre. In planning, variant B left 6 %
@@ -250,7 +266,7 @@ are drawn.
      - Not built yet, because the similarity cell does not exist
        (``hohgrid:view:datasheet``).
 
-The second review gave no severities, and none of its three cases has been
-simulated. They come from reading the plan and may turn out wrong once the cell
-exists. Until then each one is a rule that the part named in its pending row
-must follow when it is built.
+The second review gave no severities. Case S1 has since been simulated on the
+schematic of variant B and held. S2 and S3 come from reading the plan and may
+turn out wrong once the cell exists. Until then each one is a rule that the
+part named in its pending row must follow when it is built.

@@ -150,6 +150,106 @@ def offset(vin, ida, idb):
     return crossings[0] * 1e3
 
 
+# curve measures of the dc bench
+
+def _curve(x, y):
+    """x and y as lists of floats, refused unless x rises strictly and both are finite."""
+    try:
+        x = [float(value) for value in x]
+        y = [float(value) for value in y]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"x or y holds a value that is not a number ({error})") from None
+    if len(x) != len(y):
+        raise MeasureError(f"x and y differ in length ({len(x)}, {len(y)})")
+    if len(x) < 3:
+        raise MeasureError(f"{len(x)} point(s), at least three are needed")
+    for name, values in (("x", x), ("y", y)):
+        for index, value in enumerate(values):
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} at point {index} is {value}, not finite")
+    for index in range(1, len(x)):
+        if x[index] <= x[index - 1]:
+            raise MeasureError(f"x does not rise at point {index} ({x[index - 1]:g} to "
+                               f"{x[index]:g}), sort the sweep first")
+    return x, y
+
+
+def _top(x, y):
+    index = max(range(len(y)), key=y.__getitem__)
+    if index in (0, len(y) - 1):
+        return index, x[index], y[index]
+
+    # parabola through the largest sample and its neighbours, in Newton form
+    x0, x1, x2 = x[index - 1:index + 2]
+    y0, y1, y2 = y[index - 1:index + 2]
+    slope = (y1 - y0) / (x1 - x0)
+    curvature = ((y2 - y1) / (x2 - x1) - slope) / (x2 - x0)
+    if curvature >= 0:
+        return index, x1, y1
+    vertex = (x0 + x1) / 2 - slope / (2 * curvature)
+    return index, vertex, y0 + slope * (vertex - x0) + curvature * (vertex - x0) * (vertex - x1)
+
+
+def peak(x, y):
+    """(x, y) of the peak: the largest sample, refined by a parabola through it and
+    its neighbours unless it is the first or last point."""
+    x, y = _curve(x, y)
+    _, x_peak, y_peak = _top(x, y)
+    return x_peak, y_peak
+
+
+def half_max_crossings(x, y):
+    """x where y falls to half of its peak, (left, right), interpolated linearly."""
+    x, y = _curve(x, y)
+    index, x_peak, y_peak = _top(x, y)
+    if y_peak <= 0:
+        raise MeasureError(f"the peak is {y_peak:g}, not positive, so it has no half maximum")
+    half = y_peak / 2
+    if y[index] <= half:
+        raise MeasureError(f"the largest sample ({y[index]:g}) is at or below half of the "
+                           f"refined peak ({y_peak:g}), the sweep is too coarse there")
+
+    # walk out from the peak to the first sample at or below half
+    crossings = {}
+    for side, step, end in (("left", -1, -1), ("right", 1, len(y))):
+        inner = index
+        for outer in range(index + step, end, step):
+            if y[outer] <= half:
+                fraction = (y[inner] - half) / (y[inner] - y[outer])
+                crossings[side] = x[inner] + fraction * (x[outer] - x[inner])
+                break
+            inner = outer
+        else:
+            edge = x[0] if side == "left" else x[-1]
+            raise MeasureError(f"no half-maximum crossing on the {side} of the peak, y stays "
+                               f"above {half:g} from x = {x_peak:g} to {edge:g}")
+    return crossings["left"], crossings["right"]
+
+
+def centre(x, y):
+    left, right = half_max_crossings(x, y)
+    return (left + right) / 2
+
+
+def fwhm(x, y):
+    left, right = half_max_crossings(x, y)
+    return right - left
+
+
+def width_ratio(first, second):
+    """The larger of two widths over the smaller."""
+    widths = []
+    for name, value in (("first", first), ("second", second)):
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name} width {value!r} is not a number") from None
+        if not math.isfinite(number) or number <= 0:
+            raise MeasureError(f"{name} width {value!r} is not a positive number")
+        widths.append(number)
+    return max(widths) / min(widths)
+
+
 def run_offset(args):
     path = Path(args.file)
     signoff_dir = os.environ.get("SIGNOFF_DIR")

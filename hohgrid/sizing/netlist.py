@@ -1,0 +1,144 @@
+"""Parameter sets of the similarity cell and the netlists written from them."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+from typing import Dict, List, Literal
+
+from pydantic import BaseModel, ConfigDict, ValidationError, field_validator
+
+from hohgrid.primitives.base import DeviceParams
+from hohgrid.tech.sky130 import FLAVOURS, um_to_nm
+
+HERE = Path(__file__).resolve().parent
+VARIANTS = {"A": HERE / "variant_a.toml", "B": HERE / "variant_b.toml"}
+GENERATOR = "hohgrid.sizing.netlist"
+TERMINALS = ("d", "g", "s", "b")
+
+
+class SizingError(Exception):
+    pass
+
+
+class Device(BaseModel):
+    model_config = ConfigDict(extra="forbid", frozen=True)
+
+    name: str
+    role: str
+    model: Literal["nfet_01v8_lvt", "pfet_01v8_lvt"]
+    w: float
+    l: float
+    units: int
+    segments: int = 1
+    nets: Dict[str, str]
+
+    @field_validator("units")
+    @classmethod
+    def _units(cls, value):
+        if value < 1:
+            raise ValueError(f"units must be at least 1, got {value}")
+        return value
+
+    @field_validator("nets")
+    @classmethod
+    def _nets(cls, value):
+        if sorted(value) != sorted(TERMINALS) or not all(value.values()):
+            raise ValueError(f"nets must name d, g, s and b, got {value}")
+        return value
+
+    def sized(self):
+        # the primitives' own checks of W, L and the model bins
+        return DeviceParams(device=self.model, w=self.w, l=self.l, segments=self.segments)
+
+    @property
+    def polarity(self):
+        return FLAVOURS[self.model]["polarity"]
+
+
+class Cell(BaseModel):
+    model_config = ConfigDict(extra="forbid", frozen=True)
+
+    cell: str
+    variant: Literal["A", "B"]
+    ports: List[str]
+    a: int
+    devices: List[Device]
+    source: str
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise SizingError(f"{self.cell}: no device {name}")
+
+
+def load(path):
+    """Read one variant's parameter set, following its base file."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from error
+    devices = data.pop("device", [])
+    base = data.pop("base", None)
+    drop = data.pop("drop", [])
+    if base:
+        parent = load(path.parent / base)
+        missing = [name for name in drop if name not in {d.name for d in parent.devices}]
+        if missing:
+            raise SizingError(f"{path}: drop names devices the base lacks: {missing}")
+        kept = [d.model_dump() for d in parent.devices if d.name not in drop]
+        data = {"ports": parent.ports, "a": parent.a, **data}
+        devices = kept + devices
+    elif drop:
+        raise SizingError(f"{path}: drop without a base")
+    try:
+        cell = Cell(**data, devices=devices, source=path.name)
+        for device in cell.devices:
+            device.sized()
+    except ValidationError as error:
+        raise SizingError(f"{path}: {error}") from error
+    names = [device.name for device in cell.devices]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SizingError(f"{path}: devices named twice: {twice}")
+    return cell
+
+
+def subckt(cell):
+    """The cell's SPICE subcircuit. Each unit is an instance of its own, and a
+    device longer than one model bin is split into series segments."""
+    lines = [f"* {cell.cell}, written by {GENERATOR} from hohgrid/sizing/{cell.source}",
+             f".subckt {cell.cell} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        model = FLAVOURS[device.model]["model"]
+        nets = device.nets
+        length = um_to_nm(device.l) // device.segments / 1000
+        lines.append(f"* {device.name}: {device.role}")
+        for unit in range(1, device.units + 1):
+            name = f"X{device.name}_{unit}"
+            chain = [nets["s"]] + [f"{name}_n{k}" for k in range(1, device.segments)] + [nets["d"]]
+            for segment in range(device.segments):
+                suffix = f"_s{segment}" if device.segments > 1 else ""
+                lines.append(f"{name}{suffix} {chain[segment + 1]} {nets['g']} {chain[segment]} "
+                             f"{nets['b']} {model} W={device.w:g} L={length:g}")
+    lines.append(f".ends {cell.cell}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m hohgrid.sizing.netlist")
+    parser.add_argument("--out", default="netlist", type=Path)
+    args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
+    for variant, path in VARIANTS.items():
+        cell = load(path)
+        target = args.out / f"{cell.cell}.spice"
+        target.write_text(subckt(cell))
+        print(f"wrote {target} ({sum(d.units * d.segments for d in cell.devices)} devices)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

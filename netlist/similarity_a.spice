@@ -1,0 +1,57 @@
+* similarity_a, written by hohgrid.sizing.netlist from hohgrid/sizing/variant_a.toml
+.subckt similarity_a VDD VSS INP INN IB IX IOUT
+* MBD: IB diode
+XMBD_1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMBD_2 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MT: tail, Ib
+XMT_1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMT_2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MBH: Ib/2 replica
+XMBH_1 NBH IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MIR: replica leg on INN, a full copy of one input device
+XMIR_1 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMIR_2 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMIR_3 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMIR_4 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+* MXD: IX diode
+XMXD_1 IX IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMXD_2 IX IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXH: Ix/2 replica
+XMXH_1 PREF IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MPD: diode at PREF, (Ib + Ix)/2
+XMPD_1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+* MPA: top source, INP side
+XMPA_1 DA PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+* MPB: top source, INN side
+XMPB_1 DB PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+* MI1: input device, INP
+XMI1_1 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI1_2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI1_3 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI1_4 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+* MI2: input device, INN
+XMI2_1 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI2_2 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI2_3 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI2_4 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+* MFA: common-gate folding device, INP side, IL
+XMFA_1 NL TAIL DA VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4
+* MFB: common-gate folding device, INN side, IR
+XMFB_1 NR TAIL DB VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4
+* M3: correlator diode, IL
+XM3_1 NL NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* M4: correlator diode, IR
+XM4_1 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MC1: stack 1, top
+XMC1_1 IOUT NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC1_2 IOUT NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MC2: stack 1, bottom
+XMC2_1 N1 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC2_2 N1 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MC3: stack 2, top
+XMC3_1 IOUT NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC3_2 IOUT NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MC4: stack 2, bottom
+XMC4_1 N2 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC4_2 N2 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+.ends similarity_a

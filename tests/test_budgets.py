@@ -1,0 +1,163 @@
+"""Supply, offset and area budgets of both variants, from their parameter sets."""
+
+import math
+
+import pytest
+
+from hohgrid.sizing import budgets
+from hohgrid.sizing.netlist import VARIANTS, SizingError, load
+
+CELLS = {variant: load(path) for variant, path in VARIANTS.items()}
+
+
+def variant_file(tmp_path, base, body, name="cell.toml"):
+    """A parameter set that takes the committed variant as its base."""
+    (tmp_path / base.name).write_text(base.read_text())
+    if base == VARIANTS["B"]:
+        (tmp_path / VARIANTS["A"].name).write_text(VARIANTS["A"].read_text())
+    path = tmp_path / name
+    path.write_text(f'cell = "edited"\nvariant = "{"A" if base == VARIANTS["A"] else "B"}"\n'
+                    f'base = "{base.name}"\n{body}')
+    return load(path)
+
+
+# supply
+
+@pytest.mark.parametrize("variant, total", [("A", 125.0), ("B", 135.0)])
+def test_supply_at_m_4(variant, total):
+    supply = budgets.supply_na(CELLS[variant], budgets.IB_NA[4], budgets.IX_NA)
+    assert supply.total_na == pytest.approx(total)
+    assert supply.branches["top sources"] == pytest.approx(50.0)
+    assert ("loop branches" in supply.branches) == (variant == "B")
+
+
+def test_supply_at_the_widest_setting():
+    # 12.5 + 10 + 11.25 + 22.5, and 10 more for the loop
+    assert budgets.supply_na(CELLS["A"], 12.5, 10).total_na == pytest.approx(56.25)
+    assert budgets.supply_na(CELLS["B"], 12.5, 10).total_na == pytest.approx(66.25)
+
+
+@pytest.mark.parametrize("variant, device, purpose", [
+    ("A", "MPD", "PREF branch"), ("A", "MBD", "IB reference"), ("B", "MPB", "top sources"),
+    ("B", "MPS", "loop branches")])
+def test_supply_fails_without_a_device_it_counts(tmp_path, variant, device, purpose):
+    cell = variant_file(tmp_path, VARIANTS[variant], f'drop = ["{device}"]\n')
+    with pytest.raises(SizingError, match=f"no device {device}.*{purpose}"):
+        budgets.supply_na(cell, 40, 10)
+
+
+@pytest.mark.parametrize("ib, ix", [(-40, 10), (40, 0), ("abc", 10), (40, float("nan"))])
+def test_supply_refuses_bad_currents(ib, ix):
+    with pytest.raises(ValueError):
+        budgets.supply_na(CELLS["A"], ib, ix)
+
+
+# midpoint factor
+
+@pytest.mark.parametrize("m, factor", [(1.25, 1.47), (1.1, 1.70), (4, 1.03)])
+def test_midpoint_factor(m, factor):
+    assert budgets.midpoint_factor(m) == pytest.approx(factor, abs=0.005)
+
+
+@pytest.mark.parametrize("m", [1 / math.sqrt(2), 0.7, 0.0, -2.0, float("nan"), "abc"])
+def test_midpoint_factor_refuses_m_at_or_below_its_limit(m):
+    with pytest.raises(ValueError, match="^m = "):
+        budgets.midpoint_factor(m)
+
+
+def test_midpoint_factor_just_above_its_limit():
+    assert budgets.midpoint_factor(1 / math.sqrt(2) * 1.001) > 100
+
+
+# offset
+
+def test_offset_budget_by_hand_at_m_4():
+    # per device Avt/sqrt(W L units), a pair sqrt 2 of that
+    # input pair   5.5 / sqrt(2 x 2 x 4) x sqrt 2 = 1.9445 mV
+    # top sources  10.9 / sqrt(1 x 20) x sqrt 2 = 3.4469 mV, x 1.25 x 32/31 = 4.4476 mV
+    # correlator   5.5 / sqrt(4 x 8) x sqrt 2 = 1.375 mV, / 4 x 32/31 = 0.3548 mV
+    # sigma        sqrt(1.9445^2 + 4.4476^2 + 0.3548^2) = 4.8671 mV, 3 sigma 14.60 mV
+    offset = budgets.offset_budget_mv(CELLS["A"], 4)
+    assert offset.groups["input pair"] == pytest.approx(1.9445, abs=1e-4)
+    assert offset.groups["top sources"] == pytest.approx(4.4476, abs=1e-4)
+    assert offset.groups["correlator"] == pytest.approx(0.3548, abs=1e-4)
+    assert offset.sigma_mv == pytest.approx(4.8671, abs=1e-4)
+    assert offset.mean_3sigma_mv == pytest.approx(14.60, abs=0.01)
+
+
+def test_midpoint_factor_shows_in_the_offset_at_m_1_25():
+    # without the factor 1/0.68 the top sources give 3.4469 x 1.8 = 6.2044 mV
+    offset = budgets.offset_budget_mv(CELLS["A"], 1.25)
+    assert offset.midpoint_factor == pytest.approx(1 / 0.68)
+    assert offset.groups["top sources"] == pytest.approx(6.2044 / 0.68, abs=1e-3)
+    assert offset.groups["correlator"] == pytest.approx(1.375 / 1.25 / 0.68, abs=1e-3)
+    assert offset.groups["input pair"] == pytest.approx(1.9445, abs=1e-4)
+    assert offset.mean_3sigma_mv == pytest.approx(28.40, abs=0.01)
+
+
+def test_offset_budget_follows_the_kappa_ratio():
+    base = budgets.offset_budget_mv(CELLS["A"], 2)
+    faster = budgets.offset_budget_mv(CELLS["A"], 2, kappa_n=0.6, kappa_p=0.8)
+    assert faster.groups["top sources"] == pytest.approx(base.groups["top sources"] * 0.8 / 0.6)
+    assert faster.groups["input pair"] == pytest.approx(base.groups["input pair"])
+
+
+@pytest.mark.parametrize("options", [{"kappa_n": "abc"}, {"kappa_p": 0.0}, {"kappa_n": 1.5},
+                                     {"kappa_p": float("nan")}, {"avt_n": -5.5},
+                                     {"avt_p": "abc"}])
+def test_offset_budget_refuses_garbled_options(options):
+    with pytest.raises(ValueError):
+        budgets.offset_budget_mv(CELLS["A"], 1.25, **options)
+
+
+def test_offset_budget_fails_without_the_top_sources(tmp_path):
+    cell = variant_file(tmp_path, VARIANTS["A"], 'drop = ["MPA"]\n')
+    with pytest.raises(SizingError, match="no device MPA"):
+        budgets.offset_budget_mv(cell, 1.25)
+
+
+# area
+
+def test_area_of_single_devices_by_hand():
+    area = budgets.area_um2(CELLS["A"])
+    assert area.devices["MI1"] == pytest.approx(4 * (2 + 0.28) * (2 + 0.78))
+    assert area.devices["MPD"] == pytest.approx((20 + 0.28) * (1 + 0.78))
+    assert area.devices["MC1"] == pytest.approx(2 * (8 + 0.28) * (4 + 0.78))
+
+
+def test_segmented_device_counts_every_segment(tmp_path):
+    body = ('drop = ["MPD"]\n\n[[device]]\nname = "MPD"\nrole = "diode at PREF"\n'
+            'model = "pfet_01v8_lvt"\nw = 1\nl = 40\nunits = 1\nsegments = 2\n'
+            'nets = {d = "PREF", g = "PREF", s = "VDD", b = "VDD"}\n')
+    cell = variant_file(tmp_path, VARIANTS["A"], body)
+    area = budgets.area_um2(cell)
+    assert area.devices["MPD"] == pytest.approx(2 * (20 + 0.28) * (1 + 0.78))
+    assert area.total_um2 - budgets.area_um2(CELLS["A"]).total_um2 == pytest.approx(
+        (20 + 0.28) * (1 + 0.78))
+
+
+def test_area_total_of_a_by_hand():
+    units = (8 * (8 + 0.28) * (2 + 0.78)      # 2/8 nfet: MBD, MT, MBH, MXD, MXH
+             + 12 * (2 + 0.28) * (2 + 0.78)   # 2/2 nfet: MIR, MI1, MI2
+             + 3 * (20 + 0.28) * (1 + 0.78)   # 1/20 pfet: MPD, MPA, MPB
+             + 2 * (4 + 0.28) * (1 + 0.78)    # 1/4 pfet: MFA, MFB
+             + 10 * (8 + 0.28) * (4 + 0.78))  # 4/8 nfet: M3, M4, MC1 to MC4
+    area = budgets.area_um2(CELLS["A"])
+    assert area.total_um2 == pytest.approx(units)
+    assert area.total_um2 == pytest.approx(sum(area.devices.values()))
+
+
+@pytest.mark.parametrize("variant", ["A", "B"])
+def test_area_totals_beside_the_architecture(variant):
+    # the architecture's 1750 um2 for variant A also holds dummies, rings, taps and
+    # routing, so the device sum is only printed beside it
+    total = budgets.area_um2(CELLS[variant]).total_um2
+    assert 0 < total < 1750
+    print(f"variant {variant}: {total:.0f} um2 of devices, about 1750 um2 drawn for variant A")
+
+
+def test_area_of_b_is_a_plus_its_loop_devices():
+    a, b = (budgets.area_um2(CELLS[variant]) for variant in "AB")
+    loop = (2 * (20 + 0.28) * (1 + 0.78)      # MPX, MPS
+            + 3 * (8 + 0.28) * (2 + 0.78))    # MS3, MS4, ML
+    assert b.total_um2 - a.total_um2 == pytest.approx(loop)

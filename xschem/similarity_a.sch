@@ -1,0 +1,442 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ports} -560 -1030 0 0 0.5 0.5 {}
+T {similarity cell, variant A (open loop)} -560 -1150 0 0 0.8 0.8 {}
+T {PMOS mirror} -60 -1030 0 0 0.5 0.5 {}
+T {input pair} -60 -680 0 0 0.5 0.5 {}
+T {folding devices, gates on the tail} 640 -680 0 0 0.5 0.5 {}
+T {IB input and the tail} -60 -330 0 0 0.5 0.5 {}
+T {IX input} 940 -330 0 0 0.5 0.5 {}
+T {correlator} -60 20 0 0 0.5 0.5 {}
+N 20 -950 20 -930 {lab=VDD}
+N 20 -870 20 -850 {lab=PREF}
+N 20 -900 50 -900 {lab=VDD}
+N -40 -900 -20 -900 {lab=PREF}
+N -40 -900 -40 -850 {lab=PREF}
+N -40 -850 20 -850 {lab=PREF}
+N 240 -950 240 -930 {lab=VDD}
+N 240 -870 240 -850 {lab=DA}
+N 240 -900 270 -900 {lab=VDD}
+N 180 -900 200 -900 {lab=PREF}
+N 460 -950 460 -930 {lab=VDD}
+N 460 -870 460 -850 {lab=DB}
+N 460 -900 490 -900 {lab=VDD}
+N 400 -900 420 -900 {lab=PREF}
+N 20 -600 20 -580 {lab=DA}
+N 20 -520 20 -500 {lab=TAIL}
+N 20 -550 50 -550 {lab=VSS}
+N -40 -550 -20 -550 {lab=INP}
+N 240 -600 240 -580 {lab=DB}
+N 240 -520 240 -500 {lab=TAIL}
+N 240 -550 270 -550 {lab=VSS}
+N 180 -550 200 -550 {lab=INN}
+N 720 -600 720 -580 {lab=DA}
+N 720 -520 720 -500 {lab=NL}
+N 720 -550 750 -550 {lab=VDD}
+N 660 -550 680 -550 {lab=TAIL}
+N 940 -600 940 -580 {lab=DB}
+N 940 -520 940 -500 {lab=NR}
+N 940 -550 970 -550 {lab=VDD}
+N 880 -550 900 -550 {lab=TAIL}
+N 20 -250 20 -230 {lab=IB}
+N 20 -170 20 -150 {lab=VSS}
+N 20 -200 50 -200 {lab=VSS}
+N -40 -200 -20 -200 {lab=IB}
+N -40 -250 -40 -200 {lab=IB}
+N -40 -250 20 -250 {lab=IB}
+N 240 -250 240 -230 {lab=TAIL}
+N 240 -170 240 -150 {lab=VSS}
+N 240 -200 270 -200 {lab=VSS}
+N 180 -200 200 -200 {lab=IB}
+N 460 -250 460 -230 {lab=NBH}
+N 460 -170 460 -150 {lab=VSS}
+N 460 -200 490 -200 {lab=VSS}
+N 400 -200 420 -200 {lab=IB}
+N 680 -250 680 -230 {lab=PREF}
+N 680 -170 680 -150 {lab=NBH}
+N 680 -200 710 -200 {lab=VSS}
+N 620 -200 640 -200 {lab=INN}
+N 1020 -250 1020 -230 {lab=IX}
+N 1020 -170 1020 -150 {lab=VSS}
+N 1020 -200 1050 -200 {lab=VSS}
+N 960 -200 980 -200 {lab=IX}
+N 960 -250 960 -200 {lab=IX}
+N 960 -250 1020 -250 {lab=IX}
+N 1240 -250 1240 -230 {lab=PREF}
+N 1240 -170 1240 -150 {lab=VSS}
+N 1240 -200 1270 -200 {lab=VSS}
+N 1180 -200 1200 -200 {lab=IX}
+N 20 100 20 120 {lab=NL}
+N 20 180 20 200 {lab=VSS}
+N 20 150 50 150 {lab=VSS}
+N -40 150 -20 150 {lab=NL}
+N -40 100 -40 150 {lab=NL}
+N -40 100 20 100 {lab=NL}
+N 240 100 240 120 {lab=NR}
+N 240 180 240 200 {lab=VSS}
+N 240 150 270 150 {lab=VSS}
+N 180 150 200 150 {lab=NR}
+N 180 100 180 150 {lab=NR}
+N 180 100 240 100 {lab=NR}
+N 460 100 460 120 {lab=IOUT}
+N 460 180 460 220 {lab=N1}
+N 460 220 460 260 {lab=N1}
+N 460 320 460 340 {lab=VSS}
+N 460 150 490 150 {lab=VSS}
+N 400 150 420 150 {lab=NL}
+N 460 290 490 290 {lab=VSS}
+N 400 290 420 290 {lab=NR}
+N 680 100 680 120 {lab=IOUT}
+N 680 180 680 220 {lab=N2}
+N 680 220 680 260 {lab=N2}
+N 680 320 680 340 {lab=VSS}
+N 680 150 710 150 {lab=VSS}
+N 620 150 640 150 {lab=NR}
+N 680 290 710 290 {lab=VSS}
+N 620 290 640 290 {lab=NL}
+C {devices/iopin.sym} -500 -900 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -500 -860 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -480 -820 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -480 -780 0 0 {name=p4 lab=INN}
+C {devices/ipin.sym} -480 -740 0 0 {name=p5 lab=IB}
+C {devices/ipin.sym} -480 -700 0 0 {name=p6 lab=IX}
+C {devices/opin.sym} -500 -660 0 0 {name=p7 lab=IOUT}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=MPD
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -950 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 20 -850 0 1 {name=l2 lab=PREF}
+C {devices/lab_pin.sym} 50 -900 0 1 {name=l3 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -900 0 0 {name=MPA
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 -950 0 1 {name=l4 lab=VDD}
+C {devices/lab_pin.sym} 240 -850 0 1 {name=l5 lab=DA}
+C {devices/lab_pin.sym} 270 -900 0 1 {name=l6 lab=VDD}
+C {devices/lab_pin.sym} 180 -900 0 0 {name=l7 lab=PREF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -900 0 0 {name=MPB
+W=1
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 -950 0 1 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} 460 -850 0 1 {name=l9 lab=DB}
+C {devices/lab_pin.sym} 490 -900 0 1 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 400 -900 0 0 {name=l11 lab=PREF}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -550 0 0 {name=MI1[4:1]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l12 lab=DA}
+C {devices/lab_pin.sym} 20 -500 0 1 {name=l13 lab=TAIL}
+C {devices/lab_pin.sym} 50 -550 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} -40 -550 0 0 {name=l15 lab=INP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -550 0 0 {name=MI2[4:1]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 -600 0 1 {name=l16 lab=DB}
+C {devices/lab_pin.sym} 240 -500 0 1 {name=l17 lab=TAIL}
+C {devices/lab_pin.sym} 270 -550 0 1 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 180 -550 0 0 {name=l19 lab=INN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -550 0 0 {name=MFA
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -600 0 1 {name=l20 lab=DA}
+C {devices/lab_pin.sym} 720 -500 0 1 {name=l21 lab=NL}
+C {devices/lab_pin.sym} 750 -550 0 1 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 660 -550 0 0 {name=l23 lab=TAIL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -550 0 0 {name=MFB
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 940 -600 0 1 {name=l24 lab=DB}
+C {devices/lab_pin.sym} 940 -500 0 1 {name=l25 lab=NR}
+C {devices/lab_pin.sym} 970 -550 0 1 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 880 -550 0 0 {name=l27 lab=TAIL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MBD[2:1]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l28 lab=IB}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 50 -200 0 1 {name=l30 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -200 0 0 {name=MT[2:1]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 -250 0 1 {name=l31 lab=TAIL}
+C {devices/lab_pin.sym} 240 -150 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 270 -200 0 1 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l34 lab=IB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -200 0 0 {name=MBH
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 -250 0 1 {name=l35 lab=NBH}
+C {devices/lab_pin.sym} 460 -150 0 1 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 490 -200 0 1 {name=l37 lab=VSS}
+C {devices/lab_pin.sym} 400 -200 0 0 {name=l38 lab=IB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -200 0 0 {name=MIR[4:1]
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 -250 0 1 {name=l39 lab=PREF}
+C {devices/lab_pin.sym} 680 -150 0 1 {name=l40 lab=NBH}
+C {devices/lab_pin.sym} 710 -200 0 1 {name=l41 lab=VSS}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l42 lab=INN}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MXD[2:1]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -250 0 1 {name=l43 lab=IX}
+C {devices/lab_pin.sym} 1020 -150 0 1 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 1050 -200 0 1 {name=l45 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 -200 0 0 {name=MXH
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 -250 0 1 {name=l46 lab=PREF}
+C {devices/lab_pin.sym} 1240 -150 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 1270 -200 0 1 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l49 lab=IX}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=M3
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l50 lab=NL}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 50 150 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 150 0 0 {name=M4
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 100 0 1 {name=l53 lab=NR}
+C {devices/lab_pin.sym} 240 200 0 1 {name=l54 lab=VSS}
+C {devices/lab_pin.sym} 270 150 0 1 {name=l55 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 150 0 0 {name=MC1[2:1]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 290 0 0 {name=MC2[2:1]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 100 0 1 {name=l56 lab=IOUT}
+C {devices/lab_pin.sym} 460 220 0 0 {name=l57 lab=N1}
+C {devices/lab_pin.sym} 460 340 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 490 150 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 400 150 0 0 {name=l60 lab=NL}
+C {devices/lab_pin.sym} 490 290 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l62 lab=NR}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 150 0 0 {name=MC3[2:1]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 290 0 0 {name=MC4[2:1]
+W=4
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 100 0 1 {name=l63 lab=IOUT}
+C {devices/lab_pin.sym} 680 220 0 0 {name=l64 lab=N2}
+C {devices/lab_pin.sym} 680 340 0 1 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 710 150 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l67 lab=NR}
+C {devices/lab_pin.sym} 710 290 0 1 {name=l68 lab=VSS}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l69 lab=NL}

@@ -9,11 +9,11 @@ On a fresh machine two commands do all the set-up:
 | command | does |
 |---|---|
 | `make` | makes the virtual environment `.venv`, installs the package into it, then writes every netlist and draws every test instance into `build/` |
-| `make test` | pytest, then the guard-ring and dummy check and the stand-in net check of the taps and rings, then sign-off of every configuration |
+| `make test` | pytest, the guard-ring and dummy check, the schematic check, the stand-in net check of the taps and rings, then sign-off of every configuration |
 
 Nothing has to be installed by hand. The Makefile creates `.venv` with `python3 -m venv` (Python 3.11 or newer) and installs `hohgrid` with its dependencies from PyPI. Note that laygo2 0.6.9 imports numpy, matplotlib and PyYAML without declaring them, so `pyproject.toml` lists all three.
 
-The project needs these tools on the PATH: `signoff`, Magic, Netgen, ngspice and KLayout, with the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the PATH: `signoff`, Magic, Netgen, ngspice, xschem and KLayout, with the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Layout path
 
@@ -55,16 +55,21 @@ The benches are ngspice decks in `benches/`. `mirror.sp` and `cascode.sp` print 
 
 Sign-off's LVS refuses a cell that holds no device, so the taps and rings have `tool:` rows in `signoff/pending`, and `make check-nets` stands in for them: the drawn conductors must form exactly one net, labelled with the port, with no gate.
 
+## Similarity cell sizing
+
+The similarity cell is sized in `hohgrid/sizing/`, one TOML parameter set for each variant of the sum (`variant_a.toml`, open loop, and `variant_b.toml`, held sum). `python -m hohgrid.sizing.netlist` writes them to `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, and `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch` and `xschem/similarity_b.sch` with xschem and compares each with its netlist in netgen, once with the kit's setup and once unit by unit with no tolerance on W and L. `python -m hohgrid.sizing.report` prints the budgets of both variants from hand calculation and ngspice, and `doc/sizing.md` explains them.
+
 ## Folders
 
 | folder | contents |
 |---|---|
-| `hohgrid/` | the package: `tech/`, `primitives/`, `checks/`, `measure.py`, `export.py`, `build.py` |
-| `netlist/` | subcircuits written by the generators, committed with a line naming their generator |
+| `hohgrid/` | the package: `tech/`, `primitives/`, `sizing/`, `checks/`, `measure.py`, `export.py`, `build.py` |
+| `netlist/` | subcircuits written by the generators and the sizing code, committed with a line naming their generator |
+| `xschem/` | schematics of the two variants and the cell symbol |
 | `schemas/` | JSON Schema of every parameter model, written by `hohgrid.build` |
-| `benches/` | ngspice decks, whose post scripts are in `hohgrid/measure.py` |
+| `benches/` | ngspice decks, whose post scripts are in `hohgrid/measure.py`, and `study/` scripts run outside CI |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs we write and `tests/fixtures/` for files from elsewhere |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes (`primitives.md`, `sizing.md`) and the design review table |
 
 Built files go to `build/` and are never committed.
