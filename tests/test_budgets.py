@@ -159,5 +159,6 @@ def test_area_totals_beside_the_architecture(variant):
 def test_area_of_b_is_a_plus_its_loop_devices():
     a, b = (budgets.area_um2(CELLS[variant]) for variant in "AB")
     loop = (2 * (20 + 0.28) * (1 + 0.78)      # MPX, MPS
-            + 3 * (8 + 0.28) * (2 + 0.78))    # MS3, MS4, ML
+            + 3 * (8 + 0.28) * (2 + 0.78)     # MS3, MS4, ML
+            + (10 + 0.28) * (10 + 0.78))      # MCC
     assert b.total_um2 - a.total_um2 == pytest.approx(loop)

@@ -30,7 +30,8 @@ XSCHEM_BANNER = re.compile(
     r"Using run time directory XSCHEM_SHAREDIR = .*"
     r"|Sourcing .* init file"
     r"|open_pdks installation: using .*"
-    r"|SKYWATER_(MODELS|STDCELLS): .*")
+    r"|SKYWATER_(MODELS|STDCELLS): .*"
+    r"|Created .*/home/\.xschem dir with template xschemrc")
 
 NETGEN_TROUBLE = re.compile(r"^Error|errors reading|Cannot|does not exist|No cells in queue"
                             r"|same netlist", re.MULTILINE)
@@ -227,9 +228,9 @@ def tool(name):
     return path
 
 
-def run_tool(command, cwd, log):
+def run_tool(command, cwd, log, env=None):
     try:
-        result = subprocess.run(command, cwd=cwd, stdin=subprocess.DEVNULL,
+        result = subprocess.run(command, cwd=cwd, stdin=subprocess.DEVNULL, env=env,
                                 capture_output=True, text=True, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise CheckError(f"{Path(command[0]).name} did not finish within {TIMEOUT} s") from None
@@ -253,7 +254,13 @@ def netlist_schematic(schematic, run):
                "--tcl", "set lvs_netlist 1",
                "--netlist_path", str(run), "--netlist_filename", target.name,
                str(schematic.resolve())]
-    status, output = run_tool(command, run, run / "xschem.log")
+    # xschem keeps its own files under HOME, so it gets a fresh one in the run folder,
+    # where it announces the .xschem folder it makes
+    home = run / "home"
+    shutil.rmtree(home, ignore_errors=True)
+    home.mkdir()
+    status, output = run_tool(command, run, run / "xschem.log",
+                              env={**os.environ, "HOME": str(home)})
 
     # xschem exits 0 on a garbled file, so anything it says beyond its banner fails
     complaints = [line.strip() for line in output.splitlines()

@@ -50,11 +50,14 @@ The table is the output of `python -m hohgrid.sizing.report` on the committed pa
 | V(NBH) - V(TAIL) at m = 4 (mV) | -1.18 | -1.27 | tt 27 C |
 | peak / Ix at m = 1.25 | 1.177 | 1.356 | tt 27 C |
 | half-maximum width at m = 1.25 (mV) | 91.1 | 112.3 | tt 27 C |
+| Io at Vin = -200 mV, +200 mV over the peak at m = 1.25 (%) | 0.1, 0.1 | 4.3, 0.1 | tt 27 C |
 | peak / Ix at m = 2 | 1.169 | 1.356 | tt 27 C |
 | half-maximum width at m = 2 (mV) | 53.5 | 63.3 | tt 27 C |
+| Io at Vin = -200 mV, +200 mV over the peak at m = 2 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
 | peak change, m = 2 against 1.25 (%) | -0.65 | -0.01 | tt 27 C |
 | peak / Ix at m = 4 | 1.152 | 1.356 | tt 27 C |
 | half-maximum width at m = 4 (mV) | 27.2 | 32.0 | tt 27 C |
+| Io at Vin = -200 mV, +200 mV over the peak at m = 4 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
 | peak change, m = 4 against 1.25 (%) | -2.16 | -0.02 | tt 27 C |
 | width ratio, m = 1.25 over 4 | 3.35 | 3.51 | tt 27 C (ideal 3.59) |
 | VDS(MI1) at m = 1.25 (mV, at least 123.5) | 153.1 | 150.4 | fs 85 C 1.08 V |
@@ -68,5 +71,6 @@ The headroom figures follow the architecture. VDS(MI1) is read on a sweep where 
 
 - The hand budget of the centre offset at m = 1.25 is 28.4 mV (mean + 3 sigma) for both variants, against 15 mV in the `offset_wide` row. The top sources dominate it with 9.1 mV of sigma, from 10.9 mV um over the 20 um2 of each 1/20 pfet, times 1 + 1/m and the midpoint factor 1.47. The planning runs of the architecture gave 12.4 mV for the same sizes, so either the kit's mismatch of long pfets does not scale as 1/sqrt(WL) or the budget is pessimistic. The mc bench has to decide, and until then the top sources are the first place to spend area. At m = 4 the budget gives 14.6 mV, just inside the limit. The budget does not yet count the loop devices of variant B.
 - The peak sits 15 % to 18 % above Ix in variant A and 36 % above in variant B at tt, against the 10 % of the `peak_error` row. In variant B the sense copies carry 0.445 of the diode current instead of 0.5, because a 2 um device is not half of a 4 um one, and MXH sees V(PX) instead of the VGS of its diode. In variant A the Ix/2 replica MXH sees V(PREF). In both, the quad adds about 9 %, because its output sits at 0.6 V while the diodes sit at one VGS (see the quad testbench in Primitives).
+- Variant B leaves 4.3 % of its peak at Vin = -200 mV at m = 1.25, where the relation gives zero, while variant A leaves 0.1 %. This is case 2 of the second review: the loop raises the top sources when one folded current is clamped.
 - VSD(MPA) at sf, -40 C, 1.08 V is short by 0.1 mV at m = 1.25 and by 8.7 mV at m = 4 in variant B, whose PREF sits lower because the loop device carries more than Ix/2. Variant A holds with 11.7 mV and 8.9 mV to spare.
 - Variant B needs 138.5 nA at m = 4, 3.5 nA over its hand budget because the loop raises the top sources, but inside the 150 nA of the `supply` row.
