@@ -52,7 +52,7 @@ are drawn.
      - Sizing test that holds the drain of MBH within 3 mV of the tail at
        m = 1.25 and m = 4, and the row ``peak_change``.
      - Sizing test built (``tests/test_sizing_sim.py``): at tt, 27 C the
-       drain of MBH sits 0.81 mV and 1.18 mV from the tail at m = 1.25 and
+       drain of MBH sits 0.76 mV and 1.14 mV from the tail at m = 1.25 and
        m = 4 in variant A. The row ``peak_change`` is not built yet
        (``similarity:spec:peak_change``).
    * - R3
@@ -75,7 +75,7 @@ are drawn.
      - Row ``supply``, and one comparison at tt with the 125 nA hand budget
        of the architecture, section Budgets.
      - The supply figure and its comparison are built in the sizing code:
-       variant A at tt, m = 4 draws 124.7 nA from the VDD source against the
+       variant A at tt, m = 4 draws 123.6 nA from the VDD source against the
        125 nA budget (``tests/test_sizing_sim.py``, limit 5 %). The row is
        not built yet (``similarity:spec:supply``).
    * - R5
@@ -152,8 +152,8 @@ are drawn.
        same pitches.
      - Row ``area`` after each layout change, and the sizing-code area
        against the bounding box of the layout at one point.
-     - The sizing code computes the device area from rule pitches (780 um2
-       for variant A, 1032 um2 for variant B, rings and routing not
+     - The sizing code computes the device area from rule pitches (895 um2
+       for variant A, 1311 um2 for variant B, rings and routing not
        included). The row and the comparison with a layout are not built yet
        (``similarity:spec:area``).
    * - R11
@@ -168,8 +168,8 @@ are drawn.
      - ``make crossings`` printing VDS(MI1) and VSD(MPA) at fs, 85 C, 1.08 V
        and at sf, -40 C, 1.08 V, and the asserts in the sizing code.
      - The headroom asserts are built (``python -m hohgrid.sizing.report``).
-       Variant A holds both, variant B misses VSD(MPA) at sf, -40 C, 1.08 V by
-       0.1 mV and 8.7 mV (``doc/sizing.md``). ``make crossings`` is not built
+       Variant A holds both, variant B misses VSD(MPA) at sf, -40 C, 1.08 V
+       and m = 4 by 1.0 mV (``doc/sizing.md``). ``make crossings`` is not built
        yet (``hohgrid:study:crossings``, ``hohgrid:study:headroom``).
    * - R12
      - high
@@ -234,10 +234,9 @@ are drawn.
        ringing.
      - That transient testbench.
      - Confirmed on the schematic of variant B: without compensation the
-       output swings between 3 nA and 69 nA at tt, 27 C. Fixed in the
-       parameter set with MCC, a 10/10 pfet gate of about 0.8 pF at NS, after
-       which ``benches/study/loop_step.sh`` settles at every process at -40 C
-       and 85 C. The bench on the extracted cell with a ringing limit is not
+       output of the planned circuit swings between 3 nA and 69 nA at tt,
+       27 C. Fixed in the parameter set with MCC, a 10/10 pfet gate of about
+       0.8 pF at NS, after which ``benches/study/loop_step.sh`` settles. The bench on the extracted cell with a ringing limit is not
        built yet (``hohgrid:study:stability``).
    * - S2
      - not rated
@@ -250,7 +249,12 @@ are drawn.
        figure before it is chosen.
      - The dc bench with that limit, applied in the comparison of the
        variants.
-     - Not built yet, because the similarity cell does not exist
+     - Confirmed on the schematic: the planned variant B left 4.3 % of its
+       peak at -200 mV (tt, m = 1.25), and a later set with the loop device
+       alone at PREF stuck at 93 % at +200 mV (sf, -40 C, 1.08 V). Fixed by a
+       limit device under the loop device, after which the largest tail over
+       45 corners is 1.3 % (``python -m hohgrid.sizing.corners``). The dc
+       bench and the project limit are not built yet
        (``hohgrid:sizing:variants``).
    * - S3
      - not rated
@@ -266,7 +270,7 @@ are drawn.
      - Not built yet, because the similarity cell does not exist
        (``hohgrid:view:datasheet``).
 
-The second review gave no severities. Case S1 has since been simulated on the
-schematic of variant B and held. S2 and S3 come from reading the plan and may
-turn out wrong once the cell exists. Until then each one is a rule that the
+The second review gave no severities. Cases S1 and S2 have since been
+simulated on the schematic of variant B and held. S3 comes from reading the
+plan and may turn out wrong once the cell exists. Until then each one is a rule that the
 part named in its pending row must follow when it is built.

@@ -13,11 +13,16 @@ XMIR_1 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 XMIR_2 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 XMIR_3 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 XMIR_4 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-* MXD: IX diode
-XMXD_1 IX IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-XMXD_2 IX IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-* MXH: Ix/2 replica
-XMXH_1 PREF IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXD: IX diode, under its cascode diode
+XMXD_1 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMXD_2 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXC: IX cascode diode, stacked on MXD
+XMXC_1 IX IX NXD VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMXC_2 IX IX NXD VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXH: Ix/2 replica, sinks from PREF through its cascode
+XMXH_1 NXH NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXHC: cascode of the Ix/2 replica
+XMXHC_1 PREF IX NXH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MPD: diode at PREF, (Ib + Ix)/2
 XMPD_1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 * MPA: top source, INP side
@@ -43,14 +48,17 @@ XM3_1 NL NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * M4: correlator diode, IR
 XM4_1 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * MC1: stack 1, top
-XMC1_1 IOUT NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
-XMC1_2 IOUT NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC1_1 NO NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC1_2 NO NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * MC2: stack 1, bottom
 XMC2_1 N1 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XMC2_2 N1 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * MC3: stack 2, top
-XMC3_1 IOUT NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
-XMC3_2 IOUT NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC3_1 NO NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC3_2 NO NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MCO: output cascode, holds the stacks near the diode voltage
+XMCO_1 IOUT IX NO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMCO_2 IOUT IX NO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MC4: stack 2, bottom
 XMC4_1 N2 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XMC4_2 N2 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8

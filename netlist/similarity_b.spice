@@ -13,9 +13,12 @@ XMIR_1 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 XMIR_2 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 XMIR_3 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 XMIR_4 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-* MXD: IX diode
-XMXD_1 IX IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-XMXD_2 IX IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXD: IX diode, under its cascode diode
+XMXD_1 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMXD_2 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXC: IX cascode diode, stacked on MXD
+XMXC_1 IX IX NXD VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMXC_2 IX IX NXD VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MPD: diode at PREF, (Ib + Ix)/2
 XMPD_1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 * MPA: top source, INP side
@@ -41,29 +44,42 @@ XM3_1 NL NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * M4: correlator diode, IR
 XM4_1 NR NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * MC1: stack 1, top
-XMC1_1 IOUT NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
-XMC1_2 IOUT NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC1_1 NO NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC1_2 NO NL N1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * MC2: stack 1, bottom
 XMC2_1 N1 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XMC2_2 N1 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * MC3: stack 2, top
-XMC3_1 IOUT NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
-XMC3_2 IOUT NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC3_1 NO NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMC3_2 NO NR N2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MCO: output cascode, holds the stacks near the diode voltage
+XMCO_1 IOUT IX NO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMCO_2 IOUT IX NO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MC4: stack 2, bottom
 XMC4_1 N2 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XMC4_2 N2 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
-* MXH: Ix/2 replica, feeds the PMOS diode at PX
-XMXH_1 PX IX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXH: Ix/2 replica, feeds the PMOS diode at PX through its cascode
+XMXH_1 NXH NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MXHC: cascode of the Ix/2 replica
+XMXHC_1 PX IX NXH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MPX: PMOS diode at PX, Ix/2
 XMPX_1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 * MPS: PMOS Ix/2 source into NS
 XMPS_1 NS PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
-* MS3: sense copy of M3 at half width, IL/2
-XMS3_1 NS NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-* MS4: sense copy of M4 at half width, IR/2
-XMS4_1 NS NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-* ML: loop device, sinks the Ix/2 part of PREF
-XML_1 PREF NS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MS3: sense copy of M3, half the current as two M3 units in series, IL/2
+XMS3_1_s0 XMS3_1_n1 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMS3_1_s1 NS NL XMS3_1_n1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MS4: sense copy of M4, half the current as two M4 units in series, IR/2
+XMS4_1_s0 XMS4_1_n1 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+XMS4_1_s1 NS NR XMS4_1_n1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MXF: fixed part of the PREF sink, 0.6 of Ix/2
+XMXF_1 NXF NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=8
+* MXFC: cascode of the fixed part
+XMXFC_1 PREF IX NXF VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=8
+* ML: loop device, steers the rest of the PREF sink
+XML_1 PREF NS NLL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MLL: limit of the loop device, at most 0.8 of Ix/2
+XMLL_1 NLL NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.6 L=8
 * MCC: compensation capacitor at NS, gate to VDD
 XMCC_1 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10
 .ends similarity_b

@@ -137,7 +137,7 @@ def test_segmented_device_counts_every_segment(tmp_path):
 
 
 def test_area_total_of_a_by_hand():
-    units = (8 * (8 + 0.28) * (2 + 0.78)      # 2/8 nfet: MBD, MT, MBH, MXD, MXH
+    units = (13 * (8 + 0.28) * (2 + 0.78)     # 2/8 nfet: MBD, MT, MBH, MXD, MXC, MXH, MXHC, MCO
              + 12 * (2 + 0.28) * (2 + 0.78)   # 2/2 nfet: MIR, MI1, MI2
              + 3 * (20 + 0.28) * (1 + 0.78)   # 1/20 pfet: MPD, MPA, MPB
              + 2 * (4 + 0.28) * (1 + 0.78)    # 1/4 pfet: MFA, MFB
@@ -158,7 +158,11 @@ def test_area_totals_beside_the_architecture(variant):
 
 def test_area_of_b_is_a_plus_its_loop_devices():
     a, b = (budgets.area_um2(CELLS[variant]) for variant in "AB")
+    # MXH and MXHC move from PREF to PX at the same size
     loop = (2 * (20 + 0.28) * (1 + 0.78)      # MPX, MPS
-            + 3 * (8 + 0.28) * (2 + 0.78)     # MS3, MS4, ML
+            + 4 * (8 + 0.28) * (4 + 0.78)     # MS3, MS4, two 4/8 segments each
+            + 2 * (8 + 0.28) * (1.2 + 0.78)   # MXF, MXFC
+            + (8 + 0.28) * (2 + 0.78)         # ML
+            + (8 + 0.28) * (1.6 + 0.78)       # MLL
             + (10 + 0.28) * (10 + 0.78))      # MCC
     assert b.total_um2 - a.total_um2 == pytest.approx(loop)

@@ -38,9 +38,10 @@ def test_mir_is_a_full_copy_of_one_input_device():
 
 def test_variant_b_replaces_the_ix_replica_with_the_loop():
     a, b = load(VARIANTS["A"]), load(VARIANTS["B"])
-    assert a.device("MXH").nets["d"] == "PREF"
-    assert b.device("MXH").nets["d"] == "PX"
+    assert a.device("MXHC").nets["d"] == "PREF"
+    assert b.device("MXHC").nets["d"] == "PX"
     assert b.device("ML").nets["d"] == "PREF"
+    assert b.device("MLL").nets["d"] == b.device("ML").nets["s"]
     assert {d.name for d in a.devices} < {d.name for d in b.devices}
 
 

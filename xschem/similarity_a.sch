@@ -61,15 +61,26 @@ N 680 -170 680 -150 {lab=NBH}
 N 680 -200 710 -200 {lab=VSS}
 N 620 -200 640 -200 {lab=INN}
 N 1020 -250 1020 -230 {lab=IX}
-N 1020 -170 1020 -150 {lab=VSS}
+N 1020 -170 1020 -130 {lab=NXD}
+N 1020 -130 1020 -110 {lab=NXD}
+N 1020 -110 1020 -90 {lab=NXD}
+N 1020 -30 1020 -10 {lab=VSS}
 N 1020 -200 1050 -200 {lab=VSS}
 N 960 -200 980 -200 {lab=IX}
 N 960 -250 960 -200 {lab=IX}
 N 960 -250 1020 -250 {lab=IX}
+N 1020 -60 1050 -60 {lab=VSS}
+N 960 -60 980 -60 {lab=NXD}
+N 960 -110 960 -60 {lab=NXD}
+N 960 -110 1020 -110 {lab=NXD}
 N 1240 -250 1240 -230 {lab=PREF}
-N 1240 -170 1240 -150 {lab=VSS}
+N 1240 -170 1240 -130 {lab=NXH}
+N 1240 -130 1240 -90 {lab=NXH}
+N 1240 -30 1240 -10 {lab=VSS}
 N 1240 -200 1270 -200 {lab=VSS}
 N 1180 -200 1200 -200 {lab=IX}
+N 1240 -60 1270 -60 {lab=VSS}
+N 1180 -60 1200 -60 {lab=NXD}
 N 20 100 20 120 {lab=NL}
 N 20 180 20 200 {lab=VSS}
 N 20 150 50 150 {lab=VSS}
@@ -82,22 +93,29 @@ N 240 150 270 150 {lab=VSS}
 N 180 150 200 150 {lab=NR}
 N 180 100 180 150 {lab=NR}
 N 180 100 240 100 {lab=NR}
-N 460 100 460 120 {lab=IOUT}
-N 460 180 460 220 {lab=N1}
-N 460 220 460 260 {lab=N1}
-N 460 320 460 340 {lab=VSS}
-N 460 150 490 150 {lab=VSS}
-N 400 150 420 150 {lab=NL}
+N 570 100 570 120 {lab=IOUT}
+N 570 180 570 200 {lab=NO}
+N 570 150 600 150 {lab=VSS}
+N 510 150 530 150 {lab=IX}
+N 570 200 570 220 {lab=NO}
+N 460 220 570 220 {lab=NO}
+N 570 220 680 220 {lab=NO}
+N 460 220 460 260 {lab=NO}
+N 680 220 680 260 {lab=NO}
+N 460 320 460 360 {lab=N1}
+N 460 360 460 400 {lab=N1}
+N 460 460 460 480 {lab=VSS}
 N 460 290 490 290 {lab=VSS}
-N 400 290 420 290 {lab=NR}
-N 680 100 680 120 {lab=IOUT}
-N 680 180 680 220 {lab=N2}
-N 680 220 680 260 {lab=N2}
-N 680 320 680 340 {lab=VSS}
-N 680 150 710 150 {lab=VSS}
-N 620 150 640 150 {lab=NR}
+N 400 290 420 290 {lab=NL}
+N 460 430 490 430 {lab=VSS}
+N 400 430 420 430 {lab=NR}
+N 680 320 680 360 {lab=N2}
+N 680 360 680 400 {lab=N2}
+N 680 460 680 480 {lab=VSS}
 N 680 290 710 290 {lab=VSS}
-N 620 290 640 290 {lab=NL}
+N 620 290 640 290 {lab=NR}
+N 680 430 710 430 {lab=VSS}
+N 620 430 640 430 {lab=NL}
 C {devices/iopin.sym} -500 -900 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -500 -860 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -480 -820 0 0 {name=p3 lab=INP}
@@ -301,7 +319,21 @@ C {devices/lab_pin.sym} 680 -250 0 1 {name=l39 lab=PREF}
 C {devices/lab_pin.sym} 680 -150 0 1 {name=l40 lab=NBH}
 C {devices/lab_pin.sym} 710 -200 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l42 lab=INN}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MXD[2:1]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MXC[2:1]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -60 0 0 {name=MXD[2:1]
 W=2
 L=8
 nf=1
@@ -316,9 +348,11 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l43 lab=IX}
-C {devices/lab_pin.sym} 1020 -150 0 1 {name=l44 lab=VSS}
-C {devices/lab_pin.sym} 1050 -200 0 1 {name=l45 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 -200 0 0 {name=MXH
+C {devices/lab_pin.sym} 1020 -130 0 0 {name=l44 lab=NXD}
+C {devices/lab_pin.sym} 1020 -10 0 1 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 1050 -200 0 1 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 1050 -60 0 1 {name=l47 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 -200 0 0 {name=MXHC
 W=2
 L=8
 nf=1
@@ -332,10 +366,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1240 -250 0 1 {name=l46 lab=PREF}
-C {devices/lab_pin.sym} 1240 -150 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 1270 -200 0 1 {name=l48 lab=VSS}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l49 lab=IX}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 -60 0 0 {name=MXH
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1240 -250 0 1 {name=l48 lab=PREF}
+C {devices/lab_pin.sym} 1240 -130 0 0 {name=l49 lab=NXH}
+C {devices/lab_pin.sym} 1240 -10 0 1 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 1270 -200 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l52 lab=IX}
+C {devices/lab_pin.sym} 1270 -60 0 1 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 1180 -60 0 0 {name=l54 lab=NXD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=M3
 W=4
 L=8
@@ -350,9 +401,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 100 0 1 {name=l50 lab=NL}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 50 150 0 1 {name=l52 lab=VSS}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l55 lab=NL}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l56 lab=VSS}
+C {devices/lab_pin.sym} 50 150 0 1 {name=l57 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 150 0 0 {name=M4
 W=4
 L=8
@@ -367,10 +418,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 240 100 0 1 {name=l53 lab=NR}
-C {devices/lab_pin.sym} 240 200 0 1 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 270 150 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 150 0 0 {name=MC1[2:1]
+C {devices/lab_pin.sym} 240 100 0 1 {name=l58 lab=NR}
+C {devices/lab_pin.sym} 240 200 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 270 150 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 150 0 0 {name=MCO[2:1]
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 570 100 0 1 {name=l61 lab=IOUT}
+C {devices/lab_pin.sym} 570 200 0 1 {name=l62 lab=NO}
+C {devices/lab_pin.sym} 600 150 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 510 150 0 0 {name=l64 lab=IX}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 290 0 0 {name=MC1[2:1]
 W=4
 L=8
 nf=1
@@ -384,7 +453,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 290 0 0 {name=MC2[2:1]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 430 0 0 {name=MC2[2:1]
 W=4
 L=8
 nf=1
@@ -398,14 +467,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 100 0 1 {name=l56 lab=IOUT}
-C {devices/lab_pin.sym} 460 220 0 0 {name=l57 lab=N1}
-C {devices/lab_pin.sym} 460 340 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 490 150 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 400 150 0 0 {name=l60 lab=NL}
-C {devices/lab_pin.sym} 490 290 0 1 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 400 290 0 0 {name=l62 lab=NR}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 150 0 0 {name=MC3[2:1]
+C {devices/lab_pin.sym} 460 360 0 0 {name=l65 lab=N1}
+C {devices/lab_pin.sym} 460 480 0 1 {name=l66 lab=VSS}
+C {devices/lab_pin.sym} 490 290 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 400 290 0 0 {name=l68 lab=NL}
+C {devices/lab_pin.sym} 490 430 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 400 430 0 0 {name=l70 lab=NR}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 290 0 0 {name=MC3[2:1]
 W=4
 L=8
 nf=1
@@ -419,7 +487,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 290 0 0 {name=MC4[2:1]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 430 0 0 {name=MC4[2:1]
 W=4
 L=8
 nf=1
@@ -433,10 +501,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 100 0 1 {name=l63 lab=IOUT}
-C {devices/lab_pin.sym} 680 220 0 0 {name=l64 lab=N2}
-C {devices/lab_pin.sym} 680 340 0 1 {name=l65 lab=VSS}
-C {devices/lab_pin.sym} 710 150 0 1 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 620 150 0 0 {name=l67 lab=NR}
-C {devices/lab_pin.sym} 710 290 0 1 {name=l68 lab=VSS}
-C {devices/lab_pin.sym} 620 290 0 0 {name=l69 lab=NL}
+C {devices/lab_pin.sym} 680 360 0 0 {name=l71 lab=N2}
+C {devices/lab_pin.sym} 680 480 0 1 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 710 290 0 1 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l74 lab=NR}
+C {devices/lab_pin.sym} 710 430 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l76 lab=NL}

@@ -56,8 +56,9 @@ def rows(variant):
     for m in (1.25, 4):
         for check in (operating.input_headroom(cell, netlist, m),
                       operating.top_headroom(cell, netlist, m)):
-            add(f"{check.name} at m = {m} (mV, at least {check.limit_mv:.1f})",
-                f"{check.value_mv:.1f}{'' if check.holds else ', fails'}",
+            verdict = "" if check.holds else ", fails"
+            add(f"{check.name} at m = {m} (mV)",
+                f"{check.value_mv:.1f} (at least {check.limit_mv:.1f}){verdict}",
                 check.where.split(", m")[0])
     return out
 

@@ -57,7 +57,7 @@ Sign-off's LVS refuses a cell that holds no device, so the taps and rings have `
 
 ## Similarity cell sizing
 
-The similarity cell is sized in `hohgrid/sizing/`, one TOML parameter set for each variant of the sum (`variant_a.toml`, open loop, and `variant_b.toml`, held sum). `python -m hohgrid.sizing.netlist` writes them to `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, and `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch` and `xschem/similarity_b.sch` with xschem and compares each with its netlist in netgen, once with the kit's setup and once unit by unit with no tolerance on W and L. `python -m hohgrid.sizing.report` prints the budgets of both variants from hand calculation and ngspice, and `doc/sizing.md` explains them.
+The similarity cell is sized in `hohgrid/sizing/`, one TOML parameter set for each variant of the sum (`variant_a.toml`, open loop, and `variant_b.toml`, held sum). `python -m hohgrid.sizing.netlist` writes them to `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, and `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch` and `xschem/similarity_b.sch` with xschem and compares each with its netlist in netgen, once with the kit's setup and once unit by unit with no tolerance on W and L. `python -m hohgrid.sizing.report` prints the budgets of both variants from hand calculation and ngspice, `python -m hohgrid.sizing.corners` runs their Vin sweeps over the 45 corner crossings, and `doc/sizing.md` explains both. These two are studies outside CI.
 
 ## Folders
 

@@ -18,20 +18,26 @@ When the top sources are out of balance, IL + IR no longer splits evenly at Vin 
 
 Kappa of the input devices is taken from the ngspice operating point as gm VT / Id of one MI1 unit (`python -m hohgrid.sizing.kappa`). The same figure comes from a second simulation, VT times the slope of ln Id against VG of one unit alone at the cell's terminal voltages. At tt, 27 C both give 0.789 for variant A.
 
-## Starting sizes
+## Sizes and where they come from
 
-Both parameter sets start from the baseline circuit of the architecture. The choices that differ from a plain reading of it are below.
+Both parameter sets start from the baseline circuit of the architecture. The first run of that baseline (`python -m hohgrid.sizing.report` at commit 85c3a31) put the peak 18 % above Ix in variant A and 36 % above in variant B at tt, 27 C, and an operating point at m = 1.25 showed why. The Ix/2 replica MXH sank 5.42 nA instead of 5 nA, because its drain sat at V(PREF), 0.69 V, while its diode sat at 0.34 V. The quad passed 9 % more than 4 IL IR / (IL + IR), because its output is held at 0.6 V while the diodes sit at one VGS. In variant B the 2/8 sense copies carried 0.445 of their 4/8 diodes' current instead of 0.5, because a narrow device is not half of a wide one. The changes below remove those errors, and the devices not listed keep their baseline sizes.
 
 | device | size (W/L um, units) | why |
 |---|---|---|
 | MIR | 2/2, 4 | a full copy of one input device, so that MBH sees the tail's VDS (design review R2) |
 | MFA, MFB | 1/4, 1 | long and narrow to raise VSG(MF), which is the VDS of the input devices when hot (R11) |
-| MPD, MPA, MPB | 1/20, 1 | the baseline length, not yet widened, because the cold headroom of variant A still holds |
-| M3, M4 and MC1 to MC4 | 4/8, 1 and 2 | a = 2, so that the peak is Ix |
-| MS3, MS4 (B) | 2/8, 1 | half-width copies of M3 and M4 |
+| MXC over MXD | 2/8, 2 each | the IX diode as a stack of two diodes, whose top gives the cascode bias |
+| MXHC over MXH | 2/8, 1 each | the Ix/2 replica with a cascode, so that MXH sees the VDS of MXD |
+| MCO | 2/8, 2 | output cascode with its gate on IX, which holds the stacks' drains near the diode voltage at the peak |
+| MC1 to MC4, M3, M4 | 4/8, 2 and 1 | a = 2, so that the peak is Ix |
+| MS3, MS4 (B) | 4/16 as two 4/8 in series, 1 | half the diode current at the diode's own width |
+| MXFC over MXF (B) | 1.2/8, 1 each | fixed part of the PREF sink, 0.6 of Ix/2 |
+| ML over MLL (B) | 2/8 over 1.6/8, 1 each | the loop device, which steers up to 0.8 of Ix/2 more, so the sink stays between 0.6 and 1.4 times Ix/2 |
 | MCC (B) | 10/10 pfet gate, 1 | compensation of the sum loop, about 0.8 pF at NS |
 
-Variant B as planned had no compensation, and the second review of the plan (case 1) estimated that its loop would oscillate. It does. We ran `benches/study/loop_step.sh`, which steps Ib from 12.5 nA to 40 nA and back with Vin = 0, on the schematic at tt, 27 C. Without MCC the output swung between 3.0 nA and 69.3 nA and never settled. With MCC the output stayed within 0.02 nA of its final value from 0.5 ms after each step, and so it did with the same script at tt, ss, ff, sf and fs, at -40 C and 85 C. A ringing that dies out within those 0.5 ms would not show in these figures. MCC makes NS the dominant pole of the loop. The stability bench of the sign-off, on the extracted cell, with a limit on ringing, is still to be written (`hohgrid:study:stability`).
+The limit on the loop device answers case 2 of the second review. In an intermediate parameter set, which had every other change above but the loop device alone at PREF, the corner study (`python -m hohgrid.sizing.corners`) found variant B stuck at 93 % of its peak at Vin = +200 mV and m = 1.25 at sf, -40 C, 1.08 V, where the relation gives zero. With the limit the largest tail over all 45 points is 1.3 % of the peak.
+
+Variant B as planned had no compensation, and the second review (case 1) estimated that its loop would oscillate. It does. `benches/study/loop_step.sh` steps Ib from 12.5 nA to 40 nA and back with Vin = 0 on the schematic. On the baseline without MCC the output swung between 3.0 nA and 69.3 nA at tt, 27 C and never settled. On the present set without MCC it still swings, between 8.5 nA and 11.9 nA at tt, 27 C and at fs, 85 C, because the limit bounds the swing but does not damp it. With MCC it stayed within 0.02 nA of its final value from 0.5 ms after each step, at tt, 27 C and at sf, -40 C. MCC makes NS the dominant pole of the loop. A ringing that dies out within those 0.5 ms would not show in these figures, and the stability bench of the sign-off, on the extracted cell with a limit on ringing, is still to be written (`hohgrid:study:stability`).
 
 ## Budgets
 
@@ -42,35 +48,48 @@ The table is the output of `python -m hohgrid.sizing.report` on the committed pa
 | supply at m = 4, hand (nA) | 125.0 | 135.0 | budget |
 | centre offset at m = 1.25, mean + 3 sigma, hand (mV) | 28.4 | 28.4 | budget |
 | centre offset at m = 4, mean + 3 sigma, hand (mV) | 14.6 | 14.6 | budget |
-| device area at rule pitches (um2) | 780 | 1032 | budget |
+| device area at rule pitches (um2) | 895 | 1311 | budget |
 | kappa of MI1, operating point | 0.789 | 0.789 | tt 27 C |
 | kappa of MI1, log-slope | 0.789 | 0.789 | tt 27 C |
-| V(NBH) - V(TAIL) at m = 1.25 (mV) | -0.81 | -0.91 | tt 27 C |
-| supply at m = 4, simulated (nA) | 124.7 | 138.5 | tt 27 C |
-| V(NBH) - V(TAIL) at m = 4 (mV) | -1.18 | -1.27 | tt 27 C |
-| peak / Ix at m = 1.25 | 1.177 | 1.356 | tt 27 C |
-| half-maximum width at m = 1.25 (mV) | 91.1 | 112.3 | tt 27 C |
-| Io at Vin = -200 mV, +200 mV over the peak at m = 1.25 (%) | 0.1, 0.1 | 4.3, 0.1 | tt 27 C |
-| peak / Ix at m = 2 | 1.169 | 1.356 | tt 27 C |
-| half-maximum width at m = 2 (mV) | 53.5 | 63.3 | tt 27 C |
+| V(NBH) - V(TAIL) at m = 1.25 (mV) | -0.76 | -0.73 | tt 27 C |
+| supply at m = 4, simulated (nA) | 123.6 | 133.2 | tt 27 C |
+| V(NBH) - V(TAIL) at m = 4 (mV) | -1.14 | -1.12 | tt 27 C |
+| peak / Ix at m = 1.25 | 1.053 | 1.012 | tt 27 C |
+| half-maximum width at m = 1.25 (mV) | 82.5 | 78.7 | tt 27 C |
+| Io at Vin = -200 mV, +200 mV over the peak at m = 1.25 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
+| peak / Ix at m = 2 | 1.051 | 1.012 | tt 27 C |
+| half-maximum width at m = 2 (mV) | 49.5 | 47.6 | tt 27 C |
 | Io at Vin = -200 mV, +200 mV over the peak at m = 2 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
-| peak change, m = 2 against 1.25 (%) | -0.65 | -0.01 | tt 27 C |
-| peak / Ix at m = 4 | 1.152 | 1.356 | tt 27 C |
-| half-maximum width at m = 4 (mV) | 27.2 | 32.0 | tt 27 C |
+| peak change, m = 2 against 1.25 (%) | -0.20 | -0.01 | tt 27 C |
+| peak / Ix at m = 4 | 1.044 | 1.012 | tt 27 C |
+| half-maximum width at m = 4 (mV) | 25.5 | 24.8 | tt 27 C |
 | Io at Vin = -200 mV, +200 mV over the peak at m = 4 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
-| peak change, m = 4 against 1.25 (%) | -2.16 | -0.02 | tt 27 C |
-| width ratio, m = 1.25 over 4 | 3.35 | 3.51 | tt 27 C (ideal 3.59) |
-| VDS(MI1) at m = 1.25 (mV, at least 123.5) | 153.1 | 150.4 | fs 85 C 1.08 V |
-| VSD(MPA) at m = 1.25 (mV, at least 119.7) | 131.4 | 123.0, fails | sf -40 C 1.08 V |
-| VDS(MI1) at m = 4 (mV, at least 123.5) | 164.7 | 164.2 | fs 85 C 1.08 V |
-| VSD(MPA) at m = 4 (mV, at least 148.7) | 157.6 | 143.8, fails | sf -40 C 1.08 V |
+| peak change, m = 4 against 1.25 (%) | -0.82 | -0.03 | tt 27 C |
+| width ratio, m = 1.25 over 4 | 3.23 | 3.18 | tt 27 C (ideal 3.59) |
+| VDS(MI1) at m = 1.25 (mV) | 154.3 (at least 123.5) | 154.9 (at least 123.5) | fs 85 C 1.08 V |
+| VSD(MPA) at m = 1.25 (mV) | 131.5 (at least 119.6) | 128.8 (at least 120.7) | sf -40 C 1.08 V |
+| VDS(MI1) at m = 4 (mV) | 164.9 (at least 123.5) | 165.0 (at least 123.5) | fs 85 C 1.08 V |
+| VSD(MPA) at m = 4 (mV) | 157.6 (at least 148.7) | 149.7 (at least 150.7), fails | sf -40 C 1.08 V |
 
 The headroom figures follow the architecture. VDS(MI1) is read on a sweep where IL has fallen to 0.15 Ix, and the limit is 4 VT at 85 C. VSD(MPA) is read at Vin = 0, and the limit is VDsat of MPA from the model plus 2 VT at -40 C. The supply at m = 4 of variant A lies 0.3 % from the hand budget, which `tests/test_sizing_sim.py` holds within 5 %. The device area counts every unit at (L + 0.28) um by (W + 0.78) um, and dummies, guard rings, taps and routing come on top of it.
+
+## Corners
+
+`python -m hohgrid.sizing.corners --variant B --workers 3` runs the Vin sweep of both netlists at the three settings over the 45 crossings of process, temperature (-40 C, 27 C, 85 C) and supply (1.08 V, 1.2 V, 1.32 V), on the schematic and without mismatch. It is a study outside CI, not the dc bench of the sign-off.
+
+| figure over the 45 points | variant A | variant B | row |
+|---|---|---|---|
+| peak / Ix | 0.795 to 1.123 | 0.984 to 1.030 | 0.9 to 1.1 |
+| width ratio | 3.173 to 3.337 | 3.017 to 3.197 | at least 3 |
+| peak change (%) | -13.65 to 1.45 | -0.58 to 0.03 | -5 to 5 |
+| largest tail over the peak (%) | 1.3 | 1.3 | none yet |
+
+Variant B meets the three rows at every point on the schematic. Its smallest width ratio, 3.02 at sf, -40 C, 1.08 V, leaves less than 1 % of margin. Variant A misses two of them. Its peak falls to 0.795 of Ix at sf, -40 C, 1.08 V and m = 4 and rises to 1.123 at fs, 85 C, 1.32 V, and its peak change reaches -13.7 % at sf, -40 C, 1.08 V and about -5.9 % at ss, -40 C and at sf, 27 C, both at 1.08 V. The architecture puts this down to the gain error of the PMOS mirror, which variant A carries weighted by Ib, and we have not yet separated the terms. On this evidence variant B is the one to carry on, and the Monte Carlo spread of the peak, which the architecture makes the deciding figure, is still to be run.
 
 ## Budgets that do not close
 
 - The hand budget of the centre offset at m = 1.25 is 28.4 mV (mean + 3 sigma) for both variants, against 15 mV in the `offset_wide` row. The top sources dominate it with 9.1 mV of sigma, from 10.9 mV um over the 20 um2 of each 1/20 pfet, times 1 + 1/m and the midpoint factor 1.47. The planning runs of the architecture gave 12.4 mV for the same sizes, so either the kit's mismatch of long pfets does not scale as 1/sqrt(WL) or the budget is pessimistic. The mc bench has to decide, and until then the top sources are the first place to spend area. At m = 4 the budget gives 14.6 mV, just inside the limit. The budget does not yet count the loop devices of variant B.
-- The peak sits 15 % to 18 % above Ix in variant A and 36 % above in variant B at tt, against the 10 % of the `peak_error` row. In variant B the sense copies carry 0.445 of the diode current instead of 0.5, because a 2 um device is not half of a 4 um one, and MXH sees V(PX) instead of the VGS of its diode. In variant A the Ix/2 replica MXH sees V(PREF). In both, the quad adds about 9 %, because its output sits at 0.6 V while the diodes sit at one VGS (see the quad testbench in Primitives).
-- Variant B leaves 4.3 % of its peak at Vin = -200 mV at m = 1.25, where the relation gives zero, while variant A leaves 0.1 %. This is case 2 of the second review: the loop raises the top sources when one folded current is clamped.
-- VSD(MPA) at sf, -40 C, 1.08 V is short by 0.1 mV at m = 1.25 and by 8.7 mV at m = 4 in variant B, whose PREF sits lower because the loop device carries more than Ix/2. Variant A holds with 11.7 mV and 8.9 mV to spare.
-- Variant B needs 138.5 nA at m = 4, 3.5 nA over its hand budget because the loop raises the top sources, but inside the 150 nA of the `supply` row.
+- VSD(MPA) at sf, -40 C, 1.08 V and m = 4 is 149.7 mV in variant B against at least 150.7 mV, short by 1.0 mV. Variant A holds with 8.9 mV to spare. The top sources have not been widened yet, which is the architecture's remedy.
+- The width ratio of variant B falls to 3.02 at sf, -40 C, 1.08 V against at least 3, so extraction and mismatch may push it under. Both settings come out wider than the relation gives with the kappa of the operating point, and the narrow setting more so. We suspect the drain voltages of the input devices, which differ by the VSG of the folding devices at unequal currents, but have not checked it.
+- Supply at m = 4 is 123.6 nA (A) and 133.2 nA (B) at tt against 150 nA, and the hand budgets are 125 nA and 135 nA. The other corners are not run yet.
+- Device area is 895 um2 (A) and 1311 um2 (B) at rule pitches. With the architecture's 650 um2 for guard rings, taps and routing, variant B comes to about 1960 um2 against 2500 um2, before the dummies of each primitive.
