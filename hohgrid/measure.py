@@ -250,11 +250,16 @@ def width_ratio(first, second):
     return max(widths) / min(widths)
 
 
-def run_offset(args):
-    path = Path(args.file)
+def run_folder(file):
+    path = Path(file)
     signoff_dir = os.environ.get("SIGNOFF_DIR")
     if not path.is_absolute() and signoff_dir:
         path = Path(signoff_dir) / path
+    return path
+
+
+def run_offset(args):
+    path = run_folder(args.file)
     if args.a == args.b:
         raise MeasureError(f"--a and --b both name {args.a!r}")
 
@@ -271,6 +276,25 @@ def run_offset(args):
     print(f"offset_mv = {round(value, 4) + 0.0:.4f}")
 
 
+def run_centre(args):
+    """centre_<name>_mv for each table, named after its file."""
+    lines = []
+    for file in args.files:
+        path = run_folder(file)
+        sweep = read_wrdata(path)
+        if sweep.scale != args.vin:
+            raise MeasureError(f"{path}:1: the sweep scale is {sweep.scale!r}, "
+                               f"expected {args.vin!r}")
+        try:
+            value = 1e3 * centre(sweep.column(args.vin), sweep.column(args.io))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from error
+        lines.append(f"centre_{path.stem}_mv = {round(value, 4) + 0.0:.4f}")
+
+    # print only when every table was read, so a bad one leaves no figure at all
+    print("\n".join(lines))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hohgrid.measure", allow_abbrev=False)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -282,6 +306,13 @@ def main(argv=None):
     command.add_argument("--a", default="i(vda)", help="drain current of side A (default i(vda))")
     command.add_argument("--b", default="i(vdb)", help="drain current of side B (default i(vdb))")
 
+    command = commands.add_parser(
+        "centre", allow_abbrev=False,
+        help="midpoint of the half-maximum crossings of each Io sweep, in mV")
+    command.add_argument("files", nargs="+", help="wrdata tables, relative to $SIGNOFF_DIR")
+    command.add_argument("--vin", default="v-sweep", help="sweep scale (default v-sweep)")
+    command.add_argument("--io", default="io", help="output current (default io)")
+
     # argparse has printed its message by the time it exits
     try:
         args = parser.parse_args(argv)
@@ -289,9 +320,9 @@ def main(argv=None):
         return stop.code
 
     try:
-        run_offset(args)
+        {"offset": run_offset, "centre": run_centre}[args.command](args)
     except MeasureError as error:
-        print(f"measure offset: {error}", file=sys.stderr)
+        print(f"measure {args.command}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+from hohgrid import measure
 from hohgrid.measure import (MeasureError, centre, fwhm, half_max_crossings, peak,
                              width_ratio)
 
@@ -137,3 +138,40 @@ def test_width_ratio_refuses_a_bad_width(first, second):
 def test_garbled_sweep_is_refused(measure, x, y, message):
     with pytest.raises(MeasureError, match=message):
         measure(x, y)
+
+
+# the centre command of the post scripts
+
+def write_io(path, centre_v, half_width_v, skew=0.0):
+    lines = [f" {'v-sweep':<15} {'io':<15}"]
+    for step in range(-150, 151):
+        vin = step * 1e-3
+        io = 1e-8 * math.exp(-((vin - centre_v) / half_width_v) ** 2 * math.log(2))
+        lines.append(f" {vin: .8e} {io + skew * vin: .8e} ")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_centre_command_names_each_figure_after_its_file(tmp_path, monkeypatch, capsys):
+    write_io(tmp_path / "wide.txt", 0.0042, 0.04)
+    write_io(tmp_path / "narrow.txt", -0.0013, 0.012)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["centre", "wide.txt", "narrow.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["centre_wide_mv"]) == pytest.approx(4.2, abs=0.02)
+    assert float(printed["centre_narrow_mv"]) == pytest.approx(-1.3, abs=0.02)
+
+
+def test_centre_command_prints_nothing_when_one_table_is_bad(tmp_path, capsys):
+    good = write_io(tmp_path / "wide.txt", 0.0, 0.04)
+    # a sweep that never falls to half on the right
+    bad = write_io(tmp_path / "narrow.txt", 0.12, 0.2)
+    assert measure.main(["centre", str(good), str(bad)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "narrow.txt" in captured.err
+
+
+def test_centre_command_refuses_a_missing_table(tmp_path, capsys):
+    assert measure.main(["centre", str(tmp_path / "wide.txt")]) == 1
+    assert "no such file" in capsys.readouterr().err

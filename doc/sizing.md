@@ -88,7 +88,7 @@ Variant B meets the three rows at every point on the schematic. Its smallest wid
 
 ## Budgets that do not close
 
-- The hand budget of the centre offset at m = 1.25 is 28.4 mV (mean + 3 sigma) for both variants, against 15 mV in the `offset_wide` row. The top sources dominate it with 9.1 mV of sigma, from 10.9 mV um over the 20 um2 of each 1/20 pfet, times 1 + 1/m and the midpoint factor 1.47. The planning runs of the architecture gave 12.4 mV for the same sizes, so either the kit's mismatch of long pfets does not scale as 1/sqrt(WL) or the budget is pessimistic. The mc bench has to decide, and until then the top sources are the first place to spend area. At m = 4 the budget gives 14.6 mV, just inside the limit. The budget does not yet count the loop devices of variant B.
+- The hand budget of the centre offset at m = 1.25 is 28.4 mV (mean + 3 sigma) for both variants, against 15 mV in the `offset_wide` row. The top sources dominate it with 9.1 mV of sigma, from 10.9 mV um over the 20 um2 of each 1/20 pfet, times 1 + 1/m and the midpoint factor 1.47. Simulation disagrees with it. 40 mismatch samples at tt on the schematic (`signoff sim benches/study/centre_mc/centre.toml mc_b --corner tt --schematic`, and `mc_a` for variant A) give a sigma of 3.87 mV and a mean + 3 sigma range of -11.8 mV to 11.4 mV for variant B, and 3.32 mV and -10.4 mV to 9.5 mV for variant A, which agrees with the planning runs of the architecture. Either the kit's mismatch of the long pfets does not scale as 1/sqrt(WL) or the budget's top-source term is too large, and these runs do not separate the terms. The hand budget overstates the total by about a factor of 2.4. At m = 4 the runs give -7.6 mV to 8.1 mV (B) and -5.9 mV to 6.1 mV (A). Both are inside 15 mV on the schematic, but variant B keeps only 3.2 mV of margin at m = 1.25, and the signed-off mc bench on the extracted cell is not built yet.
 - VSD(MPA) at sf, -40 C, 1.08 V and m = 4 is 149.7 mV in variant B against at least 150.7 mV, short by 1.0 mV. Variant A holds with 8.9 mV to spare. The top sources have not been widened yet, which is the architecture's remedy.
 - The width ratio of variant B falls to 3.02 at sf, -40 C, 1.08 V against at least 3, so extraction and mismatch may push it under. Both settings come out wider than the relation gives with the kappa of the operating point, and the narrow setting more so. We suspect the drain voltages of the input devices, which differ by the VSG of the folding devices at unequal currents, but have not checked it.
 - Supply at m = 4 is 123.6 nA (A) and 133.2 nA (B) at tt against 150 nA, and the hand budgets are 125 nA and 135 nA. The other corners are not run yet.
