@@ -52,7 +52,7 @@ are drawn.
      - Sizing test that holds the drain of MBH within 3 mV of the tail at
        m = 1.25 and m = 4, and the row ``peak_change``.
      - Sizing test built (``tests/test_sizing_sim.py``): at tt, 27 C the
-       drain of MBH sits 0.76 mV and 1.14 mV from the tail at m = 1.25 and
+       drain of MBH sits 0.68 mV and 1.06 mV from the tail at m = 1.25 and
        m = 4 in variant A. The row ``peak_change`` is not built yet
        (``similarity:spec:peak_change``).
    * - R3
@@ -152,8 +152,8 @@ are drawn.
        same pitches.
      - Row ``area`` after each layout change, and the sizing-code area
        against the bounding box of the layout at one point.
-     - The sizing code computes the device area from rule pitches (895 um2
-       for variant A, 1311 um2 for variant B, rings and routing not
+     - The sizing code computes the device area from rule pitches (899 um2
+       for variant A, 1316 um2 for variant B, rings and routing not
        included). The row and the comparison with a layout are not built yet
        (``similarity:spec:area``).
    * - R11
@@ -168,8 +168,8 @@ are drawn.
      - ``make crossings`` printing VDS(MI1) and VSD(MPA) at fs, 85 C, 1.08 V
        and at sf, -40 C, 1.08 V, and the asserts in the sizing code.
      - The headroom asserts are built (``python -m hohgrid.sizing.report``).
-       Variant A holds both, variant B misses VSD(MPA) at sf, -40 C, 1.08 V
-       and m = 4 by 1.0 mV (``doc/sizing.md``). ``make crossings`` is not built
+       Both variants hold both on the schematic, after the folding devices
+       were widened to 1.5/4 (``doc/sizing.md``). ``make crossings`` is not built
        yet (``hohgrid:study:crossings``, ``hohgrid:study:headroom``).
    * - R12
      - high
@@ -253,7 +253,7 @@ are drawn.
        peak at -200 mV (tt, m = 1.25), and a later set with the loop device
        alone at PREF stuck at 93 % at +200 mV (sf, -40 C, 1.08 V). Fixed by a
        limit device under the loop device, after which the largest tail over
-       45 corners is 1.3 % (``python -m hohgrid.sizing.corners``). The dc
+       45 corners is 1.5 % (``python -m hohgrid.sizing.corners``). The dc
        bench and the project limit are not built yet
        (``hohgrid:sizing:variants``).
    * - S3

@@ -40,9 +40,9 @@ XMI2_2 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 XMI2_3 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 XMI2_4 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 * MFA: common-gate folding device, INP side, IL
-XMFA_1 NL TAIL DA VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4
+XMFA_1 NL TAIL DA VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=4
 * MFB: common-gate folding device, INN side, IR
-XMFB_1 NR TAIL DB VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=4
+XMFB_1 NR TAIL DB VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=4
 * M3: correlator diode, IL
 XM3_1 NL NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * M4: correlator diode, IR

@@ -140,7 +140,7 @@ def test_area_total_of_a_by_hand():
     units = (13 * (8 + 0.28) * (2 + 0.78)     # 2/8 nfet: MBD, MT, MBH, MXD, MXC, MXH, MXHC, MCO
              + 12 * (2 + 0.28) * (2 + 0.78)   # 2/2 nfet: MIR, MI1, MI2
              + 3 * (20 + 0.28) * (1 + 0.78)   # 1/20 pfet: MPD, MPA, MPB
-             + 2 * (4 + 0.28) * (1 + 0.78)    # 1/4 pfet: MFA, MFB
+             + 2 * (4 + 0.28) * (1.5 + 0.78)  # 1.5/4 pfet: MFA, MFB
              + 10 * (8 + 0.28) * (4 + 0.78))  # 4/8 nfet: M3, M4, MC1 to MC4
     area = budgets.area_um2(CELLS["A"])
     assert area.total_um2 == pytest.approx(units)

@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 240 -500 0 1 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 270 -550 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 180 -550 0 0 {name=l19 lab=INN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -550 0 0 {name=MFA
-W=1
+W=1.5
 L=4
 nf=1
 mult=1
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 720 -500 0 1 {name=l21 lab=NL}
 C {devices/lab_pin.sym} 750 -550 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 660 -550 0 0 {name=l23 lab=TAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -550 0 0 {name=MFB
-W=1
+W=1.5
 L=4
 nf=1
 mult=1

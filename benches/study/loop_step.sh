@@ -6,7 +6,7 @@ set -euo pipefail
 netlist=$(realpath "${1:-netlist/similarity_b.spice}")
 process=${2:-tt}
 temp=${3:-27}
-out=build/study/loop_step/${process}_${temp}
+out=build/study/loop_step/$(basename "$netlist" .spice)_${process}_${temp}
 mkdir -p "$out"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\n' > "$out/.spiceinit"
 cat > "$out/step.sp" <<DECK

@@ -25,7 +25,7 @@ Both parameter sets start from the baseline circuit of the architecture. The fir
 | device | size (W/L um, units) | why |
 |---|---|---|
 | MIR | 2/2, 4 | a full copy of one input device, so that MBH sees the tail's VDS (design review R2) |
-| MFA, MFB | 1/4, 1 | long and narrow to raise VSG(MF), which is the VDS of the input devices when hot (R11) |
+| MFA, MFB | 1.5/4, 1 | long to raise VSG(MF), which is the VDS of the input devices when hot (R11), and just wide enough that the top sources keep their VSD when cold |
 | MXC over MXD | 2/8, 2 each | the IX diode as a stack of two diodes, whose top gives the cascode bias |
 | MXHC over MXH | 2/8, 1 each | the Ix/2 replica with a cascode, so that MXH sees the VDS of MXD |
 | MCO | 2/8, 2 | output cascode with its gate on IX, which holds the stacks' drains near the diode voltage at the peak |
@@ -35,9 +35,11 @@ Both parameter sets start from the baseline circuit of the architecture. The fir
 | ML over MLL (B) | 2/8 over 1.6/8, 1 each | the loop device, which steers up to 0.8 of Ix/2 more, so the sink stays between 0.6 and 1.4 times Ix/2 |
 | MCC (B) | 10/10 pfet gate, 1 | compensation of the sum loop, about 0.8 pF at NS |
 
-The limit on the loop device answers case 2 of the second review. In an intermediate parameter set, which had every other change above but the loop device alone at PREF, the corner study (`python -m hohgrid.sizing.corners`) found variant B stuck at 93 % of its peak at Vin = +200 mV and m = 1.25 at sf, -40 C, 1.08 V, where the relation gives zero. With the limit the largest tail over all 45 points is 1.3 % of the peak.
+The headroom asserts hold in both variants, see the table below. Before the folding devices were widened from 1/4 to 1.5/4, VSD(MPA) at sf, -40 C, 1.08 V and m = 4 was 149.7 mV in variant B against at least 150.7 mV (`python -m hohgrid.sizing.report` at commit efbc996). It is now 159.4 mV against 150.4 mV, while VDS(MI1) at fs, 85 C, 1.08 V fell from 154.9 mV to 147.3 mV against 123.5 mV at m = 1.25.
 
-Variant B as planned had no compensation, and the second review (case 1) estimated that its loop would oscillate. It does. `benches/study/loop_step.sh` steps Ib from 12.5 nA to 40 nA and back with Vin = 0 on the schematic. On the baseline without MCC the output swung between 3.0 nA and 69.3 nA at tt, 27 C and never settled. On the present set without MCC it still swings, between 8.5 nA and 11.9 nA at tt, 27 C and at fs, 85 C, because the limit bounds the swing but does not damp it. With MCC it stayed within 0.02 nA of its final value from 0.5 ms after each step, at tt, 27 C and at sf, -40 C. MCC makes NS the dominant pole of the loop. A ringing that dies out within those 0.5 ms would not show in these figures, and the stability bench of the sign-off, on the extracted cell with a limit on ringing, is still to be written (`hohgrid:study:stability`).
+The limit on the loop device answers case 2 of the second review. In an intermediate parameter set, which had every other change above but the loop device alone at PREF, the corner study (`python -m hohgrid.sizing.corners`) found variant B stuck at 93 % of its peak at Vin = +200 mV and m = 1.25 at sf, -40 C, 1.08 V, where the relation gives zero. With the limit the largest tail over all 45 points is 1.5 % of the peak.
+
+Variant B as planned had no compensation, and the second review (case 1) estimated that its loop would oscillate. It does. `benches/study/loop_step.sh` steps Ib from 12.5 nA to 40 nA and back with Vin = 0 on the schematic. On the baseline without MCC the output swung between 3.0 nA and 69.3 nA at tt, 27 C and never settled. On the present set without MCC it still swings, between 8.5 nA and 11.9 nA at tt, 27 C and between 8.5 nA and 12.3 nA at fs, 85 C, because the limit bounds the swing but does not damp it. With MCC it stayed within 0.02 nA of its final value from 0.5 ms after each step, at tt, 27 C, at sf, -40 C and at fs, 85 C. MCC makes NS the dominant pole of the loop. A ringing that dies out within those 0.5 ms would not show in these figures, and the stability bench of the sign-off, on the extracted cell with a limit on ringing, is still to be written (`hohgrid:study:stability`).
 
 ## Budgets
 
@@ -48,28 +50,28 @@ The table is the output of `python -m hohgrid.sizing.report` on the committed pa
 | supply at m = 4, hand (nA) | 125.0 | 135.0 | budget |
 | centre offset at m = 1.25, mean + 3 sigma, hand (mV) | 28.4 | 28.4 | budget |
 | centre offset at m = 4, mean + 3 sigma, hand (mV) | 14.6 | 14.6 | budget |
-| device area at rule pitches (um2) | 895 | 1311 | budget |
+| device area at rule pitches (um2) | 899 | 1316 | budget |
 | kappa of MI1, operating point | 0.789 | 0.789 | tt 27 C |
 | kappa of MI1, log-slope | 0.789 | 0.789 | tt 27 C |
-| V(NBH) - V(TAIL) at m = 1.25 (mV) | -0.76 | -0.73 | tt 27 C |
+| V(NBH) - V(TAIL) at m = 1.25 (mV) | -0.68 | -0.65 | tt 27 C |
 | supply at m = 4, simulated (nA) | 123.6 | 133.2 | tt 27 C |
-| V(NBH) - V(TAIL) at m = 4 (mV) | -1.14 | -1.12 | tt 27 C |
+| V(NBH) - V(TAIL) at m = 4 (mV) | -1.06 | -1.04 | tt 27 C |
 | peak / Ix at m = 1.25 | 1.053 | 1.012 | tt 27 C |
-| half-maximum width at m = 1.25 (mV) | 82.5 | 78.7 | tt 27 C |
+| half-maximum width at m = 1.25 (mV) | 82.5 | 78.6 | tt 27 C |
 | Io at Vin = -200 mV, +200 mV over the peak at m = 1.25 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
-| peak / Ix at m = 2 | 1.051 | 1.012 | tt 27 C |
+| peak / Ix at m = 2 | 1.052 | 1.012 | tt 27 C |
 | half-maximum width at m = 2 (mV) | 49.5 | 47.6 | tt 27 C |
 | Io at Vin = -200 mV, +200 mV over the peak at m = 2 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
-| peak change, m = 2 against 1.25 (%) | -0.20 | -0.01 | tt 27 C |
-| peak / Ix at m = 4 | 1.044 | 1.012 | tt 27 C |
-| half-maximum width at m = 4 (mV) | 25.5 | 24.8 | tt 27 C |
+| peak change, m = 2 against 1.25 (%) | -0.19 | -0.01 | tt 27 C |
+| peak / Ix at m = 4 | 1.045 | 1.012 | tt 27 C |
+| half-maximum width at m = 4 (mV) | 25.5 | 24.7 | tt 27 C |
 | Io at Vin = -200 mV, +200 mV over the peak at m = 4 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
-| peak change, m = 4 against 1.25 (%) | -0.82 | -0.03 | tt 27 C |
+| peak change, m = 4 against 1.25 (%) | -0.76 | -0.03 | tt 27 C |
 | width ratio, m = 1.25 over 4 | 3.23 | 3.18 | tt 27 C (ideal 3.59) |
-| VDS(MI1) at m = 1.25 (mV) | 154.3 (at least 123.5) | 154.9 (at least 123.5) | fs 85 C 1.08 V |
-| VSD(MPA) at m = 1.25 (mV) | 131.5 (at least 119.6) | 128.8 (at least 120.7) | sf -40 C 1.08 V |
-| VDS(MI1) at m = 4 (mV) | 164.9 (at least 123.5) | 165.0 (at least 123.5) | fs 85 C 1.08 V |
-| VSD(MPA) at m = 4 (mV) | 157.6 (at least 148.7) | 149.7 (at least 150.7), fails | sf -40 C 1.08 V |
+| VDS(MI1) at m = 1.25 (mV) | 146.7 (at least 123.5) | 147.3 (at least 123.5) | fs 85 C 1.08 V |
+| VSD(MPA) at m = 1.25 (mV) | 140.7 (at least 119.6) | 138.4 (at least 120.5) | sf -40 C 1.08 V |
+| VDS(MI1) at m = 4 (mV) | 157.4 (at least 123.5) | 157.4 (at least 123.5) | fs 85 C 1.08 V |
+| VSD(MPA) at m = 4 (mV) | 166.3 (at least 148.7) | 159.4 (at least 150.4) | sf -40 C 1.08 V |
 
 The headroom figures follow the architecture. VDS(MI1) is read on a sweep where IL has fallen to 0.15 Ix, and the limit is 4 VT at 85 C. VSD(MPA) is read at Vin = 0, and the limit is VDsat of MPA from the model plus 2 VT at -40 C. The supply at m = 4 of variant A lies 0.3 % from the hand budget, which `tests/test_sizing_sim.py` holds within 5 %. The device area counts every unit at (L + 0.28) um by (W + 0.78) um, and dummies, guard rings, taps and routing come on top of it.
 
@@ -79,17 +81,16 @@ The headroom figures follow the architecture. VDS(MI1) is read on a sweep where 
 
 | figure over the 45 points | variant A | variant B | row |
 |---|---|---|---|
-| peak / Ix | 0.795 to 1.123 | 0.984 to 1.030 | 0.9 to 1.1 |
-| width ratio | 3.173 to 3.337 | 3.017 to 3.197 | at least 3 |
-| peak change (%) | -13.65 to 1.45 | -0.58 to 0.03 | -5 to 5 |
-| largest tail over the peak (%) | 1.3 | 1.3 | none yet |
+| peak / Ix | 0.816 to 1.123 | 0.985 to 1.031 | 0.9 to 1.1 |
+| width ratio | 3.174 to 3.339 | 3.035 to 3.200 | at least 3 |
+| peak change (%) | -12.40 to 1.48 | -0.44 to 0.03 | -5 to 5 |
+| largest tail over the peak (%) | 1.4 | 1.5 | none yet |
 
-Variant B meets the three rows at every point on the schematic. Its smallest width ratio, 3.02 at sf, -40 C, 1.08 V, leaves less than 1 % of margin. Variant A misses two of them. Its peak falls to 0.795 of Ix at sf, -40 C, 1.08 V and m = 4 and rises to 1.123 at fs, 85 C, 1.32 V, and its peak change reaches -13.7 % at sf, -40 C, 1.08 V and about -5.9 % at ss, -40 C and at sf, 27 C, both at 1.08 V. The architecture puts this down to the gain error of the PMOS mirror, which variant A carries weighted by Ib, and we have not yet separated the terms. On this evidence variant B is the one to carry on, and the Monte Carlo spread of the peak, which the architecture makes the deciding figure, is still to be run.
+Variant B meets the three rows at every point on the schematic. Its smallest width ratio, 3.04 at sf, -40 C, 1.08 V, leaves about 1 % of margin. Variant A misses two of them. Its peak falls to 0.816 of Ix at sf, -40 C, 1.08 V and m = 4 and rises to 1.123 at fs, 85 C, 1.32 V, and its peak change reaches -12.4 % at sf, -40 C, 1.08 V and -5.7 % and -5.3 % at ss, -40 C and at sf, 27 C, both at 1.08 V. The architecture puts this down to the gain error of the PMOS mirror, which variant A carries weighted by Ib, and we have not yet separated the terms. On this evidence variant B is the one to carry on, and the Monte Carlo spread of the peak, which the architecture makes the deciding figure, is still to be run.
 
 ## Budgets that do not close
 
 - The hand budget of the centre offset at m = 1.25 is 28.4 mV (mean + 3 sigma) for both variants, against 15 mV in the `offset_wide` row. The top sources dominate it with 9.1 mV of sigma, from 10.9 mV um over the 20 um2 of each 1/20 pfet, times 1 + 1/m and the midpoint factor 1.47. Simulation disagrees with it. 40 mismatch samples at tt on the schematic (`signoff sim benches/study/centre_mc/centre.toml mc_b --corner tt --schematic`, and `mc_a` for variant A) give a sigma of 3.87 mV and a mean + 3 sigma range of -11.8 mV to 11.4 mV for variant B, and 3.32 mV and -10.4 mV to 9.5 mV for variant A, which agrees with the planning runs of the architecture. Either the kit's mismatch of the long pfets does not scale as 1/sqrt(WL) or the budget's top-source term is too large, and these runs do not separate the terms. The hand budget overstates the total by about a factor of 2.4. At m = 4 the runs give -7.6 mV to 8.1 mV (B) and -5.9 mV to 6.1 mV (A). Both are inside 15 mV on the schematic, but variant B keeps only 3.2 mV of margin at m = 1.25, and the signed-off mc bench on the extracted cell is not built yet.
-- VSD(MPA) at sf, -40 C, 1.08 V and m = 4 is 149.7 mV in variant B against at least 150.7 mV, short by 1.0 mV. Variant A holds with 8.9 mV to spare. The top sources have not been widened yet, which is the architecture's remedy.
-- The width ratio of variant B falls to 3.02 at sf, -40 C, 1.08 V against at least 3, so extraction and mismatch may push it under. Both settings come out wider than the relation gives with the kappa of the operating point, and the narrow setting more so. We suspect the drain voltages of the input devices, which differ by the VSG of the folding devices at unequal currents, but have not checked it.
+- The width ratio of variant B falls to 3.04 at sf, -40 C, 1.08 V against at least 3, so extraction and mismatch may push it under. Both settings come out wider than the relation gives with the kappa of the operating point, and the narrow setting more so. We suspect the drain voltages of the input devices, which differ by the VSG of the folding devices at unequal currents, but have not checked it.
 - Supply at m = 4 is 123.6 nA (A) and 133.2 nA (B) at tt against 150 nA, and the hand budgets are 125 nA and 135 nA. The other corners are not run yet.
-- Device area is 895 um2 (A) and 1311 um2 (B) at rule pitches. With the architecture's 650 um2 for guard rings, taps and routing, variant B comes to about 1960 um2 against 2500 um2, before the dummies of each primitive.
+- Device area is 899 um2 (A) and 1316 um2 (B) at rule pitches. With the architecture's 650 um2 for guard rings, taps and routing, variant B comes to about 1970 um2 against 2500 um2, before the dummies of each primitive.
