@@ -117,9 +117,10 @@ are drawn.
        ``taskset -c 0,1``.
      - ``.ci/run`` printing the time of each step, and a timed signoff run on
        2 cores whenever an issue adds runs.
-     - Measured for the primitives: a fresh clone of this change ran
-       ``.ci/run`` in 100 s under ``taskset -c 0,1``, with the 130
-       primitive runs (mirror 45, cascode 45, pair 40). The similarity cell's
+     - Measured for the primitives and the sizing code: a fresh clone at
+       the sizing change ran ``.ci/run`` in 171 s under ``taskset -c 0,1``,
+       with the 130 primitive runs (mirror 45, cascode 45, pair 40) and the
+       sizing tests' own ngspice runs. The similarity cell's
        benches are not built yet (``similarity:spec:peak_error`` and the other
        rows of that configuration).
    * - R8

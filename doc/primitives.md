@@ -52,7 +52,7 @@ The quad testbench (`benches/quad.sp`) feeds IL and IR from VDD and holds the ou
 
 ## Test instances
 
-The test instances are listed in `hohgrid/instances.py`. Every one passes the kit's KLayout deck and Magic's full rules, every cell with a device passes LVS, and the taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device. The figures below come from the CI run of this change, `taskset -c 0,1 bash .ci/run` on a fresh clone, which took 100 s in all. Size is from the build report and area and wiring from `signoff run signoff/primitives.toml`.
+The test instances are listed in `hohgrid/instances.py`. Every one passes the kit's KLayout deck and Magic's full rules, every cell with a device passes LVS, and the taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device. The figures below come from a CI run on a fresh clone at commit 6a8f6e6 (`taskset -c 0,1 bash .ci/run`, 100 s in all). Size is from the build report and area and wiring from `signoff run signoff/primitives.toml`.
 
 | cell | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|
