@@ -91,6 +91,6 @@ Variant B meets the three rows at every point on the schematic. Its smallest wid
 ## Budgets that do not close
 
 - The hand budget of the centre offset at m = 1.25 is 28.4 mV (mean + 3 sigma) for both variants, against 15 mV in the `offset_wide` row. The top sources dominate it with 9.1 mV of sigma, from 10.9 mV um over the 20 um2 of each 1/20 pfet, times 1 + 1/m and the midpoint factor 1.47. Simulation disagrees with it. 40 mismatch samples at tt on the schematic (`signoff sim benches/study/centre_mc/centre.toml mc_b --corner tt --schematic`, and `mc_a` for variant A) give a sigma of 3.87 mV and a mean + 3 sigma range of -11.8 mV to 11.4 mV for variant B, and 3.32 mV and -10.4 mV to 9.5 mV for variant A, which agrees with the planning runs of the architecture. Either the kit's mismatch of the long pfets does not scale as 1/sqrt(WL) or the budget's top-source term is too large, and these runs do not separate the terms. The hand budget overstates the total by about a factor of 2.4. At m = 4 the runs give -7.6 mV to 8.1 mV (B) and -5.9 mV to 6.1 mV (A). Both are inside 15 mV on the schematic, but variant B keeps only 3.2 mV of margin at m = 1.25, and the signed-off mc bench on the extracted cell is not built yet.
-- The width ratio of variant B falls to 3.04 at sf, -40 C, 1.08 V against at least 3, so extraction and mismatch may push it under. Both settings come out wider than the relation gives with the kappa of the operating point, and the narrow setting more so. We suspect the drain voltages of the input devices, which differ by the VSG of the folding devices at unequal currents, but have not checked it.
+- The width ratio of variant B falls to 3.04 at sf, -40 C, 1.08 V against at least 3, so extraction and mismatch may push it under. `benches/study/width_ratio.py` splits the loss. At sf, -40 C, 1.08 V the cell gives 3.03 on a 1 mV sweep, an ideal correlator fed with the cell's own IL and IR gives 3.04, and an ideal fold of the cell's own pair currents gives 3.23. At tt, 27 C, 1.2 V the three are 3.18, 3.19 and 3.28. So the input pair itself loses most of the ratio against the ideal 3.59, the fold loses the rest, most of all when cold, and the correlator loses almost nothing. The architecture's fallback, if extraction takes the ratio under 3, is a widest setting of m = 1.1.
 - Supply at m = 4 is 123.6 nA (A) and 133.2 nA (B) at tt against 150 nA, and the hand budgets are 125 nA and 135 nA. The other corners are not run yet.
 - Device area is 899 um2 (A) and 1316 um2 (B) at rule pitches. With the architecture's 650 um2 for guard rings, taps and routing, variant B comes to about 1970 um2 against 2500 um2, before the dummies of each primitive.
