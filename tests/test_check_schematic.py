@@ -437,3 +437,16 @@ def test_drain_and_source_swapped_fails(tmp_path):
     assert copy.read_text() != text
     with pytest.raises(CheckError):
         check(SCHEMATIC_A, copy, tmp_path / "run")
+
+
+def test_segmented_unit_as_one_long_device_fails(tmp_path):
+    # MS3 is two 4/8 segments in series; one 4/16 device in their place must not match
+    schematic, netlist = VARIANTS["B"]
+    text = netlist.read_text()
+    segments = re.findall(r"^XMS3_1_s\d .*\n", text, re.MULTILINE)
+    assert len(segments) == 2
+    copy = tmp_path / "similarity_b.spice"
+    copy.write_text(text.replace(segments[0], "").replace(
+        segments[1], "XMS3_1 NS NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=16\n"))
+    with pytest.raises(CheckError):
+        check(schematic, copy, tmp_path / "run")

@@ -44,9 +44,10 @@ def test_garbled_kappa_is_refused(value):
         kappa.agree(value, 0.7)
 
 
+@pytest.mark.parametrize("variant", ["A", "B"])
 @pytest.mark.parametrize("m", [1.25, 4])
-def test_supply_and_replica_at_tt(variant_a, m):
-    cell, netlist = variant_a
+def test_supply_and_replica_at_tt(variant, m):
+    cell, netlist = variant_files(variant)
     figures = operating.point(cell, netlist, m=m)
     budget = budgets.supply_na(cell, operating.IB[m] * 1e9, operating.IX * 1e9).total_na
 
