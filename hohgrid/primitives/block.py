@@ -135,6 +135,14 @@ def compose(design, rows, origin=(0, 0)):
     def column_x(column):
         return (base_col + column) * PITCH + PITCH // 2
 
+    def land(pad, column, start, target):
+        """Carry a pad along its track to the column and run met2 to the target track."""
+        x0, y0, x1, y1 = pad
+        x = column_x(column)
+        extensions.append((min(x0, x - HALF_PAD), y0, max(x1, x + HALF_PAD), y1))
+        verticals.append((column, min(start, target), max(start, target)))
+        mark(target, x - HALF_PAD, x + HALF_PAD)
+
     layout = []
     for index, (row, (unit, geo)) in enumerate(zip(rows, plans)):
         gate_track = row_base + geo.gate_track
@@ -154,8 +162,7 @@ def compose(design, rows, origin=(0, 0)):
             inst = MOS_UNIT.generate(name=slot.name, params=params)
             design.place(inst, grid, [x_unit // PITCH, row_base])
             gates += unit["fingers"] * unit["segments"]
-            x_left = x_unit
-            first_column = (x_left - ox) // PITCH
+            first_column = (x_unit - ox) // PITCH
             unit_columns = range(first_column, first_column + geo.width // PITCH)
 
             def box(name):
@@ -171,9 +178,9 @@ def compose(design, rows, origin=(0, 0)):
                 if row.rail is None:
                     pad = box("S")
                     target = below[net]
-                    column = columns.take(local((pad[0] + pad[2]) // 2), *sorted((row_base, target)))
-                    _land(extensions, verticals, items, pad, column_x(column), column,
-                          row_base, target)
+                    column = columns.take(local((pad[0] + pad[2]) // 2),
+                                          *sorted((row_base, target)))
+                    land(pad, column, row_base, target)
                 continue
 
             spice.append(mos_lines(slot.name, slot.drain, slot.gate, slot.source or row.rail,
@@ -183,13 +190,12 @@ def compose(design, rows, origin=(0, 0)):
             pad = box("G")
             target = band[slot.gate]
             column = columns.take(local((pad[0] + pad[2]) // 2), gate_track, target)
-            _land(extensions, verticals, items, pad, column_x(column), column, gate_track, target)
+            land(pad, column, gate_track, target)
             if row.rail is None:
                 pad = box("S")
                 target = below[slot.source]
                 column = columns.take(local((pad[0] + pad[2]) // 2), *sorted((row_base, target)))
-                _land(extensions, verticals, items, pad, column_x(column), column, row_base,
-                      target)
+                land(pad, column, row_base, target)
         row_base += geo.height // PITCH
 
     height = (row_base - base_row) * PITCH
@@ -236,15 +242,6 @@ def compose(design, rows, origin=(0, 0)):
             rail_spans.setdefault(net, (y, ox, ox + width))
     return Block(width=width, height=height, spice="".join(spice), gates=gates,
                  rails=rail_spans, tracks=spans)
-
-
-def _land(extensions, verticals, items, pad, x, column, start, target):
-    """Carry a pad along its track to the column, and mark the target track."""
-    x0, y0, x1, y1 = pad
-    extensions.append((min(x0, x - HALF_PAD), y0, max(x1, x + HALF_PAD), y1))
-    verticals.append((column, min(start, target), max(start, target)))
-    span = items.setdefault(target, [x - HALF_PAD, x + HALF_PAD])
-    span[0], span[1] = min(span[0], x - HALF_PAD), max(span[1], x + HALF_PAD)
 
 
 def label(design, net, box):

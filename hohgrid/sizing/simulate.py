@@ -61,7 +61,8 @@ def run(deck, folder, names):
     (folder / "run.log").write_text(log)
     if result.returncode:
         raise SimulationError(f"{folder}: ngspice exited with {result.returncode}")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    errors = [line.strip() for line in log.splitlines()
+              if line.strip().lower().startswith("error")]
     if errors:
         raise SimulationError(f"{folder}: {errors[0]}")
     figures = {}

@@ -28,7 +28,7 @@ The simple mirror joins its few nets with routes of its own. The cascoded mirror
 
 The cascoded mirror is a simple mirror's row with a row of cascodes above it, one cascode unit over each mirror unit, so the arrangement and dummies of the simple mirror carry over. The mirror gates sit on D in both forms. With `cascode_bias = "pin"` the cascode gates sit on the pin VC, the wide-swing form, and the user sets the bias. With `cascode_bias = "self"` (the default) the cascode of the reference branch is diode-connected on top of the reference device and every gate sits on D. In weak inversion the node X between the two then sits at VT ln(1 + S_c / S_m), where S is W/L, and each output's middle node follows it as long as its cascode stays saturated. The schema asks for S_c at least 16 times S_m, which puts X near 2.8 VT. That form needs no bias pin and leaves the output compliance near X + 4 VT, about 0.2 V, where the classic two-diode stack needs one VGS more.
 
-Before choosing, we compared the two self-biased forms at 20 nA, outputs at vdd/2 and 1.08 V, on the bare devices outside the project (a throw-away deck, tt, ss, ff, sf and fs at -40 C and 85 C). The classic stack with 2/8 cascodes held the ratio within 0.13 %, but put D at 1.03 V at fs, -40 C, which leaves no room for the PMOS that feeds it in the cell. The self-biased form with 8/1 cascodes held it within 0.27 % with D at 0.47 V.
+Before choosing, we compared the two self-biased forms at 20 nA, outputs at vdd/2 and 1.08 V, on the bare devices (`benches/study/cascode_forms.sh`, tt, ss, ff, sf and fs at -40 C and 85 C). The classic stack with 2/8 cascodes held the ratio within 0.13 %, but put D at 1.03 V at fs, -40 C, which leaves no room for the PMOS that feeds it in the cell. The self-biased form with 8/1 cascodes held it within 0.27 % with D at 0.47 V.
 
 ## Common-centroid pair
 

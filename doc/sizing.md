@@ -20,7 +20,7 @@ Kappa of the input devices is taken from the ngspice operating point as gm VT / 
 
 ## Sizes and where they come from
 
-Both parameter sets start from the baseline circuit of the architecture. The first run of that baseline (`python -m hohgrid.sizing.report` at commit 85c3a31) put the peak 18 % above Ix in variant A and 36 % above in variant B at tt, 27 C, and an operating point at m = 1.25 showed why. The Ix/2 replica MXH sank 5.42 nA instead of 5 nA, because its drain sat at V(PREF), 0.69 V, while its diode sat at 0.34 V. The quad passed 9 % more than 4 IL IR / (IL + IR), because its output is held at 0.6 V while the diodes sit at one VGS. In variant B the 2/8 sense copies carried 0.445 of their 4/8 diodes' current instead of 0.5, because a narrow device is not half of a wide one. The changes below remove those errors, and the devices not listed keep their baseline sizes.
+Both parameter sets start from the baseline circuit of the architecture. The first run of that baseline (`python -m hohgrid.sizing.report` at commit 85c3a31) put the peak 18 % above Ix in variant A and 36 % above in variant B at tt, 27 C, and an ngspice operating point of those netlists at m = 1.25 showed why (a one-off deck that was not kept). The Ix/2 replica MXH sank 5.42 nA instead of 5 nA, because its drain sat at V(PREF), 0.69 V, while its diode sat at 0.34 V. The quad passed 9 % more than 4 IL IR / (IL + IR), because its output is held at 0.6 V while the diodes sit at one VGS. In variant B the 2/8 sense copies carried 0.445 of their 4/8 diodes' current instead of 0.5, because a narrow device is not half of a wide one. The changes below remove those errors, and the devices not listed keep their baseline sizes.
 
 | device | size (W/L um, units) | why |
 |---|---|---|
