@@ -5,10 +5,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/similarity.toml
 SINGLE_NET := tap_p:VSS tap_p_long:VSS tap_n:VDD ring_psub:VSS ring_nwell:VDD
 
-.PHONY: all venv layouts views signoff test pytest check-nets check-layout check-schematic \
+.PHONY: all venv layouts views variants signoff test pytest check-nets check-layout check-schematic \
         mc500 crossings datasheet clean
 
 all: layouts
@@ -30,6 +30,14 @@ views: layouts
 	cp build/netlist/*.spice netlist/primitives/
 	cp build/cell/*.spice netlist/
 	cp build/schemas/*.json schemas/
+
+# both variants under the cell name, for benches/study/variants/variants.toml. Variant A
+# has no loop, so its mc deck leaves out the two lines that read V(NS).
+variants: $(STAMP)
+	$(PY) -m hohgrid.sizing.netlist --variant A --name similarity --out build/variants/a
+	$(PY) -m hohgrid.sizing.netlist --variant B --name similarity --out build/variants/b
+	cp benches/mc.sp build/variants/b/mc.sp
+	grep -v -e 'xdut.ns' -e '^echo "loop' benches/mc.sp > build/variants/a/mc.sp
 
 check-layout: layouts
 	$(PY) -m hohgrid.checks.layout build/gds/*.gds

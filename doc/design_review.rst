@@ -7,7 +7,7 @@ fix that was made and the test or run that covers each. Their fixes are already
 part of the architecture, mostly in the sections Two variants of the sum,
 Baseline circuit, Budgets and Verification. A second review of the plan read
 the plan and the specification and raised three more cases, entered here as
-S1 to S3.
+S1 to S3. A review of the sized design raised four more, T1 to T4.
 
 Most of the tests and runs named here belong to parts that are not built yet.
 For those, the state gives the row of the sign-off pending list
@@ -16,8 +16,10 @@ means the test exists in the repository. So far that is every primitive of
 the library (simple and cascoded mirror, common-centroid pair, correlator quad,
 well tap and guard rings), the GDS exporter, the schema tests, the test on the
 layout of ``tests/``, the GDS read-back test, the guard-ring and dummy check,
-and signoff drc, lvs, pex and the three primitive rows on the primitives that
-are drawn.
+signoff drc, lvs, pex and the three primitive rows on the primitives that
+are drawn, and the similarity cell's dc and mc benches, which
+``signoff run signoff/similarity.toml`` runs in CI on the schematic until the
+cell is laid out.
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +43,14 @@ are drawn.
      - Stretch rows ``peak_error_mc``, ``peak_change_mc`` and
        ``width_ratio_mc``, ``make mc500``, and the comparison of the two
        variants in the sizing study.
-     - Not built yet (``hohgrid:stretch:mismatch_peak``,
-       ``hohgrid:study:mc500``, ``hohgrid:sizing:variants``).
+     - The mc bench (``benches/mc.sp``) prints the three figures for every
+       sample, and the stretch rows run in CI on the schematic of variant B
+       over 40 samples at tt: peak change 3 sigma -0.04 % to +0.57 % and
+       width ratio 3.005 are met, peak error -17.8 % to +21.7 % is missed
+       (``hohgrid:stretch:mismatch_peak``). Both variants ran both benches,
+       with 100 more samples as a score, and variant B was chosen on them
+       (``doc/sizing.md``, section Choice of the sum). ``make mc500`` is not
+       built yet (``hohgrid:study:mc500``).
    * - R2
      - medium
      - MIR was drawn with two units while it carries the current of a
@@ -53,7 +61,8 @@ are drawn.
        m = 1.25 and m = 4, and the row ``peak_change``.
      - Sizing test built (``tests/test_sizing_sim.py``): at tt, 27 C the
        drain of MBH sits 0.68 mV and 1.06 mV from the tail at m = 1.25 and
-       m = 4 in variant A. The row ``peak_change`` is not built yet
+       m = 4 in variant A. The row ``peak_change`` is met on the schematic of
+       the cell at all 45 points and waits for the layout
        (``similarity:spec:peak_change``).
    * - R3
      - medium
@@ -64,8 +73,11 @@ are drawn.
        at 0.35 V and at VDD for a compliance stretch row, and the datasheet
        gives the range that was measured.
      - Stretch row ``compliance`` and the range in the datasheet.
-     - Not built yet (``hohgrid:stretch:compliance``,
-       ``hohgrid:view:datasheet``).
+     - The dc bench holds IOUT at 0.35 V and at VDD at m = 1.25 and 4, and
+       the stretch row ``compliance`` is met on the schematic of variant B at
+       all 45 points (-2.28 % to +5.08 %). It compares the peak with Ix, as
+       the locked row says. The datasheet is not built yet
+       (``hohgrid:view:datasheet``).
    * - R4
      - low
      - The supply figure could count the IB and IX references twice, or come
@@ -76,8 +88,11 @@ are drawn.
        of the architecture, section Budgets.
      - The supply figure and its comparison are built in the sizing code:
        variant A at tt, m = 4 draws 123.6 nA from the VDD source against the
-       125 nA budget (``tests/test_sizing_sim.py``, limit 5 %). The row is
-       not built yet (``similarity:spec:supply``).
+       125 nA budget (``tests/test_sizing_sim.py``, limit 5 %). The row
+       ``supply`` reads the current of the bench's VDD source, which feeds IB
+       and IX too, and is met on the schematic of variant B at all 45 points
+       (at most 135.5 nA). It waits for the layout
+       (``similarity:spec:supply``).
    * - R5
      - low
      - Fault patches were planned under ``tests/faults/``, outside the two
@@ -120,9 +135,10 @@ are drawn.
      - Measured for the primitives and the sizing code: a fresh clone at
        the sizing change ran ``.ci/run`` in 171 s under ``taskset -c 0,1``,
        with the 130 primitive runs (mirror 45, cascode 45, pair 40) and the
-       sizing tests' own ngspice runs. The similarity cell's
-       benches are not built yet (``similarity:spec:peak_error`` and the other
-       rows of that configuration).
+       sizing tests' own ngspice runs. The similarity cell's dc and mc
+       benches now run in CI on the schematic, and the closing note of that
+       change gives their time. The extracted cell and its faults are not
+       built yet (``similarity:spec:area``).
    * - R8
      - high
      - The peak-change budget counted only the Ib/2 replica, but the gain
@@ -131,10 +147,16 @@ are drawn.
        not taken up because it would leave the tail in triode at ss, -40 C.
      - All three error terms are budgeted, and MPA and MPD must see matched
        VSD. The dc bench prints I(MPA)/I(MPD) and I(MT)/(2 I(MBH)).
-     - Those two ratios in the dc bench, and ``make crossings`` at sf,
-       -40 C, 1.08 V.
-     - Not built yet (``similarity:spec:peak_change``,
-       ``hohgrid:study:crossings``).
+     - Those two ratios in a study on the schematic (design review T4), and
+       ``make crossings`` at sf, -40 C, 1.08 V.
+     - ``benches/study/mirror_ratios.py`` reads both ratios over the 45
+       points on the schematic (``tests/test_mirror_ratios.py``). The worst
+       g is 0.948 in variant B and 0.950 in variant A, both at sf, -40 C,
+       1.08 V and m = 1.25, where I(MT)/(2 I(MBH)) is 1.0016. Variant A's
+       peak change follows the term, -12.0 % at that corner, and variant B's
+       loop takes it back. ``peak_change`` is met on the schematic of
+       variant B at all 45 points. ``make crossings`` is not built yet
+       (``hohgrid:study:crossings``).
    * - R9
      - medium
      - Mismatch reaches the peak multiplied by about m + 1, and no bench
@@ -142,7 +164,9 @@ are drawn.
        below 3 on about 8 % of them.
      - As for R1.
      - Stretch row ``width_ratio_mc``.
-     - Not built yet (``hohgrid:stretch:mismatch_peak``).
+     - The row runs in CI on the schematic of variant B over 40 samples: mean
+       minus 3 sigma 3.005, met, with 3.012 over 100 more samples. Variant A
+       gives 2.53 (``doc/sizing.md``).
    * - R10
      - medium
      - The area estimate of about 1450 um2 was smaller than the gate area it
@@ -153,8 +177,8 @@ are drawn.
        same pitches.
      - Row ``area`` after each layout change, and the sizing-code area
        against the bounding box of the layout at one point.
-     - The sizing code computes the device area from rule pitches (899 um2
-       for variant A, 1316 um2 for variant B, rings and routing not
+     - The sizing code computes the device area from rule pitches (1026 um2
+       for variant A, 1467 um2 for variant B, rings and routing not
        included). The row and the comparison with a layout are not built yet
        (``similarity:spec:area``).
    * - R11
@@ -237,8 +261,12 @@ are drawn.
      - Confirmed on the schematic of variant B: without compensation the
        output of the planned circuit swings between 3 nA and 69 nA at tt,
        27 C. Fixed in the parameter set with MCC, a 10/10 pfet gate of about
-       0.8 pF at NS, after which ``benches/study/loop_step.sh`` settles. The bench on the extracted cell with a ringing limit is not
-       built yet (``hohgrid:study:stability``).
+       0.8 pF at NS, after which ``benches/study/loop_step.sh`` settles. On the
+       present sizes it settles within 0.01 nA from 0.5 ms after each step at
+       tt, 27 C and at four processes at -40 C and 85 C. The rows
+       ``overshoot`` and ``settling`` are written and fail until their bench on
+       the extracted cell exists (``similarity:spec:overshoot``,
+       ``similarity:spec:settling``, ``hohgrid:study:stability``).
    * - S2
      - not rated
      - Nothing limits Io far from the centre. In planning, variant B left 6 %
@@ -255,8 +283,11 @@ are drawn.
        alone at PREF stuck at 93 % at +200 mV (sf, -40 C, 1.08 V). Fixed by a
        limit device under the loop device, after which the largest tail over
        45 corners is 1.5 % (``python -m hohgrid.sizing.corners``). The dc
-       bench and the project limit are not built yet
-       (``hohgrid:sizing:variants``).
+       bench prints ``tail_pct`` at every setting and INN, and the project's
+       row ``tail`` (at most 2 %) runs in CI. Variant B meets it on the
+       schematic at all 45 points (at most 1.72 %, at fs, 85 C, 1.08 V), and
+       variant A misses it at INN 0.46 V. The row waits for the layout
+       (``similarity:spec:tail``).
    * - S3
      - not rated
      - INN sets the centre, but its range is neither stated nor tested, since
@@ -268,10 +299,68 @@ are drawn.
        the range.
      - The dc bench at both ends of the INN range, and the range in the
        datasheet.
-     - Not built yet, because the similarity cell does not exist
-       (``hohgrid:view:datasheet``).
+     - The port table of ``doc/similarity.md`` gives 0.46 V to 0.70 V, chosen
+       from runs of ``benches/study/inn_range.sh``, and the dc bench runs both
+       ends at all 45 points against the same rows. At 0.70 V the width ratio
+       keeps 0.1 % of margin at sf, -40 C, 1.08 V. The datasheet is not built
+       yet (``hohgrid:view:datasheet``).
 
-The second review gave no severities. Cases S1 and S2 have since been
-simulated on the schematic of variant B and held. S3 comes from reading the
-plan and may turn out wrong once the cell exists. Until then each one is a rule that the
-part named in its pending row must follow when it is built.
+   * - T1
+     - high
+     - The cell cannot be drawn within 2500 um2 from today's primitives. The
+       correlator quad measures 1168 um2 for 396 um2 of devices, and the
+       blocks of variant B would take about 3200 um2 before rings and routing.
+     - Denser primitives where the cell needs them, and the sizing code takes
+       the area from the drawn boxes.
+     - Row ``area`` on the drawn cell, and the sizing-code area against the
+       cell's bounding box at one point.
+     - Not built yet (``similarity:spec:area``). The device area at rule
+       pitches grew to 1467 um2 with the present sizes of variant B.
+   * - T2
+     - high
+     - The held-sum loop could steer only about +-2 nA around its nominal
+       point, against a mismatch sigma of about 1.2 nA at m = 4, so about
+       10 % of dies clipped and the peak moved with m again.
+     - The loop range is sized from a mismatch budget, the mc bench prints
+       the loop's control voltage, and the peak spread is split by device
+       group.
+     - Stretch rows ``peak_change_mc`` and ``peak_error_mc``, ``make mc500``
+       and the variant table of the sizing notes.
+     - Fixed in the parameter set. ML now carries the whole Ix/2 part of the
+       PREF sink on a limit of 0.55 Ix + Ib/8. Over 140 samples at tt the
+       limit lies 4.8 and 4.9 sigma above the mean current of ML at m = 1.25
+       and 4 (``benches/study/loop_range/``), V(NS) stays within 0.317 V to
+       0.423 V, and ``peak_change_mc`` is -0.04 % to +0.57 % over the 40
+       samples of CI. ``benches/study/sensitivity.py`` splits the peak spread
+       (``tests/test_sensitivity.py``). ``peak_error_mc`` is still missed,
+       set by the Ix/2 reference of the loop (``hohgrid:stretch:mismatch_peak``).
+       ``make mc500`` is not built yet (``hohgrid:study:mc500``).
+   * - T3
+     - medium
+     - The Ix block, with the mirror gates on the middle node NXD of a
+       two-diode stack and outputs of different widths, cannot be drawn with
+       the cascoded mirror primitive.
+     - A stacked-diode form with a width or unit count per output, or sizes
+       in whole units of one width, each signed off as a test instance.
+     - Primitive test instance under sign-off, and LVS of the cell.
+     - Not built yet. The outputs on NXD are now MXH at 2 um and MLX at
+       2.2 um, still not whole units of one width
+       (``similarity:spec:area``).
+   * - T4
+     - low
+     - Mirror diagnostics that read device currents by name would void every
+       extracted dc run, since devices are renumbered and any ngspice error
+       voids a run.
+     - The dc bench reads port voltages and currents only, and the current
+       ratios go to a study on the schematic.
+     - The dc bench on the extracted cell, and the R8 study.
+     - ``benches/dc.sp`` reads only port nodes and the currents of its own
+       sources, and the ratios are in ``benches/study/mirror_ratios.py``.
+       ``benches/mc.sp`` also reads V(xdut.ns), an inner net that the layout
+       must label in the top cell. Neither bench has run on an extracted
+       netlist yet (``similarity:spec:area``).
+
+The second review gave no severities. Cases S1 to S3 have since been
+simulated on the schematic of variant B. What is still open stands in the
+pending row named in each state, and each one is a rule that the part must
+follow when it is built.

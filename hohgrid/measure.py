@@ -1,6 +1,7 @@
 """Figures computed by a bench's post script from what ngspice wrote."""
 
 import argparse
+import bisect
 import math
 import os
 import re
@@ -250,6 +251,147 @@ def width_ratio(first, second):
     return max(widths) / min(widths)
 
 
+# figures of the similarity cell's dc and mc benches
+
+IX = 10e-9
+SETTINGS = ("wide", "middle", "narrow")
+
+
+def value_at(x, y, x0):
+    """y at x0, interpolated linearly. An x0 outside the sweep is refused, not extrapolated."""
+    x, y = _curve(x, y)
+    if not x[0] <= x0 <= x[-1]:
+        raise MeasureError(f"x = {x0:g} lies outside the sweep ({x[0]:g} to {x[-1]:g})")
+    index = bisect.bisect_left(x, x0)
+    if x[index] == x0:
+        return y[index]
+    fraction = (x0 - x[index - 1]) / (x[index] - x[index - 1])
+    return y[index - 1] + fraction * (y[index] - y[index - 1])
+
+
+def tail(x, y, span=0.2):
+    """The larger of y at centre - span and centre + span, over the peak."""
+    middle = centre(x, y)
+    _, top = peak(x, y)
+    return max(value_at(x, y, middle - span), value_at(x, y, middle + span)) / top
+
+
+@dataclass(frozen=True)
+class Curve:
+    sweep: Sweep
+    x: list
+    y: list
+
+    @property
+    def path(self):
+        return self.sweep.path
+
+    def _measure(self, function, *args):
+        try:
+            return function(self.x, self.y, *args)
+        except MeasureError as error:
+            raise MeasureError(f"{self.path}: {error}") from error
+
+    def peak(self):
+        return self._measure(peak)[1]
+
+    def centre(self):
+        return self._measure(centre)
+
+    def fwhm(self):
+        return self._measure(fwhm)
+
+    def tail(self, span=0.2):
+        return self._measure(tail, span)
+
+
+def read_curve(path, vin="vin", io="io"):
+    """Io against vin from one table. vin must rise strictly, whatever the scale does."""
+    sweep = read_wrdata(path)
+    x, y = sweep.column(vin), sweep.column(io)
+    if len(x) < 3:
+        raise MeasureError(f"{sweep.path}:{len(x) + 1}: {len(x)} sweep points, "
+                           "at least three are needed")
+    for index in range(1, len(x)):
+        if x[index] <= x[index - 1]:
+            raise MeasureError(f"{sweep.path}:{index + 2}: {vin} goes from {x[index - 1]:g} "
+                               f"to {x[index]:g}, it must rise strictly")
+    return Curve(sweep, x, y)
+
+
+class Figures(dict):
+    """name: list of values. A figure that could not be measured is kept as its MeasureError,
+    so that the post script can leave its line out and say why."""
+
+    def add(self, name, function, *args):
+        try:
+            value = function(*args)
+        except MeasureError as error:
+            value = MeasureError(f"{name} left out, {error}")
+        self.setdefault(name, []).append(value)
+
+    def lines(self):
+        return [f"{name} = {round(value, 4) + 0.0:.4f}"
+                for name, values in self.items() for value in values
+                if not isinstance(value, MeasureError)]
+
+    def notes(self):
+        return [str(value) for values in self.values() for value in values
+                if isinstance(value, MeasureError)]
+
+
+def peak_error_pct(curve, ix=IX):
+    return 100 * (curve.peak() / ix - 1)
+
+
+def peak_change_pct(reference, curve):
+    top = reference.peak()
+    if top <= 0:
+        raise MeasureError(f"{reference.path}: the peak is {top:g}, not positive")
+    return 100 * (curve.peak() / top - 1)
+
+
+def curve_width_ratio(first, second):
+    return width_ratio(first.fwhm(), second.fwhm())
+
+
+def tail_pct(curve, span=0.2):
+    return 100 * curve.tail(span)
+
+
+def supply_na(curve):
+    # a probe of the wrong sign would give a small negative figure that passes its limit
+    largest = max(curve.sweep.column("supply"))
+    if largest <= 0:
+        raise MeasureError(f"{curve.path}: the supply current never rises above zero "
+                           f"(largest {largest:g} A), check the sign of the probe")
+    return 1e9 * largest
+
+
+def dc_figures(wide, middle, narrow, ix=IX):
+    """Figures of one group of the dc bench, in the order they are printed."""
+    figures = Figures()
+    for curve in (wide, middle, narrow):
+        figures.add("peak_error_pct", peak_error_pct, curve, ix)
+    figures.add("width_ratio", curve_width_ratio, wide, narrow)
+    for curve in (middle, narrow):
+        figures.add("peak_change_pct", peak_change_pct, wide, curve)
+    for curve in (wide, middle, narrow):
+        figures.add("tail_pct", tail_pct, curve)
+    return figures
+
+
+def mc_figures(wide, narrow, ix=IX):
+    """Figures of one mismatch sample of the mc bench."""
+    figures = Figures()
+    figures.add("centre_offset_wide_mv", lambda: 1e3 * wide.centre())
+    figures.add("centre_offset_narrow_mv", lambda: 1e3 * narrow.centre())
+    figures.add("peak_error_pct", peak_error_pct, narrow, ix)
+    figures.add("peak_change_pct", peak_change_pct, wide, narrow)
+    figures.add("width_ratio", curve_width_ratio, wide, narrow)
+    return figures
+
+
 def run_folder(file):
     path = Path(file)
     signoff_dir = os.environ.get("SIGNOFF_DIR")
@@ -295,6 +437,63 @@ def run_centre(args):
     print("\n".join(lines))
 
 
+def report(figures):
+    """Print the figures, note on stderr each one that was left out, and count those."""
+    lines = [line for group in figures for line in group.lines()]
+    if lines:
+        print("\n".join(lines))
+    notes = [note for group in figures for note in group.notes()]
+    for note in notes:
+        print(f"measure: {note}", file=sys.stderr)
+    return len(notes)
+
+
+def read_group(group, settings, args):
+    return [read_curve(run_folder(f"{group}_{setting}.txt"), args.vin, args.io)
+            for setting in settings]
+
+
+def run_dc(args):
+    # read every table before measuring, so a bad one leaves no figure at all
+    groups = []
+    for group in args.groups:
+        wide, middle, narrow = read_group(group, SETTINGS, args)
+
+        # a narrow table without the supply column is refused here, not left out later
+        narrow.sweep.column("supply")
+        groups.append((wide, middle, narrow))
+    compliance = [read_curve(run_folder(file), args.vin, args.io) for file in args.compliance]
+
+    figures = []
+    for wide, middle, narrow in groups:
+        group = dc_figures(wide, middle, narrow, args.ix)
+        group.add("supply_na", supply_na, narrow)
+        figures.append(group)
+    held = Figures()
+    for curve in compliance:
+        held.add("compliance_error_pct", peak_error_pct, curve, args.ix)
+    figures.append(held)
+    return report(figures)
+
+
+def run_mc(args):
+    wide, narrow = read_group(args.group, ("wide", "narrow"), args)
+    return report([mc_figures(wide, narrow, args.ix)])
+
+
+def current(text):
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive current")
+    return value
+
+
+def cell_options(command):
+    command.add_argument("--vin", default="vin", help="differential input (default vin)")
+    command.add_argument("--io", default="io", help="output current (default io)")
+    command.add_argument("--ix", default=IX, type=current, help="Ix in A (default 10e-9)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hohgrid.measure", allow_abbrev=False)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -313,6 +512,26 @@ def main(argv=None):
     command.add_argument("--vin", default="v-sweep", help="sweep scale (default v-sweep)")
     command.add_argument("--io", default="io", help="output current (default io)")
 
+    command = commands.add_parser(
+        "dc", allow_abbrev=False,
+        help="peak, width ratio, peak change, tails and supply of the similarity cell, "
+             "from its wide, middle and narrow sweeps")
+    command.add_argument("groups", nargs="+", metavar="GROUP",
+                         help="reads GROUP_wide.txt, GROUP_middle.txt and GROUP_narrow.txt, "
+                              "relative to $SIGNOFF_DIR")
+    command.add_argument("--compliance", nargs="+", default=[], metavar="FILE",
+                         help="tables run with IOUT held at another voltage")
+    cell_options(command)
+
+    command = commands.add_parser(
+        "mc", allow_abbrev=False,
+        help="centre offsets, peak, peak change and width ratio of one mismatch sample "
+             "of the similarity cell")
+    command.add_argument("group", metavar="GROUP",
+                         help="reads GROUP_wide.txt and GROUP_narrow.txt, "
+                              "relative to $SIGNOFF_DIR")
+    cell_options(command)
+
     # argparse has printed its message by the time it exits
     try:
         args = parser.parse_args(argv)
@@ -320,9 +539,15 @@ def main(argv=None):
         return stop.code
 
     try:
-        {"offset": run_offset, "centre": run_centre}[args.command](args)
+        runs = {"offset": run_offset, "centre": run_centre, "dc": run_dc, "mc": run_mc}
+        left_out = runs[args.command](args)
     except MeasureError as error:
         print(f"measure {args.command}: {error}", file=sys.stderr)
+        return 1
+
+    # a figure that could not be measured fails the run, so it never drops out of a row unseen
+    if left_out:
+        print(f"measure {args.command}: {left_out} figures left out", file=sys.stderr)
         return 1
     return 0
 

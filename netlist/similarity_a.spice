@@ -9,10 +9,10 @@ XMT_2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MBH: Ib/2 replica
 XMBH_1 NBH IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MIR: replica leg on INN, a full copy of one input device
-XMIR_1 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMIR_2 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMIR_3 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMIR_4 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMIR_1 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMIR_2 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMIR_3 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMIR_4 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
 * MXD: IX diode, under its cascode diode
 XMXD_1 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 XMXD_2 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
@@ -24,21 +24,21 @@ XMXH_1 NXH NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MXHC: cascode of the Ix/2 replica
 XMXHC_1 PREF IX NXH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MPD: diode at PREF, (Ib + Ix)/2
-XMPD_1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+XMPD_1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 * MPA: top source, INP side
-XMPA_1 DA PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+XMPA_1 DA PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 * MPB: top source, INN side
-XMPB_1 DB PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+XMPB_1 DB PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 * MI1: input device, INP
-XMI1_1 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI1_2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI1_3 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI1_4 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI1_1 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI1_2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI1_3 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI1_4 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
 * MI2: input device, INN
-XMI2_1 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI2_2 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI2_3 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI2_4 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI2_1 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI2_2 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI2_3 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI2_4 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
 * MFA: common-gate folding device, INP side, IL
 XMFA_1 NL TAIL DA VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=4
 * MFB: common-gate folding device, INN side, IR

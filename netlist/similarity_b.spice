@@ -9,10 +9,10 @@ XMT_2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MBH: Ib/2 replica
 XMBH_1 NBH IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MIR: replica leg on INN, a full copy of one input device
-XMIR_1 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMIR_2 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMIR_3 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMIR_4 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMIR_1 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMIR_2 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMIR_3 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMIR_4 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
 * MXD: IX diode, under its cascode diode
 XMXD_1 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 XMXD_2 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
@@ -20,21 +20,21 @@ XMXD_2 NXD NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 XMXC_1 IX IX NXD VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 XMXC_2 IX IX NXD VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MPD: diode at PREF, (Ib + Ix)/2
-XMPD_1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+XMPD_1 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 * MPA: top source, INP side
-XMPA_1 DA PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+XMPA_1 DA PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 * MPB: top source, INN side
-XMPB_1 DB PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+XMPB_1 DB PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 * MI1: input device, INP
-XMI1_1 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI1_2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI1_3 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI1_4 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI1_1 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI1_2 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI1_3 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI1_4 DA INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
 * MI2: input device, INN
-XMI2_1 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI2_2 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI2_3 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
-XMI2_4 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+XMI2_1 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI2_2 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI2_3 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
+XMI2_4 DB INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
 * MFA: common-gate folding device, INP side, IL
 XMFA_1 NL TAIL DA VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=4
 * MFB: common-gate folding device, INN side, IR
@@ -63,23 +63,21 @@ XMXH_1 NXH NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MXHC: cascode of the Ix/2 replica
 XMXHC_1 PX IX NXH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MPX: PMOS diode at PX, Ix/2
-XMPX_1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+XMPX_1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 * MPS: PMOS Ix/2 source into NS
-XMPS_1 NS PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+XMPS_1 NS PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 * MS3: sense copy of M3, half the current as two M3 units in series, IL/2
 XMS3_1_s0 XMS3_1_n1 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XMS3_1_s1 NS NL XMS3_1_n1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 * MS4: sense copy of M4, half the current as two M4 units in series, IR/2
 XMS4_1_s0 XMS4_1_n1 NR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XMS4_1_s1 NS NR XMS4_1_n1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
-* MXF: fixed part of the PREF sink, 0.6 of Ix/2
-XMXF_1 NXF NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=8
-* MXFC: cascode of the fixed part
-XMXFC_1 PREF IX NXF VSS sky130_fd_pr__nfet_01v8_lvt W=1.2 L=8
-* ML: loop device, steers the rest of the PREF sink
+* ML: loop device, the Ix/2 part of the PREF sink
 XML_1 PREF NS NLL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-* MLL: limit of the loop device, at most 0.8 of Ix/2
-XMLL_1 NLL NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.6 L=8
+* MLX: Ix part of the loop limit, 0.55 Ix
+XMLX_1 NLL NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.2 L=8
+* MLB: Ib part of the loop limit, Ib/8
+XMLB_1 NLL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8
 * MCC: compensation capacitor at NS, gate to VDD
 XMCC_1 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10
 .ends similarity_b

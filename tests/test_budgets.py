@@ -73,26 +73,26 @@ def test_midpoint_factor_just_above_its_limit():
 
 def test_offset_budget_by_hand_at_m_4():
     # per device Avt/sqrt(W L units), a pair sqrt 2 of that
-    # input pair   5.5 / sqrt(2 x 2 x 4) x sqrt 2 = 1.9445 mV
-    # top sources  10.9 / sqrt(1 x 20) x sqrt 2 = 3.4469 mV, x 1.25 x 32/31 = 4.4476 mV
+    # input pair   5.5 / sqrt(2 x 4 x 4) x sqrt 2 = 1.375 mV
+    # top sources  10.9 / sqrt(2 x 20) x sqrt 2 = 2.4373 mV, x 1.25 x 32/31 = 3.1449 mV
     # correlator   5.5 / sqrt(4 x 8) x sqrt 2 = 1.375 mV, / 4 x 32/31 = 0.3548 mV
-    # sigma        sqrt(1.9445^2 + 4.4476^2 + 0.3548^2) = 4.8671 mV, 3 sigma 14.60 mV
+    # sigma        sqrt(1.375^2 + 3.1449^2 + 0.3548^2) = 3.4507 mV, 3 sigma 10.35 mV
     offset = budgets.offset_budget_mv(CELLS["A"], 4)
-    assert offset.groups["input pair"] == pytest.approx(1.9445, abs=1e-4)
-    assert offset.groups["top sources"] == pytest.approx(4.4476, abs=1e-4)
+    assert offset.groups["input pair"] == pytest.approx(1.375, abs=1e-4)
+    assert offset.groups["top sources"] == pytest.approx(3.1449, abs=1e-4)
     assert offset.groups["correlator"] == pytest.approx(0.3548, abs=1e-4)
-    assert offset.sigma_mv == pytest.approx(4.8671, abs=1e-4)
-    assert offset.mean_3sigma_mv == pytest.approx(14.60, abs=0.01)
+    assert offset.sigma_mv == pytest.approx(3.4507, abs=1e-4)
+    assert offset.mean_3sigma_mv == pytest.approx(10.35, abs=0.01)
 
 
 def test_midpoint_factor_shows_in_the_offset_at_m_1_25():
-    # without the factor 1/0.68 the top sources give 3.4469 x 1.8 = 6.2044 mV
+    # without the factor 1/0.68 the top sources give 2.4373 x 1.8 = 4.3872 mV
     offset = budgets.offset_budget_mv(CELLS["A"], 1.25)
     assert offset.midpoint_factor == pytest.approx(1 / 0.68)
-    assert offset.groups["top sources"] == pytest.approx(6.2044 / 0.68, abs=1e-3)
+    assert offset.groups["top sources"] == pytest.approx(4.3872 / 0.68, abs=1e-3)
     assert offset.groups["correlator"] == pytest.approx(1.375 / 1.25 / 0.68, abs=1e-3)
-    assert offset.groups["input pair"] == pytest.approx(1.9445, abs=1e-4)
-    assert offset.mean_3sigma_mv == pytest.approx(28.40, abs=0.01)
+    assert offset.groups["input pair"] == pytest.approx(1.375, abs=1e-4)
+    assert offset.mean_3sigma_mv == pytest.approx(20.38, abs=0.01)
 
 
 def test_offset_budget_follows_the_kappa_ratio():
@@ -120,26 +120,26 @@ def test_offset_budget_fails_without_the_top_sources(tmp_path):
 
 def test_area_of_single_devices_by_hand():
     area = budgets.area_um2(CELLS["A"])
-    assert area.devices["MI1"] == pytest.approx(4 * (2 + 0.28) * (2 + 0.78))
-    assert area.devices["MPD"] == pytest.approx((20 + 0.28) * (1 + 0.78))
+    assert area.devices["MI1"] == pytest.approx(4 * (4 + 0.28) * (2 + 0.78))
+    assert area.devices["MPD"] == pytest.approx((20 + 0.28) * (2 + 0.78))
     assert area.devices["MC1"] == pytest.approx(2 * (8 + 0.28) * (4 + 0.78))
 
 
 def test_segmented_device_counts_every_segment(tmp_path):
     body = ('drop = ["MPD"]\n\n[[device]]\nname = "MPD"\nrole = "diode at PREF"\n'
-            'model = "pfet_01v8_lvt"\nw = 1\nl = 40\nunits = 1\nsegments = 2\n'
+            'model = "pfet_01v8_lvt"\nw = 2\nl = 40\nunits = 1\nsegments = 2\n'
             'nets = {d = "PREF", g = "PREF", s = "VDD", b = "VDD"}\n')
     cell = variant_file(tmp_path, VARIANTS["A"], body)
     area = budgets.area_um2(cell)
-    assert area.devices["MPD"] == pytest.approx(2 * (20 + 0.28) * (1 + 0.78))
+    assert area.devices["MPD"] == pytest.approx(2 * (20 + 0.28) * (2 + 0.78))
     assert area.total_um2 - budgets.area_um2(CELLS["A"]).total_um2 == pytest.approx(
-        (20 + 0.28) * (1 + 0.78))
+        (20 + 0.28) * (2 + 0.78))
 
 
 def test_area_total_of_a_by_hand():
     units = (13 * (8 + 0.28) * (2 + 0.78)     # 2/8 nfet: MBD, MT, MBH, MXD, MXC, MXH, MXHC, MCO
-             + 12 * (2 + 0.28) * (2 + 0.78)   # 2/2 nfet: MIR, MI1, MI2
-             + 3 * (20 + 0.28) * (1 + 0.78)   # 1/20 pfet: MPD, MPA, MPB
+             + 12 * (4 + 0.28) * (2 + 0.78)   # 2/4 nfet: MIR, MI1, MI2
+             + 3 * (20 + 0.28) * (2 + 0.78)   # 2/20 pfet: MPD, MPA, MPB
              + 2 * (4 + 0.28) * (1.5 + 0.78)  # 1.5/4 pfet: MFA, MFB
              + 10 * (8 + 0.28) * (4 + 0.78))  # 4/8 nfet: M3, M4, MC1 to MC4
     area = budgets.area_um2(CELLS["A"])
@@ -159,10 +159,10 @@ def test_area_totals_beside_the_architecture(variant):
 def test_area_of_b_is_a_plus_its_loop_devices():
     a, b = (budgets.area_um2(CELLS[variant]) for variant in "AB")
     # MXH and MXHC move from PREF to PX at the same size
-    loop = (2 * (20 + 0.28) * (1 + 0.78)      # MPX, MPS
+    loop = (2 * (20 + 0.28) * (2 + 0.78)      # MPX, MPS
             + 4 * (8 + 0.28) * (4 + 0.78)     # MS3, MS4, two 4/8 segments each
-            + 2 * (8 + 0.28) * (1.2 + 0.78)   # MXF, MXFC
             + (8 + 0.28) * (2 + 0.78)         # ML
-            + (8 + 0.28) * (1.6 + 0.78)       # MLL
+            + (8 + 0.28) * (2.2 + 0.78)       # MLX
+            + (8 + 0.28) * (0.5 + 0.78)       # MLB
             + (10 + 0.28) * (10 + 0.78))      # MCC
     assert b.total_um2 - a.total_um2 == pytest.approx(loop)

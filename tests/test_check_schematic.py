@@ -78,15 +78,16 @@ def test_committed_schematics_pass(variant, tmp_path):
     assert (tmp_path / "pdk.out").is_file() and (tmp_path / "units.out").is_file()
 
 
-def test_symbol_serves_both_variants(tmp_path):
-    # a parent that places the shared symbol once for each variant
+def test_symbol_serves_every_schematic(tmp_path):
+    # a parent that places the shared symbol once for each variant and once for the cell
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     pins = {"VDD": (0, -100), "VSS": (0, 100), "INP": (-100, -45), "INN": (-100, -15),
             "IB": (-100, 15), "IX": (-100, 45), "IOUT": (100, 0)}
-    for index, variant in enumerate(("a", "b")):
+    cells = {"similarity_a": "A", "similarity_b": "B", "similarity": "chosen"}
+    for index, cell in enumerate(cells):
         x = 400 * index
         lines.append(f"C {{similarity.sym}} {x} 0 0 0 {{name=x{index + 1} "
-                     f"schematic=similarity_{variant}.sch}}")
+                     f"schematic={cell}.sch}}")
         for pin, (dx, dy) in pins.items():
             lines.append(f"C {{devices/lab_pin.sym}} {x + dx} {dy} 0 0 "
                          f"{{name=l{index}{pin} lab={pin}}}")
@@ -99,16 +100,16 @@ def test_symbol_serves_both_variants(tmp_path):
                    timeout=120)
     netlist = (tmp_path / "parent.spice").read_text()
     subckts = re.findall(r"^\.subckt (\S+) (.*)$", netlist, re.MULTILINE)
-    assert {name: ports.split() for name, ports in subckts} == {
-        "similarity_a": PORTS, "similarity_b": PORTS}
-    assert re.search(r"^x1 VDD VSS INP INN IB IX IOUT similarity_a$", netlist, re.MULTILINE)
-    assert re.search(r"^x2 VDD VSS INP INN IB IX IOUT similarity_b$", netlist, re.MULTILINE)
+    assert {name: ports.split() for name, ports in subckts} == {cell: PORTS for cell in cells}
+    for index, cell in enumerate(cells):
+        assert re.search(rf"^x{index + 1} VDD VSS INP INN IB IX IOUT {cell}$", netlist,
+                         re.MULTILINE)
 
-    # each instance reaches its own variant, device for device
-    for variant in ("a", "b"):
-        body = re.search(rf"^\.subckt similarity_{variant} .*?^\.ends", netlist,
+    # each instance reaches its own schematic, device for device
+    for cell, variant in cells.items():
+        body = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist,
                          re.MULTILINE | re.DOTALL).group(0)
-        units = len(read_subckt(VARIANTS[variant.upper()][1]).units)
+        units = len(read_subckt(VARIANTS[variant][1]).units)
         assert len(re.findall(r"^X", body, re.MULTILINE)) == units
 
 
@@ -408,6 +409,12 @@ def test_command_line_pass(tmp_path, capsys):
     assert main(["--variant", "A", "--out", str(tmp_path)]) == 0
     assert capsys.readouterr().out.startswith("PASS variant A: xschem/similarity_a.sch matches")
     assert (tmp_path / "A" / "schematic.spice").is_file()
+
+
+def test_command_line_chosen_cell(tmp_path, capsys):
+    assert main(["--variant", "chosen", "--out", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.startswith(
+        "PASS cell similarity (variant B): xschem/similarity.sch matches netlist/similarity.spice")
 
 
 def test_command_line_fail(tmp_path, capsys):

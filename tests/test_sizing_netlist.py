@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hohgrid.sizing.netlist import VARIANTS, SizingError, load, main, subckt
+from hohgrid.sizing.netlist import CELL, CHOSEN, VARIANTS, SizingError, load, main, subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICE = re.compile(r"^X(\w+?)_(\d+)(_s\d+)? (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+)$")
@@ -16,6 +16,11 @@ def test_committed_netlist_equals_the_writer(variant):
     cell = load(VARIANTS[variant])
     committed = ROOT / "netlist" / f"{cell.cell}.spice"
     assert committed.read_text() == subckt(cell)
+
+
+def test_committed_cell_is_the_chosen_variant():
+    committed = ROOT / "netlist" / f"{CELL}.spice"
+    assert committed.read_text() == subckt(load(VARIANTS[CHOSEN]), CELL)
 
 
 @pytest.mark.parametrize("variant", ["A", "B"])
@@ -41,7 +46,8 @@ def test_variant_b_replaces_the_ix_replica_with_the_loop():
     assert a.device("MXHC").nets["d"] == "PREF"
     assert b.device("MXHC").nets["d"] == "PX"
     assert b.device("ML").nets["d"] == "PREF"
-    assert b.device("MLL").nets["d"] == b.device("ML").nets["s"]
+    limit = b.device("ML").nets["s"]
+    assert [b.device(name).nets["d"] for name in ("MLX", "MLB")] == [limit, limit]
     assert {d.name for d in a.devices} < {d.name for d in b.devices}
 
 
@@ -121,7 +127,19 @@ def test_device_named_twice_is_refused(tmp_path):
         load(child)
 
 
-def test_main_writes_both_netlists(tmp_path):
+def test_main_writes_both_variants_and_the_cell(tmp_path):
     assert main(["--out", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == [
-        "similarity_a.spice", "similarity_b.spice"]
+        "similarity.spice", "similarity_a.spice", "similarity_b.spice"]
+
+
+def test_main_writes_one_variant_under_another_name(tmp_path):
+    assert main(["--out", str(tmp_path), "--variant", "A", "--name", "trial"]) == 0
+    assert [path.name for path in tmp_path.iterdir()] == ["trial.spice"]
+    assert (tmp_path / "trial.spice").read_text() == subckt(load(VARIANTS["A"]), "trial")
+
+
+def test_name_needs_exactly_one_variant(tmp_path):
+    with pytest.raises(SystemExit) as raised:
+        main(["--out", str(tmp_path), "--name", "trial"])
+    assert raised.value.code == 2

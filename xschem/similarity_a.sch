@@ -124,7 +124,7 @@ C {devices/ipin.sym} -480 -740 0 0 {name=p5 lab=IB}
 C {devices/ipin.sym} -480 -700 0 0 {name=p6 lab=IX}
 C {devices/opin.sym} -500 -660 0 0 {name=p7 lab=IOUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=MPD
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 20 -950 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -850 0 1 {name=l2 lab=PREF}
 C {devices/lab_pin.sym} 50 -900 0 1 {name=l3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -900 0 0 {name=MPA
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 240 -850 0 1 {name=l5 lab=DA}
 C {devices/lab_pin.sym} 270 -900 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 180 -900 0 0 {name=l7 lab=PREF}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -900 0 0 {name=MPB
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 490 -900 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 400 -900 0 0 {name=l11 lab=PREF}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -550 0 0 {name=MI1[4:1]
 W=2
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 50 -550 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} -40 -550 0 0 {name=l15 lab=INP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -550 0 0 {name=MI2[4:1]
 W=2
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 490 -200 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 400 -200 0 0 {name=l38 lab=IB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -200 0 0 {name=MIR[4:1]
 W=2
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -13,7 +13,7 @@ T {IB input and the tail} -60 -330 0 0 0.5 0.5 {}
 T {IX input} 940 -330 0 0 0.5 0.5 {}
 T {correlator} -60 20 0 0 0.5 0.5 {}
 T {Ix/2 into NS} 740 -1030 0 0 0.5 0.5 {}
-T {sense copies, the fixed part of the PREF sink and the loop device} 1440 -680 0 0 0.5 0.5 {}
+T {sense copies and the loop device} 1440 -680 0 0 0.5 0.5 {}
 T {loop compensation, gate capacitor at NS} 1440 -330 0 0 0.5 0.5 {}
 N 20 -950 20 -930 {lab=VDD}
 N 20 -870 20 -850 {lab=PREF}
@@ -146,21 +146,18 @@ N 1680 -550 1700 -550 {lab=NR}
 N 1740 -410 1770 -410 {lab=VSS}
 N 1680 -410 1700 -410 {lab=NR}
 N 1960 -600 1960 -580 {lab=PREF}
-N 1960 -520 1960 -480 {lab=NXF}
-N 1960 -480 1960 -440 {lab=NXF}
+N 1960 -520 1960 -480 {lab=NLL}
+N 1960 -480 1960 -440 {lab=NLL}
 N 1960 -380 1960 -360 {lab=VSS}
 N 1960 -550 1990 -550 {lab=VSS}
-N 1900 -550 1920 -550 {lab=IX}
+N 1900 -550 1920 -550 {lab=NS}
 N 1960 -410 1990 -410 {lab=VSS}
 N 1900 -410 1920 -410 {lab=NXD}
-N 2180 -600 2180 -580 {lab=PREF}
-N 2180 -520 2180 -480 {lab=NLL}
+N 1960 -480 2180 -480 {lab=NLL}
 N 2180 -480 2180 -440 {lab=NLL}
 N 2180 -380 2180 -360 {lab=VSS}
-N 2180 -550 2210 -550 {lab=VSS}
-N 2120 -550 2140 -550 {lab=NS}
 N 2180 -410 2210 -410 {lab=VSS}
-N 2120 -410 2140 -410 {lab=NXD}
+N 2120 -410 2140 -410 {lab=IB}
 N 1520 -250 1520 -230 {lab=VDD}
 N 1520 -170 1520 -150 {lab=VDD}
 N 1520 -200 1550 -200 {lab=VDD}
@@ -173,7 +170,7 @@ C {devices/ipin.sym} -480 -740 0 0 {name=p5 lab=IB}
 C {devices/ipin.sym} -480 -700 0 0 {name=p6 lab=IX}
 C {devices/opin.sym} -500 -660 0 0 {name=p7 lab=IOUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=MPD
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -190,7 +187,7 @@ C {devices/lab_pin.sym} 20 -950 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -850 0 1 {name=l2 lab=PREF}
 C {devices/lab_pin.sym} 50 -900 0 1 {name=l3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -900 0 0 {name=MPA
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -208,7 +205,7 @@ C {devices/lab_pin.sym} 240 -850 0 1 {name=l5 lab=DA}
 C {devices/lab_pin.sym} 270 -900 0 1 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 180 -900 0 0 {name=l7 lab=PREF}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -900 0 0 {name=MPB
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -227,7 +224,7 @@ C {devices/lab_pin.sym} 490 -900 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 400 -900 0 0 {name=l11 lab=PREF}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -550 0 0 {name=MI1[4:1]
 W=2
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -245,7 +242,7 @@ C {devices/lab_pin.sym} 50 -550 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} -40 -550 0 0 {name=l15 lab=INP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -550 0 0 {name=MI2[4:1]
 W=2
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -352,7 +349,7 @@ C {devices/lab_pin.sym} 490 -200 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 400 -200 0 0 {name=l38 lab=IB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -200 0 0 {name=MIR[4:1]
 W=2
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -557,7 +554,7 @@ C {devices/lab_pin.sym} 760 -900 0 0 {name=l74 lab=IX}
 C {devices/lab_pin.sym} 850 -760 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 760 -760 0 0 {name=l76 lab=NXD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 -900 0 0 {name=MPX
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -574,7 +571,7 @@ C {devices/lab_pin.sym} 1040 -950 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 1040 -850 0 1 {name=l78 lab=PX}
 C {devices/lab_pin.sym} 1070 -900 0 1 {name=l79 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -900 0 0 {name=MPS
-W=1
+W=2
 L=20
 nf=1
 mult=1
@@ -661,42 +658,7 @@ C {devices/lab_pin.sym} 1770 -550 0 1 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 1680 -550 0 0 {name=l95 lab=NR}
 C {devices/lab_pin.sym} 1770 -410 0 1 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} 1680 -410 0 0 {name=l97 lab=NR}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 -550 0 0 {name=MXFC
-W=1.2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 -410 0 0 {name=MXF
-W=1.2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1960 -600 0 1 {name=l98 lab=PREF}
-C {devices/lab_pin.sym} 1960 -480 0 0 {name=l99 lab=NXF}
-C {devices/lab_pin.sym} 1960 -360 0 1 {name=l100 lab=VSS}
-C {devices/lab_pin.sym} 1990 -550 0 1 {name=l101 lab=VSS}
-C {devices/lab_pin.sym} 1900 -550 0 0 {name=l102 lab=IX}
-C {devices/lab_pin.sym} 1990 -410 0 1 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 1900 -410 0 0 {name=l104 lab=NXD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 -550 0 0 {name=ML
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 -550 0 0 {name=ML
 W=2
 L=8
 nf=1
@@ -710,8 +672,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 -410 0 0 {name=MLL
-W=1.6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 -410 0 0 {name=MLX
+W=2.2
 L=8
 nf=1
 mult=1
@@ -724,13 +686,30 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2180 -600 0 1 {name=l105 lab=PREF}
-C {devices/lab_pin.sym} 2180 -480 0 0 {name=l106 lab=NLL}
-C {devices/lab_pin.sym} 2180 -360 0 1 {name=l107 lab=VSS}
-C {devices/lab_pin.sym} 2210 -550 0 1 {name=l108 lab=VSS}
-C {devices/lab_pin.sym} 2120 -550 0 0 {name=l109 lab=NS}
-C {devices/lab_pin.sym} 2210 -410 0 1 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 2120 -410 0 0 {name=l111 lab=NXD}
+C {devices/lab_pin.sym} 1960 -600 0 1 {name=l98 lab=PREF}
+C {devices/lab_pin.sym} 1960 -480 0 0 {name=l99 lab=NLL}
+C {devices/lab_pin.sym} 1960 -360 0 1 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 1990 -550 0 1 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 1900 -550 0 0 {name=l102 lab=NS}
+C {devices/lab_pin.sym} 1990 -410 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1900 -410 0 0 {name=l104 lab=NXD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 -410 0 0 {name=MLB
+W=0.5
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2180 -360 0 1 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 2210 -410 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 2120 -410 0 0 {name=l107 lab=IB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MCC
 W=10
 L=10
@@ -745,7 +724,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -250 0 1 {name=l112 lab=VDD}
-C {devices/lab_pin.sym} 1520 -150 0 1 {name=l113 lab=VDD}
-C {devices/lab_pin.sym} 1550 -200 0 1 {name=l114 lab=VDD}
-C {devices/lab_pin.sym} 1460 -200 0 0 {name=l115 lab=NS}
+C {devices/lab_pin.sym} 1520 -250 0 1 {name=l108 lab=VDD}
+C {devices/lab_pin.sym} 1520 -150 0 1 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 1550 -200 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 1460 -200 0 0 {name=l111 lab=NS}

@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from hohgrid.sizing.netlist import CELL, CHOSEN
+
 ROOT = Path(__file__).resolve().parents[2]
 XSCHEM_DIR = ROOT / "xschem"
 RCFILE = XSCHEM_DIR / "xschemrc"
@@ -17,6 +19,8 @@ OUT = ROOT / "build" / "check_schematic"
 VARIANTS = {
     "A": (XSCHEM_DIR / "similarity_a.sch", ROOT / "netlist" / "similarity_a.spice"),
     "B": (XSCHEM_DIR / "similarity_b.sch", ROOT / "netlist" / "similarity_b.spice"),
+    # the cell itself, the chosen variant drawn again under the cell name
+    "chosen": (XSCHEM_DIR / f"{CELL}.sch", ROOT / "netlist" / f"{CELL}.spice"),
 }
 
 PDK_SETUP = Path("sky130A/libs.tech/netgen/sky130A_setup.tcl")
@@ -367,10 +371,16 @@ def check(schematic, netlist, run, symbol=SYMBOL):
     return Result(len(sizing.units), units.nets[1])
 
 
+def title(variant):
+    if variant == "chosen":
+        return f"cell {CELL} (variant {CHOSEN})"
+    return f"variant {variant}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hohgrid.checks.schematic")
     parser.add_argument("--variant", choices=sorted(VARIANTS), action="append",
-                        help="variant to check (default: all)")
+                        help="variant to check, or chosen for the cell (default: all)")
     parser.add_argument("--schematic", type=Path, help="schematic to check, with --netlist")
     parser.add_argument("--netlist", type=Path, help="sizing netlist to check it against")
     parser.add_argument("--symbol", type=Path, default=SYMBOL)
@@ -384,7 +394,7 @@ def main(argv=None):
     if args.schematic:
         jobs = [(args.schematic.stem, args.schematic.stem, args.schematic, args.netlist)]
     else:
-        jobs = [(f"variant {variant}", variant, *VARIANTS[variant])
+        jobs = [(title(variant), variant, *VARIANTS[variant])
                 for variant in args.variant or sorted(VARIANTS)]
 
     failed = 0

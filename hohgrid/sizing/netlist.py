@@ -13,6 +13,9 @@ from hohgrid.tech.sky130 import FLAVOURS, um_to_nm
 
 HERE = Path(__file__).resolve().parent
 VARIANTS = {"A": HERE / "variant_a.toml", "B": HERE / "variant_b.toml"}
+# the variant signed off as the cell `similarity`, chosen in doc/sizing.md
+CHOSEN = "B"
+CELL = "similarity"
 GENERATOR = "hohgrid.sizing.netlist"
 TERMINALS = ("d", "g", "s", "b")
 
@@ -106,37 +109,50 @@ def load(path):
     return cell
 
 
-def subckt(cell):
-    """The cell's SPICE subcircuit. Each unit is an instance of its own, and a
-    device longer than one model bin is split into series segments."""
-    lines = [f"* {cell.cell}, written by {GENERATOR} from hohgrid/sizing/{cell.source}",
-             f".subckt {cell.cell} {' '.join(cell.ports)}"]
+def subckt(cell, name=None):
+    """The cell's SPICE subcircuit, under its own name or another. Each unit is an
+    instance of its own, and a device longer than one model bin is split into series
+    segments."""
+    name = name or cell.cell
+    lines = [f"* {name}, written by {GENERATOR} from hohgrid/sizing/{cell.source}",
+             f".subckt {name} {' '.join(cell.ports)}"]
     for device in cell.devices:
         model = FLAVOURS[device.model]["model"]
         nets = device.nets
         length = um_to_nm(device.l) // device.segments / 1000
         lines.append(f"* {device.name}: {device.role}")
         for unit in range(1, device.units + 1):
-            name = f"X{device.name}_{unit}"
-            chain = [nets["s"]] + [f"{name}_n{k}" for k in range(1, device.segments)] + [nets["d"]]
+            instance = f"X{device.name}_{unit}"
+            chain = ([nets["s"]] + [f"{instance}_n{k}" for k in range(1, device.segments)]
+                     + [nets["d"]])
             for segment in range(device.segments):
                 suffix = f"_s{segment}" if device.segments > 1 else ""
-                lines.append(f"{name}{suffix} {chain[segment + 1]} {nets['g']} {chain[segment]} "
+                lines.append(f"{instance}{suffix} {chain[segment + 1]} {nets['g']} {chain[segment]} "
                              f"{nets['b']} {model} W={device.w:g} L={length:g}")
-    lines.append(f".ends {cell.cell}")
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hohgrid.sizing.netlist")
     parser.add_argument("--out", default="netlist", type=Path)
+    parser.add_argument("--variant", choices=sorted(VARIANTS), action="append",
+                        help="write only this variant (default: all)")
+    parser.add_argument("--name", help="subcircuit and file name, for one variant")
     args = parser.parse_args(argv)
+    if args.name and len(args.variant or ()) != 1:
+        parser.error("--name needs exactly one --variant")
     args.out.mkdir(parents=True, exist_ok=True)
-    for variant, path in VARIANTS.items():
-        cell = load(path)
-        target = args.out / f"{cell.cell}.spice"
-        target.write_text(subckt(cell))
+    for variant in args.variant or VARIANTS:
+        cell = load(VARIANTS[variant])
+        name = args.name or cell.cell
+        target = args.out / f"{name}.spice"
+        target.write_text(subckt(cell, name))
         print(f"wrote {target} ({sum(d.units * d.segments for d in cell.devices)} devices)")
+    if not args.variant:
+        target = args.out / f"{CELL}.spice"
+        target.write_text(subckt(load(VARIANTS[CHOSEN]), CELL))
+        print(f"wrote {target} (variant {CHOSEN})")
     return 0
 
 

@@ -55,9 +55,24 @@ The benches are ngspice decks in `benches/`. `mirror.sp` and `cascode.sp` print 
 
 Sign-off's LVS refuses a cell that holds no device, so the taps and rings have `tool:` rows in `signoff/pending`, and `make check-nets` stands in for them: the drawn conductors must form exactly one net, labelled with the port, with no gate.
 
-## Similarity cell sizing
+## Similarity cell
 
-The similarity cell is sized in `hohgrid/sizing/`, one TOML parameter set for each variant of the sum (`variant_a.toml`, open loop, and `variant_b.toml`, held sum). `python -m hohgrid.sizing.netlist` writes them to `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, and `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch` and `xschem/similarity_b.sch` with xschem and compares each with its netlist in netgen, once with the kit's setup and once unit by unit with no tolerance on W and L. `python -m hohgrid.sizing.report` prints the budgets of both variants from hand calculation and ngspice, `python -m hohgrid.sizing.corners` runs their Vin sweeps over the 45 corner crossings, and `doc/sizing.md` explains both. These two are studies outside CI.
+The similarity cell is sized in `hohgrid/sizing/`, one TOML parameter set for each variant of the sum (`variant_a.toml`, open loop, and `variant_b.toml`, held sum). `python -m hohgrid.sizing.netlist` writes them to `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, and the chosen variant B once more under the cell name to `netlist/similarity.spice`. `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each with its netlist in netgen, once with the kit's setup and once unit by unit with no tolerance on W and L. `doc/similarity.md` describes the cell and its ports, and `doc/sizing.md` the sizing and the choice of the variant.
+
+The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD) and `benches/mc.sp` (40 mismatch samples at tt). Their post scripts are `python -m hohgrid.measure dc` and `mc`. `signoff/similarity.toml` judges them, and `make test` runs it. Until the cell is laid out every row is judged on the schematic, and the rows stay in `signoff/pending` with the figures met there.
+
+These studies run outside CI:
+
+| command | does |
+|---|---|
+| `make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b` (or `mc`, or `variant=a`) | both variants under the cell's own benches |
+| `.venv/bin/python benches/study/mc_score.py FOLDER --first 41 --last 140` | mean and 3 sigma of a saved mismatch run over a range of samples |
+| `benches/study/inn_range.sh LOW HIGH [variant] [vdd]` | the dc bench with other ends of the INN range |
+| `signoff sim benches/study/loop_range/loop.toml loop --schematic --samples 140` and `benches/study/loop_range/limit.sh` | current of the loop device over mismatch, and the capacity of its limit |
+| `benches/study/loop_step.sh NETLIST PROCESS TEMP` | step response of the held-sum loop |
+| `.venv/bin/python benches/study/sensitivity.py NETLIST SUBCKT` | peak, peak change and centre for one sigma at the gate of each device |
+| `.venv/bin/python benches/study/mirror_ratios.py A B` | the mirror ratios of design review R8 over the 45 points |
+| `python -m hohgrid.sizing.report` and `python -m hohgrid.sizing.corners` | the budgets and headroom asserts, and the Vin sweeps of the sizing netlists over the corners |
 
 ## Folders
 
@@ -65,11 +80,11 @@ The similarity cell is sized in `hohgrid/sizing/`, one TOML parameter set for ea
 |---|---|
 | `hohgrid/` | the package: `tech/`, `primitives/`, `sizing/`, `checks/`, `measure.py`, `export.py`, `build.py` |
 | `netlist/` | subcircuits written by the generators and the sizing code, committed with a line naming their generator |
-| `xschem/` | schematics of the two variants and the cell symbol |
+| `xschem/` | schematics of the two variants and of the cell, and the cell symbol |
 | `schemas/` | JSON Schema of every parameter model, written by `hohgrid.build` |
 | `benches/` | ngspice decks, whose post scripts are in `hohgrid/measure.py`, and `study/` scripts run outside CI |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest, with `tests/cases/` for inputs we write and `tests/fixtures/` for files from elsewhere |
-| `doc/` | design notes (`primitives.md`, `sizing.md`) and the design review table |
+| `doc/` | design notes (`primitives.md`, `sizing.md`, `similarity.md`) and the design review table |
 
 Built files go to `build/` and are never committed.

@@ -1,6 +1,6 @@
 # Sizing of the similarity cell
 
-The sizing code in `hohgrid/sizing/` holds the relation that the cell must obey, one parameter set for each variant of the sum, and the budgets that a size change moves. The parameter sets (`variant_a.toml`, `variant_b.toml`) are the only place where a device of the cell is sized. `python -m hohgrid.sizing.netlist` types them into `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, the xschem schematics in `xschem/` are drawn to match, and `make check-schematic` compares the two with netgen.
+The sizing code in `hohgrid/sizing/` holds the relation that the cell must obey, one parameter set for each variant of the sum, and the budgets that a size change moves. The parameter sets (`variant_a.toml`, `variant_b.toml`) are the only place where a device of the cell is sized. `python -m hohgrid.sizing.netlist` types them into `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, and the chosen variant B once more under the cell's own name into `netlist/similarity.spice`. The xschem schematics in `xschem/` are drawn to match, and `make check-schematic` compares each with its netlist in netgen.
 
 ## Design equations
 
@@ -16,7 +16,7 @@ so the ratio of two widths depends on the two settings alone. For m = 1.25 and m
 
 When the top sources are out of balance, IL + IR no longer splits evenly at Vin = 0. The peak then moves to where IL = IR, while the midpoint of the two half-maximum crossings moves 1/(1 - 1/(2 m^2)) times as far. That factor is 1.47 at m = 1.25, 1.70 at m = 1.1 and 1.03 at m = 4, and it multiplies the top-source and correlator terms of the centre offset (`hohgrid/sizing/budgets.py`). A 1 % imbalance at m = 1.25 gives 1.49 in `tests/test_relation.py`, where the rest is the change of IL + IR that the imbalance brings.
 
-Kappa of the input devices is taken from the ngspice operating point as gm VT / Id of one MI1 unit (`python -m hohgrid.sizing.kappa`). The same figure comes from a second simulation, VT times the slope of ln Id against VG of one unit alone at the cell's terminal voltages. At tt, 27 C both give 0.789 for variant A.
+Kappa of the input devices is taken from the ngspice operating point as gm VT / Id of one MI1 unit (`python -m hohgrid.sizing.kappa`). The same figure comes from a second simulation, VT times the slope of ln Id against VG of one unit alone at the cell's terminal voltages. At tt, 27 C both give 0.761 for the present 2/4 units (`python -m hohgrid.sizing.report`), and gave 0.789 for the earlier 2/2 units.
 
 ## Sizes and where they come from
 
@@ -24,73 +24,161 @@ Both parameter sets start from the baseline circuit of the architecture. The fir
 
 | device | size (W/L um, units) | why |
 |---|---|---|
-| MIR | 2/2, 4 | a full copy of one input device, so that MBH sees the tail's VDS (design review R2) |
+| MI1, MI2 | 2/4, 4 each | twice the baseline length, which cuts the pair's share of the centre offset by the square root of 2, and gained about 0.01 of width ratio at sf, -40 C, 1.08 V in an intermediate set (run not kept) |
+| MIR | 2/4, 4 | a full copy of one input device, so that MBH sees the tail's VDS (design review R2) |
+| MPD, MPA, MPB | 2/20, 1 | twice the baseline width, for less mismatch in the top sources, and about 0.03 more width ratio at sf, -40 C, 1.08 V in an intermediate set (run not kept) |
 | MFA, MFB | 1.5/4, 1 | long to raise VSG(MF), which is the VDS of the input devices when hot (R11), and just wide enough that the top sources keep their VSD when cold |
 | MXC over MXD | 2/8, 2 each | the IX diode as a stack of two diodes, whose top gives the cascode bias |
 | MXHC over MXH | 2/8, 1 each | the Ix/2 replica with a cascode, so that MXH sees the VDS of MXD |
 | MCO | 2/8, 2 | output cascode with its gate on IX, which holds the stacks' drains near the diode voltage at the peak |
 | MC1 to MC4, M3, M4 | 4/8, 2 and 1 | a = 2, so that the peak is Ix |
+| MPX, MPS (B) | 2/20, 1 | the PMOS mirror of Ix/2 into NS, as wide as the top sources because its mismatch goes straight to the peak |
 | MS3, MS4 (B) | 4/16 as two 4/8 in series, 1 | half the diode current at the diode's own width |
-| MXFC over MXF (B) | 1.2/8, 1 each | fixed part of the PREF sink, 0.6 of Ix/2 |
-| ML over MLL (B) | 2/8 over 1.6/8, 1 each | the loop device, which steers up to 0.8 of Ix/2 more, so the sink stays between 0.6 and 1.4 times Ix/2 |
+| ML (B) | 2/8, 1 | the loop device, which carries the whole Ix/2 part of the PREF sink |
+| MLX, MLB (B) | 2.2/8 on NXD and 0.5/8 on IB, 1 each | the limit under ML, 0.55 Ix + Ib/8 (section The held sum and its loop range) |
 | MCC (B) | 10/10 pfet gate, 1 | compensation of the sum loop, about 0.8 pF at NS |
 
-The headroom asserts hold in both variants, see the table below. Before the folding devices were widened from 1/4 to 1.5/4, VSD(MPA) at sf, -40 C, 1.08 V and m = 4 was 149.7 mV in variant B against at least 150.7 mV (`python -m hohgrid.sizing.report` at commit efbc996). It is now 159.4 mV against 150.4 mV, while VDS(MI1) at fs, 85 C, 1.08 V fell from 154.9 mV to 147.3 mV against 123.5 mV at m = 1.25.
+The headroom asserts hold in both variants, see the table under Budgets. Before the folding devices were widened from 1/4 to 1.5/4, VSD(MPA) at sf, -40 C, 1.08 V and m = 4 was 149.7 mV in variant B against at least 150.7 mV (`python -m hohgrid.sizing.report` at commit efbc996). With the present sizes it is 166.6 mV against at least 119.8 mV, and the smallest margin of all is VDS(MI1) at fs, 85 C, 1.08 V and m = 1.25, 149.8 mV against at least 123.5 mV.
 
-The limit on the loop device answers case 2 of the second review. In an intermediate parameter set, which had every other change above but the loop device alone at PREF, the corner study (`python -m hohgrid.sizing.corners`) found variant B stuck at 93 % of its peak at Vin = +200 mV and m = 1.25 at sf, -40 C, 1.08 V, where the relation gives zero. With the limit the largest tail over all 45 points is 1.5 % of the peak.
+## The held sum and its loop range
 
-Variant B as planned had no compensation, and the second review (case 1) estimated that its loop would oscillate. It does. `benches/study/loop_step.sh` steps Ib from 12.5 nA to 40 nA and back with Vin = 0 on the schematic. On the baseline without MCC the output swung between 3.0 nA and 69.3 nA at tt, 27 C and never settled. On the present set without MCC it still swings, between 8.5 nA and 11.9 nA at tt, 27 C and between 8.5 nA and 12.3 nA at fs, 85 C, because the limit bounds the swing but does not damp it. With MCC it stayed within 0.02 nA of its final value from 0.5 ms after each step, at tt, 27 C, at sf, -40 C and at fs, 85 C. MCC makes NS the dominant pole of the loop. A ringing that dies out within those 0.5 ms would not show in these figures, and the stability bench of the sign-off, on the extracted cell with a limit on ringing, is still to be written (`hohgrid:study:stability`).
+In variant B the sum IL + IR is held by a loop. The sense copies MS3 and MS4 sink (IL + IR)/2 from NS, MPS sources Ix/2 into it, and NS drives the loop device ML, which carries the Ix/2 part of the PREF sink beside MBH. The loop settles where IL + IR = Ix. Mismatch in the Ib/2 replica and in the top-source mirror moves the sink current that the loop must supply, and since those errors are weighted by Ib, the current ML must carry spreads about twice as wide at m = 4 as at m = 1.25.
+
+ML sits on a limit, MLX (2.2/8 on NXD, 0.55 Ix) and MLB (0.5/8 on IB, Ib/8) in parallel, so ML can carry from zero up to 0.55 Ix + Ib/8, which is 7.06 nA at m = 1.25 and 10.5 nA at m = 4 by hand. The limit follows Ib because the mismatch it must absorb does. The budget comes from two runs on the schematic at tt, 27 C, 1.2 V:
+
+| figure | m = 1.25 | m = 4 | run |
+|---|---|---|---|
+| I(ML), mean over 140 samples (nA) | 4.86 | 4.88 | `signoff sim benches/study/loop_range/loop.toml loop --schematic --samples 140` |
+| I(ML), sigma (nA) | 0.50 | 1.01 | same |
+| I(ML), smallest and largest sample (nA) | 3.81 and 6.12 | 2.43 and 7.10 | same |
+| capacity of the limit (nA) | 7.28 | 9.84 | `benches/study/loop_range/limit.sh`, sense copies taken out so that ML turns fully on |
+| limit above the mean, in sigma | 4.8 | 4.9 | |
+| zero below the mean, in sigma | 9.7 | 4.8 | |
+
+Over the five process corners at 27 C and 1.2 V the capacity lies between 6.95 nA and 7.60 nA at m = 1.25 and between 9.01 nA and 10.74 nA at m = 4 (same `limit.sh` run). MLB carries less than Ib/8 at m = 4 because a 0.5 um device is not a quarter of a 2 um one. The voltage at the limit node, V(NLL), stays between 21 mV and 68 mV over the 140 samples, so the limit devices stay in triode and no sample reaches the limit.
+
+The limit cannot simply be made larger. It also bounds what the loop does when a top source runs out of headroom. With INN high and INP 200 mV above it, the tail follows INP, the drain of MPB rises with it, and MPB enters triode, so IL + IR falls and the loop pushes the sink up. A sink well past Ib/2 + Ix/2 then drives the other top source past the tail current and lifts Io far from the centre. We went through four intermediate parameter sets on the way (their runs were not kept). A fixed sink of 0.6 of Ix/2 with ML steering up to 0.8 of Ix/2 more was the set of design review T2, and clipped on about 10 % of the samples. Without the fixed sink and with the limit at 0.7 Ix + Ib/8, no sample clipped, but at INN = 0.66 V the tail at Vin = +200 mV rose to 12.5 % of the peak at sf, -40 C, 1.08 V. With the limit at Ib/2 the tails were clean, but the loop was starved at m = 1.25 and the width ratio fell to 2.98 at sf, -40 C, 1.08 V. The limit of 0.55 Ix + Ib/8 lies between the two, and the dc bench holds both the tails and the width ratio with it (section Choice of the sum).
+
+The loop keeps its compensation MCC. `benches/study/loop_step.sh netlist/similarity_b.spice P T` steps Ib from 12.5 nA to 40 nA and back with Vin = 0 at 1.2 V. On the present set Io stayed within 0.01 nA of its final value from 0.5 ms after each step at tt, 27 C and at ss, sf, fs and ff at -40 C and at 85 C, with final values between 9.97 nA (ss, -40 C) and 10.43 nA (fs, 85 C). Without MCC the earlier set swung between 8.5 nA and 11.9 nA at tt, 27 C and never settled. A ringing that dies out within 0.5 ms would not show here, and the stability bench with its overshoot and settling rows is still to be written (`similarity:spec:overshoot`, `similarity:spec:settling`).
+
+## Peak spread by device group
+
+`benches/study/sensitivity.py` puts a gate offset of one sigma on one device at a time, sigma being the kit's mismatch of that device size at its own current, and runs the cell at tt, 27 C, 1.2 V. The table gives the root-sum-square of each group (`.venv/bin/python benches/study/sensitivity.py netlist/similarity_b.spice similarity_b`, and `netlist/similarity_a.spice similarity_a`), beside the sigma of 40 mismatch samples (seeds 1 to 40) that the same script runs.
+
+| group | devices | B: peak at m = 4 (% of Ix) | B: peak change (%) | B: centre at m = 1.25 (mV) | A: peak at m = 4 (% of Ix) | A: peak change (%) |
+|---|---|---|---|---|---|---|
+| Ix part | MXH, MXHC, MPX, MPS (B), MXH, MXHC (A) | 5.40 | 0.04 | 0.04 | 3.76 | 0.01 |
+| IX diode | MXD, MXC | 2.55 | 0.00 | 0.02 | 2.67 | 0.01 |
+| sense copies | MS3, MS4 | 1.44 | 0.01 | 0.71 | | |
+| correlator | MC1 to MC4, M3, M4 | 1.03 | 0.02 | 1.44 | 2.35 | 0.00 |
+| top-source mirror | MPD, MPA, MPB | 0.16 | 0.02 | 3.00 | 13.69 | 6.03 |
+| Ib/2 replica | MBH, MIR, MT, MBD | 0.20 | 0.09 | 0.03 | 16.59 | 10.40 |
+| input pair | MI1, MI2 | 0.00 | 0.00 | 1.51 | 0.10 | 0.06 |
+| all, root-sum-square | | 6.24 | 0.10 | 3.73 | 22.12 | 12.02 |
+| 40 mismatch samples, sigma | | 6.58 | 0.10 | 3.19 | 21.26 | 10.18 |
+
+The sum of single offsets accounts for the Monte Carlo spread within 5 % for the peak, so the groups are a fair split. The loop does what it was built for. In variant A the Ib/2 replica and the top-source mirror, weighted by Ib, make a peak sigma of 22 % of Ix at m = 4 and a peak change sigma of 12 %. In variant B both groups fall below 0.2 %, and the peak change sigma is 0.10 %.
+
+What is left in variant B is the reference of the loop itself. The loop holds IL + IR at twice the current of MPS, so every error in the chain MXD, MXH, MPX, MPS and in the sense copies goes straight to the peak at every m. The single largest terms are MXH (3.58 % per sigma), MPS and MPX (2.86 % and 2.85 %) and MXD (2.55 %). The stretch row `peak_error_mc` wants the mean plus and minus three sigma within 10 %, which with a mean of 2 % asks for a sigma of about 2.7 % of Ix. That is 2.3 times less than now, so the chain would need about 5 times the gate area of MXH, MPX, MPS, MXD and the sense copies. Those devices take 340 um2 at rule pitches today, so the change would add about 1400 um2, which the area row of 2500 um2 does not leave. The row stays missed, and a shorter reference chain is the better place to look (`hohgrid:stretch:mismatch_peak`). The centre at m = 1.25 is set by the top-source mirror (3.0 mV), the input pair (1.5 mV) and the correlator (1.4 mV).
+
+## Choice of the sum
+
+Both variants ran the cell's own benches on their schematics. `make variants` writes each parameter set under the cell name into `build/variants/`, and the study configuration `benches/study/variants/variants.toml` runs `benches/dc.sp` and `benches/mc.sp` on it with the locked rows and the tail row:
+
+    signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b
+    signoff sim benches/study/variants/variants.toml mc --schematic -D variant=b
+    signoff sim benches/study/variants/variants.toml mc --schematic --samples 140 -D variant=b
+    .venv/bin/python benches/study/mc_score.py build/signoff/variants-b.sim.mc/spec --first 41 --last 140
+
+and the same with `variant=a`. The dc bench runs all 45 points with INN at 0.65 V and at both ends of its range, 0.46 V and 0.70 V. Each mismatch sample k runs with seed k, so samples 1 to 40 are the fixed set of the sign-off and samples 41 to 140 of the longer run are 100 samples on other seeds, which we use as the score. `mc_score.py` takes sigma over n - 1, which reproduces the sign-off's figures for samples 1 to 40 to the printed digits.
+
+| row | limit | A, dc at 45 points | B, dc at 45 points |
+|---|---|---|---|
+| peak_error (%) | -10 to 10 | -28.2 (sf, -40 C, 1.08 V) to 19.1, misses at 81 of 405 values | -1.59 to 5.03 (fs, 85 C, 1.32 V) |
+| width_ratio | at least 3 | 2.959 (fs, -40 C, 1.32 V, INN 0.46 V) to 3.365, misses at 2 of 135 | 3.0035 (sf, -40 C, 1.08 V, INN 0.70 V) to 3.236 |
+| peak_change (%) | -5 to 5 | -16.76 (sf, -40 C, 1.08 V) to 3.77, misses at 10 of 270 | 0.08 to 0.37 (sf, -40 C, 1.08 V) |
+| supply (nA) | at most 150 | 113.8 to 126.6 (ff, 85 C, 1.32 V) | 124.5 to 135.5 (sf, 85 C, 1.08 V) |
+| tail (%) | at most 2 | 0.08 to 4.07 (fs, -40 C, 1.32 V, INN 0.46 V), misses at 2 | 0.09 to 1.72 (fs, 85 C, 1.08 V) |
+| compliance, stretch (%) | -10 to 10 | -20.3 (sf, -40 C, 1.08 V) to 17.5, misses at 32 of 180 | -2.28 to 5.08 (fs, 85 C, 1.32 V) |
+
+| row, mean plus and minus 3 sigma | limit | A, samples 1 to 40 | A, samples 41 to 140 | B, samples 1 to 40 | B, samples 41 to 140 |
+|---|---|---|---|---|---|
+| offset_wide (mV) | -15 to 15 | -9.05 to 7.86 | -11.58 to 11.25 | -9.79 to 9.32 | -11.45 to 10.31 |
+| offset_narrow (mV) | -15 to 15 | -4.62 to 4.69 | -5.89 to 6.43 | -5.88 to 6.18 | -5.91 to 5.54 |
+| peak_error_mc, stretch (%) | -10 to 10 | -57.1 to 70.4 | -62.0 to 76.2 | -17.8 to 21.7 | -15.1 to 21.9 |
+| peak_change_mc, stretch (%) | -5 to 5 | -30.4 to 30.7 | -38.2 to 36.6 | -0.04 to 0.57 | -0.09 to 0.67 |
+| width_ratio_mc, stretch (mean - 3 sigma) | at least 3 | 2.53 | 2.31 | 3.005 | 3.012 |
+| sigma of the peak at m = 4 (% of Ix) | | 21.3 | 23.0 | 6.6 | 6.2 |
+| V(NS), smallest and largest (V) | | | | 0.329 to 0.423 | 0.317 to 0.423 |
+
+The architecture chooses by every binding row met, then by the smaller Monte Carlo spread of the peak. Variant B meets every binding row and the tail row on the schematic, and its peak sigma is 6.2 % of Ix over the 100 scoring samples against 23.0 % for variant A. Variant A misses peak_error and peak_change at the cold, low-supply corners, where the gain error of its PMOS mirror is weighted by Ib (section Mirror ratios gives the terms), and at INN 0.46 V it also misses width_ratio and the tail row. So the cell `similarity` is variant B. `python -m hohgrid.sizing.netlist` writes it as `netlist/similarity.spice` from `variant_b.toml`, `xschem/similarity.sch` draws it, and `make check-schematic` ties the two together. Variant A stays as the studied alternative.
+
+Variant B misses one stretch row, `peak_error_mc`, by about 2 sigma (section Peak spread by device group). Its width ratio keeps only 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, and 3.04 at INN 0.65 V.
+
+## INN range
+
+INN sets the centre, and the port table of the cell gives a range of 0.46 V to 0.70 V. The range comes from `benches/study/inn_range.sh LOW HIGH b 1.08`, which runs the dc bench with other INN ends at the 15 points of 1.08 V, where both ends are tightest:
+
+| ends (V) | result at 1.08 V |
+|---|---|
+| 0.40 and 0.72 | misses: at 0.40 V the width ratio falls to 2.49 and the tail rises to 35.6 % at ss, -40 C, and at fs, -40 C the wide curve never falls to half on the left; at 0.72 V the width ratio is 2.984 at sf, -40 C |
+| 0.45 and 0.71 | misses at 0.45 V: width ratio 2.971 at fs, -40 C; 0.71 V holds with 3.0001 at sf, -40 C |
+| 0.46 and 0.70 | every row holds; the smallest width ratio at 0.46 V is 3.051 at fs, -40 C |
+| 0.47 and 0.71, 0.48 and 0.71 | every row holds |
+
+At the bottom the tail device leaves saturation when INP is 200 mV below INN, and the width at m = 1.25 collapses within 10 mV of INN. At the top the top sources run out of headroom when INP is 200 mV above INN. We take 0.70 V and not 0.71 V as the top end, because 3.0001 lies inside the resolution of the width measurement. The committed dc bench then ran both ends at all 45 points (table above).
 
 ## Budgets
 
-The table is the output of `python -m hohgrid.sizing.report` on the committed parameter sets. The hand budgets need no simulation. The other figures are ngspice runs of the sizing netlists with the kit's combined models, at tt, 27 C and 1.2 V unless the last column says otherwise, with the bench conditions of the architecture (Ix = 10 nA, INN = 0.65 V, IOUT held at 0.6 V, the references fed from VDD).
+The table is the output of `python -m hohgrid.sizing.report` on the present parameter sets. The hand budgets need no simulation. The other figures are ngspice runs of the sizing netlists with the kit's combined models, at tt, 27 C and 1.2 V unless the last column says otherwise, with the bench conditions of the architecture (Ix = 10 nA, INN = 0.65 V, IOUT held at 0.6 V, the references fed from VDD).
 
 | figure | variant A | variant B | where |
 |---|---|---|---|
 | supply at m = 4, hand (nA) | 125.0 | 135.0 | budget |
-| centre offset at m = 1.25, mean + 3 sigma, hand (mV) | 28.4 | 28.4 | budget |
-| centre offset at m = 4, mean + 3 sigma, hand (mV) | 14.6 | 14.6 | budget |
-| device area at rule pitches (um2) | 899 | 1316 | budget |
-| kappa of MI1, operating point | 0.789 | 0.789 | tt 27 C |
-| kappa of MI1, log-slope | 0.789 | 0.789 | tt 27 C |
-| V(NBH) - V(TAIL) at m = 1.25 (mV) | -0.68 | -0.65 | tt 27 C |
-| supply at m = 4, simulated (nA) | 123.6 | 133.2 | tt 27 C |
-| V(NBH) - V(TAIL) at m = 4 (mV) | -1.06 | -1.04 | tt 27 C |
-| peak / Ix at m = 1.25 | 1.053 | 1.012 | tt 27 C |
-| half-maximum width at m = 1.25 (mV) | 82.5 | 78.6 | tt 27 C |
+| centre offset at m = 1.25, mean + 3 sigma, hand (mV) | 20.4 | 20.4 | budget |
+| centre offset at m = 4, mean + 3 sigma, hand (mV) | 10.4 | 10.4 | budget |
+| device area at rule pitches (um2) | 1026 | 1467 | budget |
+| kappa of MI1, operating point | 0.761 | 0.761 | tt 27 C |
+| kappa of MI1, log-slope | 0.761 | 0.761 | tt 27 C |
+| V(NBH) - V(TAIL) at m = 1.25 (mV) | -0.24 | -0.22 | tt 27 C |
+| supply at m = 4, simulated (nA) | 123.5 | 133.2 | tt 27 C |
+| V(NBH) - V(TAIL) at m = 4 (mV) | -0.44 | -0.43 | tt 27 C |
+| peak / Ix at m = 1.25 | 1.055 | 1.015 | tt 27 C |
+| half-maximum width at m = 1.25 (mV) | 85.5 | 81.6 | tt 27 C |
 | Io at Vin = -200 mV, +200 mV over the peak at m = 1.25 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
-| peak / Ix at m = 2 | 1.052 | 1.012 | tt 27 C |
-| half-maximum width at m = 2 (mV) | 49.5 | 47.6 | tt 27 C |
+| peak / Ix at m = 2 | 1.053 | 1.016 | tt 27 C |
+| half-maximum width at m = 2 (mV) | 51.4 | 49.4 | tt 27 C |
 | Io at Vin = -200 mV, +200 mV over the peak at m = 2 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
-| peak change, m = 2 against 1.25 (%) | -0.19 | -0.01 | tt 27 C |
-| peak / Ix at m = 4 | 1.045 | 1.012 | tt 27 C |
-| half-maximum width at m = 4 (mV) | 25.5 | 24.7 | tt 27 C |
+| peak change, m = 2 against 1.25 (%) | -0.18 | 0.10 | tt 27 C |
+| peak / Ix at m = 4 | 1.046 | 1.018 | tt 27 C |
+| half-maximum width at m = 4 (mV) | 26.5 | 25.7 | tt 27 C |
 | Io at Vin = -200 mV, +200 mV over the peak at m = 4 (%) | 0.1, 0.1 | 0.1, 0.1 | tt 27 C |
-| peak change, m = 4 against 1.25 (%) | -0.76 | -0.03 | tt 27 C |
+| peak change, m = 4 against 1.25 (%) | -0.76 | 0.24 | tt 27 C |
 | width ratio, m = 1.25 over 4 | 3.23 | 3.18 | tt 27 C (ideal 3.59) |
-| VDS(MI1) at m = 1.25 (mV) | 146.7 (at least 123.5) | 147.3 (at least 123.5) | fs 85 C 1.08 V |
-| VSD(MPA) at m = 1.25 (mV) | 140.7 (at least 119.6) | 138.4 (at least 120.5) | sf -40 C 1.08 V |
-| VDS(MI1) at m = 4 (mV) | 157.4 (at least 123.5) | 157.4 (at least 123.5) | fs 85 C 1.08 V |
-| VSD(MPA) at m = 4 (mV) | 166.3 (at least 148.7) | 159.4 (at least 150.4) | sf -40 C 1.08 V |
+| VDS(MI1) at m = 1.25 (mV) | 149.0 (at least 123.5) | 149.8 (at least 123.5) | fs 85 C 1.08 V |
+| VSD(MPA) at m = 1.25 (mV) | 148.1 (at least 98.8) | 145.1 (at least 99.5) | sf -40 C 1.08 V |
+| VDS(MI1) at m = 4 (mV) | 159.8 (at least 123.5) | 160.0 (at least 123.5) | fs 85 C 1.08 V |
+| VSD(MPA) at m = 4 (mV) | 174.3 (at least 118.5) | 166.6 (at least 119.8) | sf -40 C 1.08 V |
 
-The headroom figures follow the architecture. VDS(MI1) is read on a sweep where IL has fallen to 0.15 Ix, and the limit is 4 VT at 85 C. VSD(MPA) is read at Vin = 0, and the limit is VDsat of MPA from the model plus 2 VT at -40 C. The supply at m = 4 of variant A lies 0.3 % from the hand budget, which `tests/test_sizing_sim.py` holds within 5 %. The device area counts every unit at (L + 0.28) um by (W + 0.78) um, and dummies, guard rings, taps and routing come on top of it.
+The headroom figures follow the architecture. VDS(MI1) is read on a sweep where IL has fallen to 0.15 Ix, and the limit is 4 VT at 85 C. VSD(MPA) is read at Vin = 0, and the limit is VDsat of MPA from the model plus 2 VT at -40 C. The supply at m = 4 of variant A lies 1.2 % from the hand budget, which `tests/test_sizing_sim.py` holds within 5 %. The device area counts every unit at (L + 0.28) um by (W + 0.78) um, and dummies, guard rings, taps and routing come on top of it.
 
-## Corners
+The sizing report and the dc bench are two simulations of the same point with their own decks and sweeps. At tt, 27 C, 1.2 V the dc bench of the final run of variant B (section Choice of the sum) prints a peak error of 1.51 % at m = 1.25, a width ratio of 3.171, a peak change of 0.237 % at m = 4 and a supply of 133.25 nA, against 1.5 %, 3.18, 0.24 % and 133.2 nA above.
 
-`python -m hohgrid.sizing.corners --variant B --workers 3` runs the Vin sweep of both netlists at the three settings over the 45 crossings of process, temperature (-40 C, 27 C, 85 C) and supply (1.08 V, 1.2 V, 1.32 V), on the schematic and without mismatch. It is a study outside CI, not the dc bench of the sign-off.
+## Mirror ratios (design review R8)
 
-| figure over the 45 points | variant A | variant B | row |
-|---|---|---|---|
-| peak / Ix | 0.816 to 1.123 | 0.985 to 1.031 | 0.9 to 1.1 |
-| width ratio | 3.174 to 3.339 | 3.035 to 3.200 | at least 3 |
-| peak change (%) | -12.40 to 1.48 | -0.44 to 0.03 | -5 to 5 |
-| largest tail over the peak (%) | 1.4 | 1.5 | none yet |
+`.venv/bin/python benches/study/mirror_ratios.py A B` reads the mirror currents by device name on the schematic at all 45 points, which the dc bench cannot do on an extracted netlist (design review T4). The term is (g - 1) + eb - et, with g = I(MPA)/I(MPD), eb the error of the Ib/2 replica and et that of the tail. Every worst case lies at sf, -40 C, 1.08 V.
 
-Variant B meets the three rows at every point on the schematic. Its smallest width ratio, 3.04 at sf, -40 C, 1.08 V, leaves about 1 % of margin. Variant A misses two of them. Its peak falls to 0.816 of Ix at sf, -40 C, 1.08 V and m = 4 and rises to 1.123 at fs, 85 C, 1.32 V, and its peak change reaches -12.4 % at sf, -40 C, 1.08 V and -5.7 % and -5.3 % at ss, -40 C and at sf, 27 C, both at 1.08 V. The architecture puts this down to the gain error of the PMOS mirror, which variant A carries weighted by Ib, and we have not yet separated the terms. On this evidence variant B is the one to carry on, and the Monte Carlo spread of the peak, which the architecture makes the deciding figure, is still to be run.
+| figure | A, m = 1.25 | A, m = 4 | B, m = 1.25 | B, m = 4 |
+|---|---|---|---|---|
+| g = I(MPA)/I(MPD), worst | 0.9496 | 0.9586 | 0.9482 | 0.9556 |
+| I(MT)/(2 I(MBH)), worst | 1.0016 | 1.0018 | 1.0016 | 1.0019 |
+| term (%), worst | -5.20 | -4.32 | -5.34 | -4.63 |
+
+So the gain error of the PMOS mirror when cold dominates, as review R8 expected, and the Ib/2 replica adds less than 0.2 %. In variant A the term, weighted by Ib, gives a peak change of -12.0 % at that corner with INN at 0.65 V, and the same study's hand sum of the terms lies within 0.08 points of its Io sweep at every point. In variant B the loop device takes the term back, and the peak change of the same sweep stays between 0.19 % and 0.35 % over all 45 points. Without mismatch, I(ML) lies between 4.42 nA (fs, 85 C, 1.32 V, m = 4) and 5.90 nA (sf, -40 C, 1.08 V, m = 4). Three sigma of mismatch on top of that worst point would bring it to about 8.9 nA, under the 9.0 nA to 10.7 nA that the limit allows at m = 4 over the process corners at 27 C. Mismatch at the cold corners has not been run.
 
 ## Budgets that do not close
 
-- The hand budget of the centre offset at m = 1.25 is 28.4 mV (mean + 3 sigma) for both variants, against 15 mV in the `offset_wide` row. The top sources dominate it with 9.1 mV of sigma, from 10.9 mV um over the 20 um2 of each 1/20 pfet, times 1 + 1/m and the midpoint factor 1.47. Simulation disagrees with it. 40 mismatch samples at tt on the schematic (`signoff sim benches/study/centre_mc/centre.toml mc_b --corner tt --schematic`, and `mc_a` for variant A) give a sigma of 3.87 mV and a mean + 3 sigma range of -11.8 mV to 11.4 mV for variant B, and 3.32 mV and -10.4 mV to 9.5 mV for variant A, which agrees with the planning runs of the architecture. Either the kit's mismatch of the long pfets does not scale as 1/sqrt(WL) or the budget's top-source term is too large, and these runs do not separate the terms. The hand budget overstates the total by about a factor of 2.4. At m = 4 the runs give -7.6 mV to 8.1 mV (B) and -5.9 mV to 6.1 mV (A). Both are inside 15 mV on the schematic, but variant B keeps only 3.2 mV of margin at m = 1.25, and the signed-off mc bench on the extracted cell is not built yet.
-- The width ratio of variant B falls to 3.04 at sf, -40 C, 1.08 V against at least 3, so extraction and mismatch may push it under. `benches/study/width_ratio.py` splits the loss. At sf, -40 C, 1.08 V the cell gives 3.03 on a 1 mV sweep, an ideal correlator fed with the cell's own IL and IR gives 3.04, and an ideal fold of the cell's own pair currents gives 3.23. At tt, 27 C, 1.2 V the three are 3.18, 3.19 and 3.28. So the input pair itself loses most of the ratio against the ideal 3.59, the fold loses the rest, most of all when cold, and the correlator loses almost nothing. The architecture's fallback, if extraction takes the ratio under 3, is a widest setting of m = 1.1.
-- Supply at m = 4 is 123.6 nA (A) and 133.2 nA (B) at tt against 150 nA, and the hand budgets are 125 nA and 135 nA. The other corners are not run yet.
-- Device area is 899 um2 (A) and 1316 um2 (B) at rule pitches. With the architecture's 650 um2 for guard rings, taps and routing, variant B comes to about 1970 um2 against 2500 um2, before the dummies of each primitive.
+- The hand budget of the centre offset is 20.4 mV at m = 1.25 and 10.4 mV at m = 4 (mean + 3 sigma) for both variants, while the mc bench gives -9.79 mV to 9.32 mV and -5.88 mV to 6.18 mV for variant B over the 40 samples of the sign-off (section Choice of the sum). The top sources dominate the hand budget with 6.45 mV of sigma at m = 1.25. The sensitivity study gives the top-source mirror 3.0 mV of centre sigma at m = 1.25 and 1.39 mV at m = 4, against 3.14 mV in the hand budget at m = 4, so the hand budget overstates that term by about 2.3 times. The budget takes the gm of a top source equal to that of an input device at the same current, which would hold in weak inversion. We have not checked how far from weak inversion the 2/20 pfets run at 11 nA. The sum of single offsets, 3.73 mV at m = 1.25, agrees with the Monte Carlo sigma of 3.19 mV within 17 %.
+- The width ratio of variant B keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, and 1.2 % at INN 0.65 V (3.0373). `benches/study/width_ratio.py` showed on the earlier sizes that the input pair and the fold lose most of the ratio against the ideal 3.59 and the correlator almost none. At that corner the top-source output conductance sets the loss, and the loop does not. The architecture's fallback, if extraction takes the ratio under 3, is a widest setting of m = 1.1, which must then pass the offset row again.
+- The peak spread of variant B misses the stretch row `peak_error_mc`, and closing it would cost more area than the area row leaves (section Peak spread by device group).
+- Device area is 1026 um2 (A) and 1467 um2 (B) at rule pitches. With the architecture's 650 um2 for guard rings, taps and routing, variant B comes to about 2120 um2 against 2500 um2, before the dummies of each primitive, and design review T1 finds that the drawn primitives take 2.5 to 3.4 times their device area.
