@@ -135,10 +135,12 @@ cell is laid out.
      - Measured for the primitives and the sizing code: a fresh clone at
        the sizing change ran ``.ci/run`` in 171 s under ``taskset -c 0,1``,
        with the 130 primitive runs (mirror 45, cascode 45, pair 40) and the
-       sizing tests' own ngspice runs. The similarity cell's dc and mc
-       benches now run in CI on the schematic, and the closing note of that
-       change gives their time. The extracted cell and its faults are not
-       built yet (``similarity:spec:area``).
+       sizing tests' own ngspice runs. With the similarity cell's dc and mc
+       benches on the schematic, a fresh clone ran ``.ci/run`` in 767 s under
+       ``taskset -c 0,1``, and ``signoff run signoff/similarity.toml`` alone
+       took 641 s on two other cores of the same machine. One dc run of the
+       cell, 14 sweeps, takes 1.3 s on one core. The extracted cell and its
+       faults are not built yet (``similarity:spec:area``).
    * - R8
      - high
      - The peak-change budget counted only the Ib/2 replica, but the gain

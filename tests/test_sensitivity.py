@@ -53,3 +53,27 @@ def test_unknown_subckt_is_refused():
 
 def test_root_sum_square():
     assert sensitivity.rss([3, -4]) == pytest.approx(5)
+
+
+def test_sigma_cache_draws_a_size_again_at_another_current(tmp_path, monkeypatch):
+    drawn = []
+
+    def fake_sigma(model, w, l, current, samples, corner, temp_c, folder):
+        drawn.append(current)
+        return 1.0, 7
+
+    monkeypatch.setattr(sensitivity, "size_sigma", fake_sigma)
+    found = sensitivity.devices(netlist("b"), "similarity_b")
+    args = sensitivity.SimpleNamespace(corner="tt", temp=27, device_samples=10, workers=1)
+    folder = tmp_path / "run"
+    currents = {name: 5e-9 for name in found}
+
+    sensitivity.kit_sigmas(found, currents, args, folder)
+    first = len(drawn)
+    assert first > 0
+
+    # the same currents come from the cache, a new one is drawn
+    sensitivity.kit_sigmas(found, currents, args, folder)
+    assert len(drawn) == first
+    sensitivity.kit_sigmas(found, {name: 11e-9 for name in found}, args, folder)
+    assert len(drawn) == 2 * first and set(drawn[first:]) == {11e-9}

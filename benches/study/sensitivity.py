@@ -226,21 +226,24 @@ def kit_sigmas(found, currents, args, folder):
         if not device.capacitor:
             sizes.setdefault(device.size, []).append(currents[device.name])
 
+    # the cache is shared between netlists, so a size at another current is drawn again
+    medians = {size: statistics.median(values) for size, values in sizes.items()}
+
     def key(size):
-        return f"{size} {args.corner} {args.temp:g} C, {args.device_samples} samples"
+        return (f"{size} at {medians[size]:.2g} A, {args.corner} {args.temp:g} C, "
+                f"{args.device_samples} samples")
 
     wanted = [size for size in sizes if key(size) not in cache]
     jobs = []
     with ThreadPoolExecutor(args.workers) as pool:
         for size in wanted:
             device = next(d for d in found.values() if d.size == size)
-            current = statistics.median(sizes[size])
-            jobs.append((size, current, pool.submit(
-                size_sigma, device.model, device.w, device.l, current, args.device_samples,
-                args.corner, args.temp, folder)))
-    for size, current, job in jobs:
+            jobs.append((size, pool.submit(
+                size_sigma, device.model, device.w, device.l, medians[size],
+                args.device_samples, args.corner, args.temp, folder)))
+    for size, job in jobs:
         sigma, seed = job.result()
-        cache[key(size)] = {"sigma_mv": sigma, "current": current, "seed": seed}
+        cache[key(size)] = {"sigma_mv": sigma, "current": medians[size], "seed": seed}
     cache_path.write_text(json.dumps(cache, indent=1, sort_keys=True) + "\n")
     return {size: cache[key(size)] for size in sizes}
 
