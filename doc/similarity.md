@@ -18,13 +18,13 @@ The INN range comes from the dc testbench on the schematic. `benches/study/inn_r
 
 ## Testbenches
 
-Both decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist. Vin follows an index through a piecewise-linear source, so that one dc sweep takes 20 mV steps in the tails and fine steps over the peak and the half-maximum crossings (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2, 1 mV over +-36 mV at m = 4). On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve.
+Both decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist as long as the layout labels NS in its top cell. Vin follows an index through a piecewise-linear source, so that one dc sweep takes 20 mV steps in the tails and fine steps over the peak and the half-maximum crossings (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2, 1 mV over +-36 mV at m = 4). On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve.
 
 | bench | runs | prints |
 |---|---|---|
 | `benches/dc.sp` | 45 corners, with INN at 0.65, 0.46 and 0.70 V in one run | `peak_error_pct` at m = 1.25, 2 and 4, `width_ratio` (m = 1.25 against 4), `peak_change_pct` at m = 2 and 4 against 1.25, `tail_pct` at each setting, `supply_na` at m = 4, for each INN; `compliance_error_pct` at IOUT = 0.35 V and VDD, m = 1.25 and 4 |
 | `benches/mc.sp` | 40 mismatch samples at tt | `centre_offset_wide_mv`, `centre_offset_narrow_mv`, `peak_error_pct` (m = 4), `peak_change_pct` (m = 4 against 1.25), `width_ratio`, and `loop_wide_v`, `loop_narrow_v`, the loop's control voltage V(NS) at Vin = 0 |
 
-`python -m hohgrid.measure dc` and `mc` turn the written sweeps into these figures. The peak is the largest sample refined by a parabola, the half-maximum crossings are interpolated linearly, the centre is their midpoint, and the tail is the larger of Io at the centre -200 mV and +200 mV over the peak. A sweep that never falls to half on one side prints no width, centre or tail for it, and a missing or garbled table prints nothing and fails.
+`python -m hohgrid.measure dc` and `mc` turn the written sweeps into these figures. The peak is the largest sample refined by a parabola, the half-maximum crossings are interpolated linearly, the centre is their midpoint, and the tail is the larger of Io at the centre -200 mV and +200 mV over the peak. A sweep that never falls to half on one side prints no width, centre or tail for it, and the post script then fails the run, so that a row cannot lose the point unseen. A missing or garbled table prints nothing and fails.
 
 `compliance_error_pct` compares the peak with Ix, as the specification's compliance row says. The peak at 0.35 V and at VDD against the peak at 0.6 V can be read from the same run as the difference to `peak_error_pct` at that corner.

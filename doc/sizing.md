@@ -55,7 +55,7 @@ ML sits on a limit, MLX (2.2/8 on NXD, 0.55 Ix) and MLB (0.5/8 on IB, Ib/8) in p
 | limit above the mean, in sigma | 4.8 | 4.9 | |
 | zero below the mean, in sigma | 9.7 | 4.8 | |
 
-Over the five process corners at 27 C and 1.2 V the capacity lies between 6.95 nA and 7.60 nA at m = 1.25 and between 9.01 nA and 10.74 nA at m = 4 (same `limit.sh` run). MLB carries less than Ib/8 at m = 4 because a 0.5 um device is not a quarter of a 2 um one. The voltage at the limit node, V(NLL), stays between 21 mV and 68 mV over the 140 samples, so the limit devices stay in triode and no sample reaches the limit.
+Without mismatch, the mirror-ratio study (section Mirror ratios) reads I(ML) at the same point with its own deck as 4.81 nA at m = 1.25 and 4.86 nA at m = 4, beside the means above. Over the five process corners at 27 C and 1.2 V the capacity lies between 6.95 nA and 7.60 nA at m = 1.25 and between 9.01 nA and 10.74 nA at m = 4 (same `limit.sh` run). At m = 4 the capacity comes out 6 % under the hand figure, most likely because MLB, at 0.5 um, carries less than a quarter of a 2 um device. MLB was not run on its own. The voltage at the limit node, V(NLL), stays between 21 mV and 68 mV over the 140 samples, so the limit devices stay in triode and no sample reaches the limit.
 
 The limit cannot simply be made larger. It also bounds what the loop does when a top source runs out of headroom. With INN high and INP 200 mV above it, the tail follows INP, the drain of MPB rises with it, and MPB enters triode, so IL + IR falls and the loop pushes the sink up. A sink well past Ib/2 + Ix/2 then drives the other top source past the tail current and lifts Io far from the centre. We went through four intermediate parameter sets on the way (their runs were not kept). A fixed sink of 0.6 of Ix/2 with ML steering up to 0.8 of Ix/2 more was the set of design review T2, and clipped on about 10 % of the samples. Without the fixed sink and with the limit at 0.7 Ix + Ib/8, no sample clipped, but at INN = 0.66 V the tail at Vin = +200 mV rose to 12.5 % of the peak at sf, -40 C, 1.08 V. With the limit at Ib/2 the tails were clean, but the loop was starved at m = 1.25 and the width ratio fell to 2.98 at sf, -40 C, 1.08 V. The limit of 0.55 Ix + Ib/8 lies between the two, and the dc bench holds both the tails and the width ratio with it (section Choice of the sum).
 
@@ -126,7 +126,7 @@ INN sets the centre, and the port table of the cell gives a range of 0.46 V to 0
 | 0.46 and 0.70 | every row holds; the smallest width ratio at 0.46 V is 3.051 at fs, -40 C |
 | 0.47 and 0.71, 0.48 and 0.71 | every row holds |
 
-At the bottom the tail device leaves saturation when INP is 200 mV below INN, and the width at m = 1.25 collapses within 10 mV of INN. At the top the top sources run out of headroom when INP is 200 mV above INN. We take 0.70 V and not 0.71 V as the top end, because 3.0001 lies inside the resolution of the width measurement. The committed dc bench then ran both ends at all 45 points (table above).
+At the bottom the tail device leaves saturation when INP is 200 mV below INN. The width ratio at fs, -40 C then falls quickly, 3.103, 3.051 and 2.971 at 0.47 V, 0.46 V and 0.45 V. At the top the top sources run out of headroom when INP is 200 mV above INN. We take 0.70 V and not 0.71 V as the top end, because 3.0001 lies inside the resolution of the width measurement. The committed dc bench then ran both ends at all 45 points (table above).
 
 ## Budgets
 
