@@ -1,4 +1,4 @@
-"""dc and mc figures of the similarity cell, from wrdata tables written by hand."""
+"""dc and mc figures of the similarity cell, from wrdata tables that the tests write from known curves."""
 
 import math
 import re

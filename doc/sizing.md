@@ -44,7 +44,7 @@ The headroom asserts hold in both variants, see the table under Budgets. Before 
 
 In variant B the sum IL + IR is held by a loop. The sense copies MS3 and MS4 sink (IL + IR)/2 from NS, MPS sources Ix/2 into it, and NS drives the loop device ML, which carries the Ix/2 part of the PREF sink beside MBH. The loop settles where IL + IR = Ix. Mismatch in the Ib/2 replica and in the top-source mirror moves the sink current that the loop must supply, and since those errors are weighted by Ib, the current ML must carry spreads about twice as wide at m = 4 as at m = 1.25.
 
-ML sits on a limit, MLX (2.2/8 on NXD, 0.55 Ix) and MLB (0.5/8 on IB, Ib/8) in parallel, so ML can carry from zero up to 0.55 Ix + Ib/8, which is 7.06 nA at m = 1.25 and 10.5 nA at m = 4 by hand. The limit follows Ib because the mismatch it must absorb does. The budget comes from two runs on the schematic at tt, 27 C, 1.2 V:
+ML sits on a limit, MLX (2.2/8 on NXD, 0.55 Ix) and MLB (0.5/8 on IB, Ib/8) in parallel, so ML can carry from zero up to 0.55 Ix + Ib/8, which the device ratios put at 7.06 nA at m = 1.25 (5.5 nA + 1.56 nA) and 10.5 nA at m = 4 (5.5 nA + 5 nA). The limit follows Ib because the mismatch it must absorb does. The budget comes from two runs on the schematic at tt, 27 C, 1.2 V:
 
 | figure | m = 1.25 | m = 4 | run |
 |---|---|---|---|
@@ -55,7 +55,7 @@ ML sits on a limit, MLX (2.2/8 on NXD, 0.55 Ix) and MLB (0.5/8 on IB, Ib/8) in p
 | limit above the mean, in sigma | 4.8 | 4.9 | |
 | zero below the mean, in sigma | 9.7 | 4.8 | |
 
-Without mismatch, the mirror-ratio study (section Mirror ratios) reads I(ML) at the same point with its own deck as 4.81 nA at m = 1.25 and 4.86 nA at m = 4, beside the means above. Over the five process corners at 27 C and 1.2 V the capacity lies between 6.95 nA and 7.60 nA at m = 1.25 and between 9.01 nA and 10.74 nA at m = 4 (same `limit.sh` run). At m = 4 the capacity comes out 6 % under the hand figure, most likely because MLB, at 0.5 um, carries less than a quarter of a 2 um device. MLB was not run on its own. The voltage at the limit node, V(NLL), stays between 21 mV and 68 mV over the 140 samples, so the limit devices stay in triode and no sample reaches the limit.
+Without mismatch, the mirror-ratio study (section Mirror ratios) reads I(ML) at the same point with its own deck as 4.81 nA at m = 1.25 and 4.86 nA at m = 4, beside the means above. Over the five process corners at 27 C and 1.2 V the capacity lies between 6.95 nA and 7.60 nA at m = 1.25 and between 9.01 nA and 10.74 nA at m = 4 (same `limit.sh` run). At m = 4 the capacity comes out 6 % under the figure from the device ratios, most likely because MLB, at 0.5 um, carries less than a quarter of a 2 um device. MLB was not run on its own. The voltage at the limit node, V(NLL), stays between 21 mV and 68 mV over the 140 samples, so the limit devices stay in triode and no sample reaches the limit.
 
 The limit cannot simply be made larger. It also bounds what the loop does when a top source runs out of headroom. With INN high and INP 200 mV above it, the tail follows INP, the drain of MPB rises with it, and MPB enters triode, so IL + IR falls and the loop pushes the sink up. A sink well past Ib/2 + Ix/2 then drives the other top source past the tail current and lifts Io far from the centre. We went through four intermediate parameter sets on the way (their runs were not kept). A fixed sink of 0.6 of Ix/2 with ML steering up to 0.8 of Ix/2 more was the set of design review T2, and clipped on about 10 % of the samples. Without the fixed sink and with the limit at 0.7 Ix + Ib/8, no sample clipped, but at INN = 0.66 V the tail at Vin = +200 mV rose to 12.5 % of the peak at sf, -40 C, 1.08 V. With the limit at Ib/2 the tails were clean, but the loop was starved at m = 1.25 and the width ratio fell to 2.98 at sf, -40 C, 1.08 V. The limit of 0.55 Ix + Ib/8 lies between the two, and the dc bench holds both the tails and the width ratio with it (section Choice of the sum).
 
