@@ -24,6 +24,7 @@ venv: $(STAMP)
 layouts: $(STAMP)
 	$(PY) -m hohgrid.build
 	$(PY) -m hohgrid.sizing.netlist --out build/cell
+	$(PY) -m hohgrid.cells.similarity --out build
 
 # copy the built netlists and schemas over the committed ones, after a change
 views: layouts

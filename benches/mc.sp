@@ -6,31 +6,33 @@ Vinn inn 0 0.65
 Vout iout 0 0.6
 Xdut vdd 0 inp inn ib ix iout similarity
 
-* the grids of the dc bench at m = 1.25 (index 0 to 122) and m = 4 (400 to 492)
+* Vin follows an index as in the dc bench. The fine steps span the whole region where
+* the centre and the half-maximum crossings of a mismatched sample can fall: 2 mV over
+* +-64 mV at m = 1.25 (index 0 to 74) and 1 mV over +-32 mV at m = 4 (index 400 to 474).
 Vidx idx 0 0
-Bin inp inn V = pwl(v(idx), 0,-0.23, 6,-0.11, 116,0.11, 122,0.23,
-+ 400,-0.236, 410,-0.036, 482,0.036, 492,0.236)
+Bin inp inn V = pwl(v(idx), 0,-0.23, 3,-0.11, 5,-0.064, 69,0.064, 71,0.11, 74,0.23,
++ 400,-0.236, 403,-0.116, 405,-0.032, 469,0.032, 471,0.116, 474,0.236)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * V(NS) drives the loop device of the held sum, a sample at its limit shows here
-alter vidx dc = 61
+alter vidx dc = 37
 op
 let loop = v(xdut.ns)
 echo "loop_wide_v = $&loop"
-dc vidx 0 122 1
+dc vidx 0 74 1
 let vin = v(inp) - v(inn)
 let io = -i(vout)
 wrdata mc_wide.txt vin io
 
 alter iib dc = 40n
-alter vidx dc = 446
+alter vidx dc = 437
 op
 let loop = v(xdut.ns)
 echo "loop_narrow_v = $&loop"
-dc vidx 400 492 1
+dc vidx 400 474 1
 let vin = v(inp) - v(inn)
 let io = -i(vout)
 wrdata mc_narrow.txt vin io

@@ -17,9 +17,9 @@ the library (simple and cascoded mirror, common-centroid pair, correlator quad,
 well tap and guard rings), the GDS exporter, the schema tests, the test on the
 layout of ``tests/``, the GDS read-back test, the guard-ring and dummy check,
 signoff drc, lvs, pex and the three primitive rows on the primitives that
-are drawn, and the similarity cell's dc and mc benches, which
-``signoff run signoff/similarity.toml`` runs in CI on the schematic until the
-cell is laid out.
+are drawn, the similarity cell's layout (``hohgrid/cells/similarity.py``), and
+its dc and mc benches, which ``signoff run signoff/similarity.toml`` runs in CI
+on the cell's R and C extraction.
 
 .. list-table::
    :header-rows: 1
@@ -44,10 +44,13 @@ cell is laid out.
        ``width_ratio_mc``, ``make mc500``, and the comparison of the two
        variants in the sizing study.
      - The mc bench (``benches/mc.sp``) prints the three figures for every
-       sample, and the stretch rows run in CI on the schematic of variant B
-       over 40 samples at tt: peak change 3 sigma -0.04 % to +0.57 % and
-       width ratio 3.005 are met, peak error -17.8 % to +21.7 % is missed
-       (``hohgrid:stretch:mismatch_peak``). Both variants ran both benches,
+       sample, and the stretch rows run in CI on the extracted cell over 40
+       samples at tt: peak change 3 sigma -0.12 % to +0.70 % is met, peak
+       error -17.6 % to +24.0 % and width ratio 2.95 are missed
+       (``hohgrid:stretch:mismatch_peak``). On the schematic the same rows
+       gave -0.04 % to +0.57 %, -17.8 % to +21.7 % and 3.005 before the
+       layout's dummies entered the netlist, which changes the draws of the
+       40 samples; the schematic with the dummies gives 2.993. Both variants ran both benches,
        with 100 more samples as a score, and variant B was chosen on them
        (``doc/sizing.md``, section Choice of the sum). ``make mc500`` is not
        built yet (``hohgrid:study:mc500``).
@@ -61,9 +64,8 @@ cell is laid out.
        m = 1.25 and m = 4, and the row ``peak_change``.
      - Sizing test built (``tests/test_sizing_sim.py``): at tt, 27 C the
        drain of MBH sits 0.68 mV and 1.06 mV from the tail at m = 1.25 and
-       m = 4 in variant A. The row ``peak_change`` is met on the schematic of
-       the cell at all 45 points and waits for the layout
-       (``similarity:spec:peak_change``).
+       m = 4 in variant A. The row ``peak_change`` is met on the extracted
+       cell at all 45 points (+0.08 % to +0.37 %).
    * - R3
      - medium
      - The port table promised an IOUT range of 0.35 V to VDD that no bench
@@ -90,9 +92,8 @@ cell is laid out.
        variant A at tt, m = 4 draws 123.6 nA from the VDD source against the
        125 nA budget (``tests/test_sizing_sim.py``, limit 5 %). The row
        ``supply`` reads the current of the bench's VDD source, which feeds IB
-       and IX too, and is met on the schematic of variant B at all 45 points
-       (at most 135.5 nA). It waits for the layout
-       (``similarity:spec:supply``).
+       and IX too, and is met on the extracted cell at all 45 points (at
+       most 135.5 nA, at sf, 85 C, 1.08 V).
    * - R5
      - low
      - Fault patches were planned under ``tests/faults/``, outside the two
@@ -103,8 +104,10 @@ cell is laid out.
      - A test that fails on any file under ``tests/`` outside
        ``tests/cases/`` and ``tests/fixtures/``. The sign-off report of the
        cell must show an RC extraction.
-     - The folder test is built. The RC extraction is not built yet
-       (``similarity:spec:area``).
+     - The folder test is built. ``signoff/similarity.toml`` sets
+       ``parasitics = "rc"`` on the cell, and every spec row of the cell runs
+       on that extraction (2300 resistors and 700 capacitors). No fault patch
+       is written yet (``similarity:faults:*``).
    * - R6
      - high
      - Under a top-source imbalance the centre, taken as the midpoint of the
@@ -138,9 +141,14 @@ cell is laid out.
        sizing tests' own ngspice runs. With the similarity cell's dc and mc
        benches on the schematic, a fresh clone ran ``.ci/run`` in 767 s under
        ``taskset -c 0,1``, and ``signoff run signoff/similarity.toml`` alone
-       took 641 s on two other cores of the same machine. One dc run of the
-       cell, 14 sweeps, takes 1.3 s on one core. The extracted cell and its
-       faults are not built yet (``similarity:spec:area``).
+       took 641 s on two other cores of the same machine. On the extracted
+       cell one dc run takes about 50 s to 100 s, because under the sign-off's
+       HSPICE compatibility mode every dc point starts its operating point
+       afresh. The decks' grids were thinned to the windows that hold every
+       crossing (469 points a run instead of 1153), the INN ends run two
+       settings, and the solver is KLU without the plain Newton start. The
+       similarity sign-off then took 485 s on 8 cores, 57 core-minutes of
+       ngspice. The fault runs are not built yet (``similarity:faults:*``).
    * - R8
      - high
      - The peak-change budget counted only the Ib/2 replica, but the gain
@@ -166,9 +174,11 @@ cell is laid out.
        below 3 on about 8 % of them.
      - As for R1.
      - Stretch row ``width_ratio_mc``.
-     - The row runs in CI on the schematic of variant B over 40 samples: mean
-       minus 3 sigma 3.005, met, with 3.012 over 100 more samples. Variant A
-       gives 2.53 (``doc/sizing.md``).
+     - The row runs in CI on the extracted cell over 40 samples and misses:
+       mean minus 3 sigma 2.95 (``hohgrid:stretch:mismatch_peak``). On the
+       schematic of variant B it gave 3.005, with 3.012 over 100 more samples,
+       and 2.993 with the samples drawn again once the layout's dummies joined
+       the netlist. Variant A gives 2.53 (``doc/sizing.md``).
    * - R10
      - medium
      - The area estimate of about 1450 um2 was smaller than the gate area it
@@ -179,10 +189,12 @@ cell is laid out.
        same pitches.
      - Row ``area`` after each layout change, and the sizing-code area
        against the bounding box of the layout at one point.
-     - The sizing code computes the device area from rule pitches (1026 um2
-       for variant A, 1467 um2 for variant B, rings and routing not
-       included). The row and the comparison with a layout are not built yet
-       (``similarity:spec:area``).
+     - The cell is drawn at 69.12 um by 36.00 um, and the row ``area`` is met
+       at 2488.3 um2 against 2500 um2. The sizing code takes the drawn area
+       from the generator's boxes, row by row (``python -m hohgrid.sizing.report
+       --area``), and ``tests/test_area.py`` compares it with the bounding box
+       of the written GDS within 0.1 %. The device area at rule pitches stays
+       as a budget (1499 um2 for variant B).
    * - R11
      - high
      - At fs, 85 C, 1.08 V the VDS of the input devices is the VSG of the
@@ -288,8 +300,8 @@ cell is laid out.
        bench prints ``tail_pct`` at every setting and INN, and the project's
        row ``tail`` (at most 2 %) runs in CI. Variant B meets it on the
        schematic at all 45 points (at most 1.72 %, at fs, 85 C, 1.08 V), and
-       variant A misses it at INN 0.46 V. The row waits for the layout
-       (``similarity:spec:tail``).
+       variant A misses it at INN 0.46 V. On the extracted cell the row is met
+       at all 45 points (at most 1.82 %, at fs, 85 C, 1.08 V).
    * - S3
      - not rated
      - INN sets the centre, but its range is neither stated nor tested, since
@@ -316,8 +328,15 @@ cell is laid out.
        the area from the drawn boxes.
      - Row ``area`` on the drawn cell, and the sizing-code area against the
        cell's bounding box at one point.
-     - Not built yet (``similarity:spec:area``). The device area at rule
-       pitches grew to 1467 um2 with the present sizes of variant B.
+     - Built. The MOS unit lays the row's net tracks over its diffusion and
+       starts the diffusion 270 nm up, so a 2/8 row is 2.88 um tall instead
+       of 4.8 um or more (``quad_n`` went from 1168 um2 to 821 um2). Rows of
+       the cell carry units of their own size, dummies of the row's W and a
+       short L, and one ring per well region. The cell is 2488.3 um2 against
+       2500 um2, which meets the row but misses the 1500 um2 aim. The next
+       step would be units turned by 90 degrees for the long devices, whose
+       overhead then lies along L, and a MIM capacitor over the transistors
+       for MCC (five 2/10 units now, about 190 um2 of rows).
    * - T2
      - high
      - The held-sum loop could steer only about +-2 nA around its nominal
@@ -332,8 +351,8 @@ cell is laid out.
        PREF sink on a limit of 0.55 Ix + Ib/8. Over 140 samples at tt the
        limit lies 4.8 and 4.9 sigma above the mean current of ML at m = 1.25
        and 4 (``benches/study/loop_range/``), V(NS) stays within 0.317 V to
-       0.423 V, and ``peak_change_mc`` is -0.04 % to +0.57 % over the 40
-       samples of CI. ``benches/study/sensitivity.py`` splits the peak spread
+       0.423 V, and ``peak_change_mc`` is -0.12 % to +0.70 % over the 40
+       samples of CI on the extracted cell. ``benches/study/sensitivity.py`` splits the peak spread
        (``tests/test_sensitivity.py``). ``peak_error_mc`` is still missed,
        set by the Ix/2 reference of the loop (``hohgrid:stretch:mismatch_peak``).
        ``make mc500`` is not built yet (``hohgrid:study:mc500``).
@@ -345,9 +364,15 @@ cell is laid out.
      - A stacked-diode form with a width or unit count per output, or sizes
        in whole units of one width, each signed off as a test instance.
      - Primitive test instance under sign-off, and LVS of the cell.
-     - Not built yet. The outputs on NXD are now MXH at 2 um and MLX at
-       2.2 um, still not whole units of one width
-       (``similarity:spec:area``).
+     - Built. The cascoded mirror has a stacked-diode form
+       (``cascode_bias = "stacked"``) with a width and a cascode flag per
+       output, test instance ``cascode_n_stacked`` under sign-off (drc, lvs,
+       pex, and the cascode bench), and the cell draws its Ix block from that
+       form's rows. The output of its own width (2.2 um units against 2 um)
+       reads up to +1.76 % off its drawn ratio at ss, 27 C, 1.32 V, through
+       the kit's W dependence of the threshold, so a stretch row of the
+       project (``stacked_width_ratio``) judges it and misses. In the cell that
+       output is MLX, the Ix part of the loop limit, which needs no precision.
    * - T4
      - low
      - Mirror diagnostics that read device currents by name would void every
@@ -359,8 +384,8 @@ cell is laid out.
      - ``benches/dc.sp`` reads only port nodes and the currents of its own
        sources, and the ratios are in ``benches/study/mirror_ratios.py``.
        ``benches/mc.sp`` also reads V(xdut.ns), an inner net that the layout
-       must label in the top cell. Neither bench has run on an extracted
-       netlist yet (``similarity:spec:area``).
+       must label in the top cell. The layout labels NS on met1, and both
+       benches run on the extracted netlist in CI.
 
 The second review gave no severities. Cases S1 to S3 have since been
 simulated on the schematic of variant B. What is still open stands in the

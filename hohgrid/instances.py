@@ -32,6 +32,9 @@ INSTANCES = {
     "cascode_p": ("cascode_mirror", CascodeMirrorParams(
         device="pfet_01v8_lvt", w=1, l=20, segments=2, output_units=[1, 2], cascode_w=4,
         cascode_l=0.5, cascode_fingers=2)),
+    "cascode_n_stacked": ("cascode_mirror", CascodeMirrorParams(
+        device="nfet_01v8_lvt", w=2, l=8, reference_units=2, output_units=[1, 2],
+        output_widths=[2, 2.2], cascode_w=2, cascode_l=8, cascode_bias="stacked")),
     "pair_n": ("pair", PairParams(device="nfet_01v8_lvt", w=2, l=2, units_a=4, units_b=4)),
     "pair_n_fine": ("pair", PairParams(
         device="nfet_01v8_lvt", w=1, l=0.5, fingers=2, units_a=4, units_b=4, dummies=2,

@@ -369,14 +369,16 @@ def supply_na(curve):
 
 
 def dc_figures(wide, middle, narrow, ix=IX):
-    """Figures of one group of the dc bench, in the order they are printed."""
+    """Figures of one group of the dc bench, in the order they are printed. A group run
+    without the middle setting (middle None) gives the figures of the other two."""
     figures = Figures()
-    for curve in (wide, middle, narrow):
+    curves = [curve for curve in (wide, middle, narrow) if curve is not None]
+    for curve in curves:
         figures.add("peak_error_pct", peak_error_pct, curve, ix)
     figures.add("width_ratio", curve_width_ratio, wide, narrow)
-    for curve in (middle, narrow):
+    for curve in curves[1:]:
         figures.add("peak_change_pct", peak_change_pct, wide, curve)
-    for curve in (wide, middle, narrow):
+    for curve in curves:
         figures.add("tail_pct", tail_pct, curve)
     return figures
 
@@ -455,9 +457,16 @@ def read_group(group, settings, args):
 
 def run_dc(args):
     # read every table before measuring, so a bad one leaves no figure at all
+    stray = sorted(set(args.without_middle) - set(args.groups))
+    if stray:
+        raise MeasureError(f"--without-middle names groups that are not measured: {stray}")
     groups = []
     for group in args.groups:
-        wide, middle, narrow = read_group(group, SETTINGS, args)
+        if group in args.without_middle:
+            wide, narrow = read_group(group, ("wide", "narrow"), args)
+            middle = None
+        else:
+            wide, middle, narrow = read_group(group, SETTINGS, args)
 
         # a narrow table without the supply column is refused here, not left out later
         narrow.sweep.column("supply")
@@ -519,6 +528,8 @@ def main(argv=None):
     command.add_argument("groups", nargs="+", metavar="GROUP",
                          help="reads GROUP_wide.txt, GROUP_middle.txt and GROUP_narrow.txt, "
                               "relative to $SIGNOFF_DIR")
+    command.add_argument("--without-middle", nargs="+", default=[], metavar="GROUP",
+                         help="groups run at the widest and narrowest settings only")
     command.add_argument("--compliance", nargs="+", default=[], metavar="FILE",
                          help="tables run with IOUT held at another voltage")
     cell_options(command)

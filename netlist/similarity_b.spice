@@ -79,5 +79,9 @@ XMLX_1 NLL NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.2 L=8
 * MLB: Ib part of the loop limit, Ib/8
 XMLB_1 NLL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8
 * MCC: compensation capacitor at NS, gate to VDD
-XMCC_1 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10
+XMCC_1 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
+XMCC_2 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
+XMCC_3 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
+XMCC_4 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
+XMCC_5 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
 .ends similarity_b

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from hohgrid.sizing import budgets
+from hohgrid.sizing import budgets, report
 from hohgrid.sizing.netlist import VARIANTS, SizingError, load
 
 CELLS = {variant: load(path) for variant, path in VARIANTS.items()}
@@ -116,10 +116,10 @@ def test_offset_budget_fails_without_the_top_sources(tmp_path):
         budgets.offset_budget_mv(cell, 1.25)
 
 
-# area
+# device area at the rule pitches
 
 def test_area_of_single_devices_by_hand():
-    area = budgets.area_um2(CELLS["A"])
+    area = budgets.device_area_um2(CELLS["A"])
     assert area.devices["MI1"] == pytest.approx(4 * (4 + 0.28) * (2 + 0.78))
     assert area.devices["MPD"] == pytest.approx((20 + 0.28) * (2 + 0.78))
     assert area.devices["MC1"] == pytest.approx(2 * (8 + 0.28) * (4 + 0.78))
@@ -130,9 +130,9 @@ def test_segmented_device_counts_every_segment(tmp_path):
             'model = "pfet_01v8_lvt"\nw = 2\nl = 40\nunits = 1\nsegments = 2\n'
             'nets = {d = "PREF", g = "PREF", s = "VDD", b = "VDD"}\n')
     cell = variant_file(tmp_path, VARIANTS["A"], body)
-    area = budgets.area_um2(cell)
+    area = budgets.device_area_um2(cell)
     assert area.devices["MPD"] == pytest.approx(2 * (20 + 0.28) * (2 + 0.78))
-    assert area.total_um2 - budgets.area_um2(CELLS["A"]).total_um2 == pytest.approx(
+    assert area.total_um2 - budgets.device_area_um2(CELLS["A"]).total_um2 == pytest.approx(
         (20 + 0.28) * (2 + 0.78))
 
 
@@ -142,7 +142,7 @@ def test_area_total_of_a_by_hand():
              + 3 * (20 + 0.28) * (2 + 0.78)   # 2/20 pfet: MPD, MPA, MPB
              + 2 * (4 + 0.28) * (1.5 + 0.78)  # 1.5/4 pfet: MFA, MFB
              + 10 * (8 + 0.28) * (4 + 0.78))  # 4/8 nfet: M3, M4, MC1 to MC4
-    area = budgets.area_um2(CELLS["A"])
+    area = budgets.device_area_um2(CELLS["A"])
     assert area.total_um2 == pytest.approx(units)
     assert area.total_um2 == pytest.approx(sum(area.devices.values()))
 
@@ -151,18 +151,99 @@ def test_area_total_of_a_by_hand():
 def test_area_totals_beside_the_architecture(variant):
     # the architecture's 1750 um2 for variant A also holds dummies, rings, taps and
     # routing, so the device sum is only printed beside it
-    total = budgets.area_um2(CELLS[variant]).total_um2
+    total = budgets.device_area_um2(CELLS[variant]).total_um2
     assert 0 < total < 1750
     print(f"variant {variant}: {total:.0f} um2 of devices, about 1750 um2 drawn for variant A")
 
 
 def test_area_of_b_is_a_plus_its_loop_devices():
-    a, b = (budgets.area_um2(CELLS[variant]) for variant in "AB")
+    a, b = (budgets.device_area_um2(CELLS[variant]) for variant in "AB")
     # MXH and MXHC move from PREF to PX at the same size
     loop = (2 * (20 + 0.28) * (2 + 0.78)      # MPX, MPS
             + 4 * (8 + 0.28) * (4 + 0.78)     # MS3, MS4, two 4/8 segments each
             + (8 + 0.28) * (2 + 0.78)         # ML
-            + (8 + 0.28) * (2.2 + 0.78)       # MLX
+            + (8 + 0.28) * (2.2 + 0.78)       # MLX, one 2.2/8 unit
             + (8 + 0.28) * (0.5 + 0.78)       # MLB
-            + (10 + 0.28) * (10 + 0.78))      # MCC
+            + 5 * (10 + 0.28) * (2 + 0.78))   # MCC, five 2/10 units
     assert b.total_um2 - a.total_um2 == pytest.approx(loop)
+    assert b.devices["MLX"] == pytest.approx(24.6744)
+    assert b.devices["MCC"] == pytest.approx(142.892)
+
+
+# drawn area
+
+@pytest.fixture(scope="module")
+def drawn():
+    return budgets.drawn_area_um2(CELLS["B"])
+
+
+def mcc_units(tmp_path, units):
+    body = ('drop = ["MCC"]\n\n[[device]]\nname = "MCC"\nrole = "compensation"\n'
+            f'model = "pfet_01v8_lvt"\nw = 2\nl = 10\nunits = {units}\n'
+            'nets = {d = "VDD", g = "NS", s = "VDD", b = "VDD"}\n')
+    return variant_file(tmp_path, VARIANTS["B"], body)
+
+
+def test_drawn_area_is_its_rows_rings_and_gap(drawn):
+    parts = sum(row.area_um2 for row in drawn.rows) + drawn.rings_um2 + drawn.gap_um2
+    assert parts == pytest.approx(drawn.total_um2, rel=1e-9)
+    assert drawn.total_um2 == pytest.approx(drawn.width_um * drawn.height_um)
+
+    # the block inside the outer bands of 0.96 um is the widest row by the rows and
+    # the gap of two more bands
+    width = max(row.width_um for row in drawn.rows)
+    height = sum(row.height_um for row in drawn.rows) + 2 * 0.96
+    assert (drawn.width_um, drawn.height_um) == pytest.approx((width + 2 * 0.96,
+                                                               height + 2 * 0.96))
+    assert drawn.gap_um2 == pytest.approx(width * 2 * 0.96)
+    assert drawn.rings_um2 == pytest.approx((width + 2 * 0.96) * (height + 2 * 0.96)
+                                            - width * height)
+
+
+def test_every_row_fits_the_widest(drawn):
+    assert all(row.empty_um2 >= 0 for row in drawn.rows)
+    assert min(row.empty_um2 for row in drawn.rows) == 0
+    for row in drawn.rows:
+        assert row.box_um2 == pytest.approx(row.width_um * row.height_um)
+        assert 0 < row.gate_um2 < row.box_um2
+
+
+def test_drawn_rows_hold_every_gate_of_the_parameter_set(drawn):
+    gates = sum(device.w * device.l * device.units for device in CELLS["B"].devices)
+    assert sum(row.gate_um2 for row in drawn.rows) == pytest.approx(gates)
+    # MPA, MPD, MPB at 2/20 on the bottom row
+    assert drawn.rows[0].devices == ("MPA", "MPD", "MPB")
+    assert drawn.rows[0].gate_um2 == pytest.approx(3 * 2 * 20)
+
+
+def test_variant_a_has_no_drawn_area():
+    with pytest.raises(budgets.NoLayout, match="variant A has no layout"):
+        budgets.drawn_area_um2(CELLS["A"])
+    assert report.area_rows("A", CELLS["A"])[1][1] == "no layout"
+
+
+def test_drawn_area_fails_on_a_missing_or_garbled_parameter_file(tmp_path):
+    with pytest.raises(SizingError, match="missing.toml"):
+        budgets.drawn_area_um2(load(tmp_path / "missing.toml"))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('cell = "similarity_b"\nvariant = "B"\n[[device]\nname = "MCC"\n')
+    with pytest.raises(SizingError, match="garbled.toml"):
+        budgets.drawn_area_um2(load(garbled))
+
+
+def test_drawn_area_fails_without_a_device_the_rows_need(tmp_path):
+    cell = variant_file(tmp_path, VARIANTS["B"], 'drop = ["MCC"]\n')
+    with pytest.raises(SizingError, match="no device MCC"):
+        budgets.drawn_area_um2(cell)
+
+
+@pytest.mark.parametrize("units", [4, 6])
+def test_drawn_area_fails_when_the_rows_do_not_take_every_unit(tmp_path, units):
+    # the rows hold exactly five MCC units
+    with pytest.raises(SizingError, match="MCC"):
+        budgets.drawn_area_um2(mcc_units(tmp_path, units))
+
+
+def test_drawn_area_follows_an_edited_set_the_rows_take(tmp_path, drawn):
+    assert budgets.drawn_area_um2(mcc_units(tmp_path, 5)).total_um2 == pytest.approx(
+        drawn.total_um2)

@@ -364,3 +364,35 @@ def test_tail_outside_the_sweep_is_left_out(bench, capsys):
     assert "tail_pct" not in printed
     assert set(printed) == {"peak_error_pct", "width_ratio", "peak_change_pct", "supply_na"}
     assert err.count("tail_pct left out") == 3 and "outside the sweep" in err
+
+
+# groups run without the middle setting
+
+def test_group_without_middle_gives_the_two_settings(bench, capsys):
+    write_group(bench, cell(1.25), cell(2), cell(4), vin=BENCH_GRID)
+    (bench / "tt_middle.txt").unlink()
+    code, out, err = run(capsys, "dc", "tt", "--without-middle", "tt")
+    assert (code, err) == (0, "")
+    printed = figures(out)
+    assert list(printed) == ["peak_error_pct", "width_ratio", "peak_change_pct", "tail_pct",
+                             "supply_na"]
+    assert printed["peak_error_pct"] == pytest.approx([0, 0], abs=0.5)
+    assert printed["peak_change_pct"] == pytest.approx([0], abs=0.5)
+    assert printed["width_ratio"] == pytest.approx([RATIO], rel=5e-3)
+    assert len(printed["tail_pct"]) == 2
+
+
+def test_group_with_middle_still_needs_its_table(bench, capsys):
+    write_group(bench, cell(1.25), cell(2), cell(4), vin=BENCH_GRID)
+    write_group(bench, cell(1.25), cell(2), cell(4), vin=BENCH_GRID, group="low")
+    (bench / "tt_middle.txt").unlink()
+    code, out, err = run(capsys, "dc", "tt", "low", "--without-middle", "low")
+    assert code == 1 and out == ""
+    assert "tt_middle.txt" in err
+
+
+def test_without_middle_of_a_group_not_measured_fails(bench, capsys):
+    write_group(bench, cell(1.25), cell(2), cell(4), vin=BENCH_GRID)
+    code, out, err = run(capsys, "dc", "tt", "--without-middle", "high")
+    assert code == 1 and out == ""
+    assert "not measured: ['high']" in err

@@ -74,8 +74,29 @@ def fake_tool(folder, name, script):
 def test_committed_schematics_pass(variant, tmp_path):
     schematic, netlist = VARIANTS[variant]
     result = check(schematic, netlist, tmp_path)
-    assert result.units == len(read_subckt(netlist).units)
+    units = read_subckt(netlist).units
+    dummies = [unit for unit in units if len(set(unit.nets[:3])) == 1]
+    assert (result.units, result.dummies) == (len(units) - len(dummies), len(dummies))
     assert (tmp_path / "pdk.out").is_file() and (tmp_path / "units.out").is_file()
+
+
+# layout dummies in the cell's netlist
+
+CHOSEN_SCHEMATIC, CHOSEN_NETLIST = VARIANTS["chosen"]
+
+
+def test_cell_netlist_holds_the_layout_dummies(tmp_path):
+    result = check(CHOSEN_SCHEMATIC, CHOSEN_NETLIST, tmp_path)
+    assert result.dummies == 18
+    assert "XDUM" not in (tmp_path / "netlist.spice").read_text()
+
+
+def test_dummy_with_its_source_on_another_net_is_a_device(tmp_path):
+    # one pair-row dummy with its source moved to VSS conducts, so it must show
+    netlist = copy_with(CHOSEN_NETLIST, tmp_path / "similarity.spice",
+                        "XDUM17_f0_s0 TAIL TAIL TAIL VSS", "XDUM17_f0_s0 TAIL TAIL VSS VSS")
+    with pytest.raises(CheckError):
+        check(CHOSEN_SCHEMATIC, netlist, tmp_path / "run")
 
 
 def test_symbol_serves_every_schematic(tmp_path):
@@ -109,8 +130,10 @@ def test_symbol_serves_every_schematic(tmp_path):
     for cell, variant in cells.items():
         body = re.search(rf"^\.subckt {cell} .*?^\.ends", netlist,
                          re.MULTILINE | re.DOTALL).group(0)
-        units = len(read_subckt(VARIANTS[variant][1]).units)
-        assert len(re.findall(r"^X", body, re.MULTILINE)) == units
+        # the cell's netlist also holds the layout's dummies, which no schematic draws
+        units = [unit for unit in read_subckt(VARIANTS[variant][1]).units
+                 if len(set(unit.nets[:3])) > 1]
+        assert len(re.findall(r"^X", body, re.MULTILINE)) == len(units)
 
 
 # sizes

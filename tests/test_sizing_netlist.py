@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hohgrid.sizing.netlist import CELL, CHOSEN, VARIANTS, SizingError, load, main, subckt
+from hohgrid.sizing.netlist import CELL, VARIANTS, SizingError, load, main, subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICE = re.compile(r"^X(\w+?)_(\d+)(_s\d+)? (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+)$")
@@ -18,9 +18,11 @@ def test_committed_netlist_equals_the_writer(variant):
     assert committed.read_text() == subckt(cell)
 
 
-def test_committed_cell_is_the_chosen_variant():
+def test_cell_netlist_comes_from_the_layout():
+    # the cell's own netlist is written with its layout (tests/test_similarity_layout.py)
     committed = ROOT / "netlist" / f"{CELL}.spice"
-    assert committed.read_text() == subckt(load(VARIANTS[CHOSEN]), CELL)
+    assert committed.read_text().startswith(
+        f"* {CELL}, written by hohgrid.cells.similarity from hohgrid/sizing/variant_b.toml")
 
 
 @pytest.mark.parametrize("variant", ["A", "B"])
@@ -127,10 +129,10 @@ def test_device_named_twice_is_refused(tmp_path):
         load(child)
 
 
-def test_main_writes_both_variants_and_the_cell(tmp_path):
+def test_main_writes_both_variants(tmp_path):
     assert main(["--out", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.iterdir()) == [
-        "similarity.spice", "similarity_a.spice", "similarity_b.spice"]
+        "similarity_a.spice", "similarity_b.spice"]
 
 
 def test_main_writes_one_variant_under_another_name(tmp_path):

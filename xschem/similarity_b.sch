@@ -710,8 +710,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2180 -360 0 1 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 2210 -410 0 1 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 2120 -410 0 0 {name=l107 lab=IB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MCC
-W=10
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MCC[5:1]
+W=2
 L=10
 nf=1
 mult=1

@@ -1,4 +1,4 @@
-"""LVS of the hand-drawn similarity cell schematics against the sizing netlists."""
+"""LVS of the hand-drawn similarity cell schematics against the sizing and layout netlists."""
 
 import argparse
 import os
@@ -89,6 +89,7 @@ class Comparison:
 class Result:
     units: int
     nets: int
+    dummies: int = 0
 
 
 def read_subckt(path):
@@ -357,10 +358,16 @@ def check(schematic, netlist, run, symbol=SYMBOL):
         raise CheckError(f"{schematic}: ports {' '.join(drawn.ports)}, "
                          f"netlist ports {' '.join(sizing.ports)}")
 
-    # netgen runs in the run folder on a copy, so no path goes into its Tcl lists
+    # netgen runs in the run folder on a copy, so no path goes into its Tcl lists. The
+    # layout's dummies (drain, gate and source on one net) stay out of the copy, since a
+    # schematic does not draw them.
+    dummies = {unit.name for unit in sizing.units if len(set(unit.nets[:3])) == 1}
     copy = run / "netlist.spice"
-    shutil.copyfile(sizing.path, copy)
-    sizing = replace(sizing, path=copy)
+    kept = [line for line in sizing.path.read_text().splitlines(keepends=True)
+            if not line.split() or line.split()[0] not in dummies]
+    copy.write_text("".join(kept))
+    sizing = replace(sizing, path=copy,
+                     units=[unit for unit in sizing.units if unit.name not in dummies])
 
     compare(drawn, sizing, root / PDK_SETUP, "pdk", run)
 
@@ -368,7 +375,7 @@ def check(schematic, netlist, run, symbol=SYMBOL):
     setup.write_text(UNITS_SETUP.format(setup=root / PDK_SETUP, models=" ".join(MODELS)))
     units = compare(drawn, sizing, setup, "units", run)
     expect_units(units, len(sizing.units))
-    return Result(len(sizing.units), units.nets[1])
+    return Result(len(sizing.units), units.nets[1], len(dummies))
 
 
 def title(variant):
@@ -405,8 +412,9 @@ def main(argv=None):
             print(f"FAIL {label}: {error}")
             failed += 1
             continue
+        dropped = f", {result.dummies} dummies left out" if result.dummies else ""
         print(f"PASS {label}: {shown(schematic)} matches {shown(netlist)} ({result.units} units, "
-              f"{result.nets} nets, with the PDK setup and unit by unit)")
+              f"{result.nets} nets{dropped}, with the PDK setup and unit by unit)")
     return 1 if failed else 0
 
 

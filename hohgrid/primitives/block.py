@@ -1,7 +1,8 @@
 """Rows of MOS units stacked into one block, with every net on its own met1 track.
 
-Each row has a band of met1 tracks above its gate track, one per net that the
-row needs. A drain pad lands on its net's track directly. Gates, and sources
+Each row has a band of met1 tracks, one per net that the row needs, laid over
+the diffusion below the gate track and above the gate track only when the row
+is too narrow to hold them. A drain pad lands on its net's track directly. Gates, and sources
 that are not on a shared rail, reach their track on a met2 column with a via1
 at each end, and a net that has tracks in two places is strapped the same way.
 Columns are handed out so that no two met2 runs share a track of one column.
@@ -27,13 +28,21 @@ class BlockError(Exception):
 
 @dataclass
 class Slot:
-    """One unit of a row. A dummy ties gate, drain and source to one net."""
+    """One unit of a row. A dummy ties gate, drain and source to one net. A slot
+    may carry a device of its own size; the row then takes the tallest unit's
+    gate track for all of them."""
 
     name: str
     drain: str = ""
     gate: str = ""
     source: str = ""
     dummy: bool = False
+    device: object = None
+
+    @property
+    def capacitor(self):
+        """A MOS capacitor: drain and source on one net, no drain track."""
+        return not self.dummy and bool(self.drain) and self.drain == self.source
 
 
 @dataclass
@@ -43,6 +52,11 @@ class Row:
     body: str
     rail: Optional[str] = None  # the net of a source track shared by the whole row
     band: List[str] = field(default_factory=list)
+    gap: int = 0              # lattice rows of empty space, for a row without slots
+
+    @property
+    def empty(self):
+        return not self.slots
 
 
 @dataclass
@@ -53,6 +67,9 @@ class Block:
     gates: int
     rails: dict                 # net: (y, x0, x1) of its lowest rail
     tracks: dict                # net: [(y, x0, x1)] of every track that carries it
+    exits: dict = field(default_factory=dict)  # net: (x, y) where it leaves on met2
+    rail_rows: dict = field(default_factory=dict)  # net: [(y, x0, x1)] of every rail
+    row_spans: list = field(default_factory=list)  # (y0, y1) of each row, bottom up
 
 
 class Columns:
@@ -65,6 +82,7 @@ class Columns:
         return all(high < a or low > b for a, b in self.used[column])
 
     def take(self, candidates, low, high):
+        low, high = min(low, high), max(low, high)
         for column in candidates:
             if 0 <= column < len(self.used) and self.free(column, low, high):
                 self.used[column].append((low, high))
@@ -84,24 +102,29 @@ def _bands(rows):
         for slot in row.slots:
             if slot.dummy:
                 continue
-            need(slot.drain)
+            if not slot.capacitor:
+                need(slot.drain)
             need(slot.gate)
         row.band = nets
     # a source off the rail, and a dummy's net, join a track of the band below
     for index, row in enumerate(rows):
-        below = rows[index - 1].band if index else row.band
+        under = rows[index - 1] if index and not rows[index - 1].empty else row
         for slot in row.slots:
             net = slot.drain if slot.dummy else slot.source
-            if row.rail is None and net and net not in below:
-                below.append(net)
+            if row.rail is None and net and net not in under.band and net != under.rail:
+                under.band.append(net)
     for row in rows:
-        if not row.band:
-            row.band.append(rows[0].body)
+        if not row.band and not row.empty:
+            row.band.append(row.body)
 
 
-def compose(design, rows, origin=(0, 0)):
-    """Place rows bottom up from origin (nm, on the lattice). Returns the Block."""
-    grid = sky130.placement_grid(rows[0].device.device)
+def compose(design, rows, origin=(0, 0), exits=None):
+    """Place rows bottom up from origin (nm, on the lattice). Returns the Block.
+
+    exits maps a net to None, for a via1 on one of its tracks where a met2 pad
+    is free, or to a y (nm) that a met2 run from its nearest track must reach,
+    inside or past the block. Block.exits gives where each one ends."""
+    grid = sky130.placement_grid()
     routing = sky130.routing_grid_m1m2()
     _bands(rows)
     ox, oy = origin
@@ -112,11 +135,18 @@ def compose(design, rows, origin=(0, 0)):
     # unit plans, widths and row heights
     plans = []
     for row in rows:
+        if row.empty:
+            plans.append(([], [], row.gap * PITCH))
+            continue
         need = 2 if row.rail is not None else 3
         common = dict(tracks=len(row.band), source_rail=row.rail is not None,
                       min_columns=need)
-        plans.append((row.device.unit(**common), plan(**row.device.unit(**common))))
-    width = max(len(row.slots) * geo.width for row, (_, geo) in zip(rows, plans))
+        devices = [slot.device or row.device for slot in row.slots]
+        shared = max(plan(**device.unit(**common)).gate_track for device in devices)
+        units = [device.unit(**common, gate_track=shared) for device in devices]
+        geos = [plan(**unit) for unit in units]
+        plans.append((units, geos, max(geo.height for geo in geos)))
+    width = max(sum(geo.width for geo in geos) for _, geos, _ in plans if geos)
     columns = Columns(width // PITCH)
 
     spice = []
@@ -144,10 +174,16 @@ def compose(design, rows, origin=(0, 0)):
         mark(target, x - HALF_PAD, x + HALF_PAD)
 
     layout = []
-    for index, (row, (unit, geo)) in enumerate(zip(rows, plans)):
-        gate_track = row_base + geo.gate_track
-        band = {net: gate_track + 1 + k for k, net in enumerate(row.band)}
-        below = layout[index - 1][1] if index else band
+    for index, (row, (units, geos, row_height)) in enumerate(zip(rows, plans)):
+        if row.empty:
+            layout.append((row_base, {}))
+            row_base += row_height // PITCH
+            continue
+        gate_track = row_base + geos[0].gate_track
+        band = {net: row_base + track for net, track in zip(row.band, geos[0].band)}
+        below = dict(layout[index - 1][1]) if index and layout[index - 1][1] else dict(band)
+        if index and layout[index - 1][1] and rows[index - 1].rail is not None:
+            below[rows[index - 1].rail] = layout[index - 1][0]
         for net, track in band.items():
             track_rows.setdefault(net, []).append(track)
         if row.rail is not None:
@@ -155,10 +191,13 @@ def compose(design, rows, origin=(0, 0)):
             track_rows.setdefault(row.rail, []).append(row_base)
         layout.append((row_base, band))
 
+        x_next = ox
         for position, slot in enumerate(row.slots):
-            x_unit = ox + position * geo.width
-            drain_track = 0 if slot.dummy else row.band.index(slot.drain)
-            params = dict(unit, dummy=slot.dummy, drain_track=drain_track)
+            unit, geo = units[position], geos[position]
+            x_unit, x_next = x_next, x_next + geo.width
+            drain_track = 0 if slot.dummy or slot.capacitor else row.band.index(slot.drain)
+            params = dict(unit, dummy=slot.dummy, drain_track=drain_track,
+                          capacitor=slot.capacitor)
             inst = MOS_UNIT.generate(name=slot.name, params=params)
             design.place(inst, grid, [x_unit // PITCH, row_base])
             gates += unit["fingers"] * unit["segments"]
@@ -185,18 +224,19 @@ def compose(design, rows, origin=(0, 0)):
 
             spice.append(mos_lines(slot.name, slot.drain, slot.gate, slot.source or row.rail,
                                    row.body, unit))
-            pad = box("D")
-            mark(band[slot.drain], pad[0], pad[2])
+            if not slot.capacitor:
+                pad = box("D")
+                mark(band[slot.drain], pad[0], pad[2])
             pad = box("G")
             target = band[slot.gate]
-            column = columns.take(local((pad[0] + pad[2]) // 2), gate_track, target)
+            column = columns.take(local((pad[0] + pad[2]) // 2), *sorted((gate_track, target)))
             land(pad, column, gate_track, target)
             if row.rail is None:
                 pad = box("S")
                 target = below[slot.source]
                 column = columns.take(local((pad[0] + pad[2]) // 2), *sorted((row_base, target)))
                 land(pad, column, row_base, target)
-        row_base += geo.height // PITCH
+        row_base += row_height // PITCH
 
     height = (row_base - base_row) * PITCH
 
@@ -214,7 +254,60 @@ def compose(design, rows, origin=(0, 0)):
                 if track not in rails.get(net, []):
                     mark(track, x - HALF_PAD, x + HALF_PAD)
 
+    # exits: a via1 in place, or a met2 run to a y that may lie past the block
+    last_row = row_base - 1
+    stubs = []
+    in_place = []
+    block_exits = {}
+    # nets with the fewest tracks choose first
+    for net, target in sorted((exits or {}).items(),
+                              key=lambda item: len(set(track_rows.get(item[0], [])))):
+        if net not in track_rows:
+            raise BlockError(f"net {net} has no track to leave the block from")
+        tracks = sorted(set(track_rows[net]))
+        goal = None if target is None else (target - PITCH // 2) / PITCH
+        if goal is None:
+            # exits in place keep two rows apart, so that buses over them keep their
+            # spacing; a net with no such track runs on met2 to the nearest free row
+            spaced = [t for t in tracks if all(abs(t - r) >= 2 for r in in_place)]
+            if spaced:
+                track = spaced[0]
+            else:
+                track = tracks[0]
+                rows_free = [r for r in range(base_row, last_row + 1)
+                             if all(abs(r - q) >= 2 for q in in_place)]
+                if not rows_free:
+                    raise BlockError(f"net {net} has no row two rows from the other exits")
+                goal = min(rows_free, key=lambda r: abs(r - track))
+                target = track_y(goal)
+            in_place.append(track if goal is None else goal)
+        else:
+            track = min(tracks, key=lambda t: abs(t - goal))
+        span = items.get(track, [ox, ox + width])
+        centre = (span[0] + span[1]) // 2
+        order = sorted(range(len(columns.used)), key=lambda c: abs(column_x(c) - centre))
+        if goal is None:
+            # the via2 over it takes a longer met2 pad, so the column stays clear a row
+            # either side
+            low, high = track - 1, track + 1
+        else:
+            reach = min(max(round(goal), base_row), last_row)
+            low, high = min(track, reach), max(track, reach)
+        column = columns.take(order, low, high)
+        x = column_x(column)
+        if track not in rails.get(net, []):
+            mark(track, x - HALF_PAD, x + HALF_PAD)
+        design.via(grid=routing, mn=[base_col + column, track])
+        y = track_y(track) if target is None else target
+        if target is not None:
+            stubs.append((x, track_y(track), y))
+        block_exits[net] = (x, y)
+
     # met2 runs with their vias, then the met1 of pads and tracks
+    for x, y0, y1 in stubs:
+        low, high = (y0 - HALF_PAD, y1) if y1 >= y0 else (y1, y0 + HALF_PAD)
+        design.append(Rect(xy=[[x - HALF_TRACK, low], [x + HALF_TRACK, high]],
+                           layer=["met2", "drawing"]))
     for column, low, high in verticals:
         design.route(grid=routing, mn=[[base_col + column, low], [base_col + column, high]],
                      via_tag=[True, True])
@@ -234,14 +327,18 @@ def compose(design, rows, origin=(0, 0)):
             spans.setdefault(net, []).append((y, x0, x1))
     # rails run the whole block width, so that a strap may land anywhere on them
     rail_spans = {}
+    rail_rows = {}
     for net, tracks in rails.items():
         for track in tracks:
             y = track_y(track)
             design.append(Rect(xy=[[ox, y - HALF_TRACK], [ox + width, y + HALF_TRACK]],
                                layer=["met1", "drawing"]))
             rail_spans.setdefault(net, (y, ox, ox + width))
+            rail_rows.setdefault(net, []).append((y, ox, ox + width))
+    row_spans = [(base * PITCH, base * PITCH + plan_[2]) for (base, _), plan_ in zip(layout, plans)]
     return Block(width=width, height=height, spice="".join(spice), gates=gates,
-                 rails=rail_spans, tracks=spans)
+                 rails=rail_spans, tracks=spans, exits=block_exits, rail_rows=rail_rows,
+                 row_spans=row_spans)
 
 
 def label(design, net, box):

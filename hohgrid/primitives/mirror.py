@@ -107,7 +107,7 @@ def generate(params, cellname):
     gate_row = origin + geo.gate_track
     join(gate_columns, gate_row)
     for net in nets:
-        join(pads[net], gate_row + 1 + nets.index(net))
+        join(pads[net], origin + geo.band[nets.index(net)])
         x0 = min(pin.bbox[0][0] for pin in pads[net])
         x1 = max(pin.bbox[1][0] for pin in pads[net])
         (_, y0), (_, y1) = pads[net][0].bbox
@@ -116,8 +116,9 @@ def generate(params, cellname):
     # diode: the reference drain track down to the gate track on met2
     first, last = columns_of(pads["D"])
     column = (first + last) // 2
-    design.route(grid=routing, mn=[[column, gate_row], [column, gate_row + 1]],
-                 via_tag=[True, True])
+    drain_row = origin + geo.band[0]
+    design.route(grid=routing, mn=[[column, min(gate_row, drain_row)],
+                                   [column, max(gate_row, drain_row)]], via_tag=[True, True])
 
     # rail across the row, out to the ring
     row_width = len(order) * geo.width

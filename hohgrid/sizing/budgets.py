@@ -1,10 +1,16 @@
-"""Hand budgets of the similarity cell (supply, centre offset, device area) from its parameter set."""
+"""Hand budgets of the similarity cell (supply, centre offset, device area) and its drawn area."""
 
 import math
 from dataclasses import dataclass
 
-from hohgrid.sizing.netlist import SizingError
+from laygo2.object.database import Design
+
+from hohgrid.cells import similarity
+from hohgrid.primitives import block
+from hohgrid.sizing.netlist import CHOSEN, SizingError
 from hohgrid.sizing.relation import checked_kappa
+from hohgrid.tech.mos import plan
+from hohgrid.tech.sky130 import PITCH
 
 # bench conditions
 IX_NA = 10.0
@@ -37,9 +43,42 @@ class Offset:
 
 
 @dataclass(frozen=True)
-class Area:
+class DeviceArea:
     devices: dict
     total_um2: float
+
+
+@dataclass(frozen=True)
+class RowArea:
+    devices: tuple      # sized devices in the row, left to right
+    units: int          # dummies included
+    width_um: float     # sum of the unit widths
+    height_um: float
+    box_um2: float      # width_um x height_um
+    empty_um2: float    # block width past the row's last unit
+    gate_um2: float     # W x L of the sized units
+
+    @property
+    def area_um2(self):
+        return self.box_um2 + self.empty_um2
+
+
+@dataclass(frozen=True)
+class DrawnArea:
+    width_um: float
+    height_um: float
+    total_um2: float
+    rows: tuple         # RowArea, bottom up
+    rings_um2: float    # outer bands of the two guard rings
+    gap_um2: float      # the two ring bands between PMOS and NMOS
+
+    @property
+    def parts_um2(self):
+        return sum(row.area_um2 for row in self.rows) + self.rings_um2 + self.gap_um2
+
+
+class NoLayout(SizingError):
+    pass
 
 
 def _positive(value, name):
@@ -136,12 +175,68 @@ def offset_budget_mv(cell, m, avt_n=AVT_N, avt_p=AVT_P, kappa_n=0.7, kappa_p=0.7
     return Offset(m, factor, groups, sigma, 0.0, 3 * sigma)
 
 
-def area_um2(cell):
-    """Device area at the rule pitches, per device and summed, in um2. Each unit counts
-    every series segment. Guard rings, taps, dummies and routing come on top."""
+def device_area_um2(cell):
+    """Device area budget at the rule pitches, per device and summed, in um2. Each unit
+    counts every series segment. Guard rings, taps, dummies and routing come on top."""
     devices = {}
     for device in cell.devices:
         finger = ((device.l / device.segments + LENGTH_EXTRA_UM)
                   * (device.w + WIDTH_EXTRA_UM))
         devices[device.name] = device.units * device.segments * finger
-    return Area(devices, sum(devices.values()))
+    return DeviceArea(devices, sum(devices.values()))
+
+
+def _unit_plans(row):
+    # Same unit options as block.compose. If compose changes them, the rows stop
+    # adding up to the drawn boundary, which tests/test_budgets.py catches.
+    common = dict(tracks=len(row.band), source_rail=row.rail is not None,
+                  min_columns=2 if row.rail is not None else 3)
+    devices = [slot.device or row.device for slot in row.slots]
+    shared = max(plan(**device.unit(**common)).gate_track for device in devices)
+    return [plan(**device.unit(**common, gate_track=shared)) for device in devices]
+
+
+def drawn_area_um2(cell):
+    """Area of the drawn cell in um2, from the boundary of hohgrid.cells.similarity,
+    with each row's share from the unit plans, the ring bands and the gap."""
+    if cell.variant != CHOSEN:
+        raise NoLayout(f"{cell.source}: variant {cell.variant} has no layout, only variant "
+                       f"{CHOSEN} is drawn")
+    try:
+        x0, y0, x1, y1 = similarity.generate(cell).boundary
+    except (similarity.CellError, block.BlockError) as error:
+        raise SizingError(f"{cell.source}: the cell does not draw: {error}") from error
+
+    # a scratch compose sets each row's track band, which sets its unit height
+    pmos, gap, nmos = similarity.floorplan(cell)
+    rows = pmos + [gap] + nmos
+    band = similarity.BAND
+    block.compose(Design(name="scratch", libname="hohgrid"), rows, origin=(band, band))
+
+    # row boxes in nm
+    boxes = []
+    for row in rows:
+        if row.empty:
+            continue
+        geos = _unit_plans(row)
+        names = []
+        for slot in row.slots:
+            name = slot.name.rsplit("_", 1)[0]
+            if not slot.dummy and name not in names:
+                names.append(name)
+        gate = sum(slot.device.w * slot.device.l for slot in row.slots if not slot.dummy)
+        boxes.append((tuple(names), len(row.slots), sum(geo.width for geo in geos),
+                      max(geo.height for geo in geos), gate))
+    width = max(box[2] for box in boxes)
+    gap_height = gap.gap * PITCH
+    height = sum(box[3] for box in boxes) + gap_height
+
+    nm2 = 1e-6
+    parts = tuple(RowArea(devices=names, units=units, width_um=row_width / 1000,
+                          height_um=row_height / 1000, box_um2=row_width * row_height * nm2,
+                          empty_um2=(width - row_width) * row_height * nm2, gate_um2=gate)
+                  for names, units, row_width, row_height, gate in boxes)
+    rings = ((width + 2 * band) * (height + 2 * band) - width * height) * nm2
+    return DrawnArea(width_um=(x1 - x0) / 1000, height_um=(y1 - y0) / 1000,
+                     total_um2=(x1 - x0) * (y1 - y0) * nm2, rows=parts, rings_um2=rings,
+                     gap_um2=width * gap_height * nm2)

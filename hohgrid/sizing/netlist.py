@@ -13,7 +13,8 @@ from hohgrid.tech.sky130 import FLAVOURS, um_to_nm
 
 HERE = Path(__file__).resolve().parent
 VARIANTS = {"A": HERE / "variant_a.toml", "B": HERE / "variant_b.toml"}
-# the variant signed off as the cell `similarity`, chosen in doc/sizing.md
+# the variant signed off as the cell `similarity`, chosen in doc/sizing.md; its
+# netlist is written with the layout by hohgrid.cells.similarity
 CHOSEN = "B"
 CELL = "similarity"
 GENERATOR = "hohgrid.sizing.netlist"
@@ -149,10 +150,6 @@ def main(argv=None):
         target = args.out / f"{name}.spice"
         target.write_text(subckt(cell, name))
         print(f"wrote {target} ({sum(d.units * d.segments for d in cell.devices)} devices)")
-    if not args.variant:
-        target = args.out / f"{CELL}.spice"
-        target.write_text(subckt(load(VARIANTS[CHOSEN]), CELL))
-        print(f"wrote {target} (variant {CHOSEN})")
     return 0
 
 

@@ -1,6 +1,7 @@
 """The sizing figures of both variants in one table, for doc/sizing.md."""
 
 import argparse
+import functools
 import sys
 
 from hohgrid import measure
@@ -11,7 +12,24 @@ from hohgrid.sizing.simulate import variant_files
 SETTINGS = (1.25, 2, 4)
 
 
-def rows(variant):
+@functools.cache
+def drawn_area(variant):
+    try:
+        return budgets.drawn_area_um2(variant_files(variant)[0])
+    except budgets.NoLayout:
+        return None
+
+
+def area_rows(variant, cell):
+    drawn = drawn_area(variant)
+    value = ("no layout" if drawn is None else
+             f"{drawn.total_um2:.0f} ({drawn.width_um:.2f} x {drawn.height_um:.2f} um)")
+    return [("device area at rule pitches (um2)",
+             f"{budgets.device_area_um2(cell).total_um2:.0f}", "budget"),
+            ("drawn area of the cell (um2)", value, "layout")]
+
+
+def rows(variant, simulate=True):
     cell, netlist = variant_files(variant)
     out = []
 
@@ -25,7 +43,9 @@ def rows(variant):
         offset = budgets.offset_budget_mv(cell, m)
         add(f"centre offset at m = {m}, mean + 3 sigma, hand (mV)",
             f"{offset.mean_3sigma_mv:.1f}", "budget")
-    add("device area at rule pitches (um2)", f"{budgets.area_um2(cell).total_um2:.0f}", "budget")
+    out += area_rows(variant, cell)
+    if not simulate:
+        return out
 
     # tt, 27 C, 1.2 V
     point = kappa.operating_point(cell, netlist)
@@ -63,17 +83,47 @@ def rows(variant):
     return out
 
 
+def breakdown(variant, drawn):
+    """Where the drawn area of one variant goes, row by row from the bottom."""
+    lines = [f"| variant {variant}, drawn | devices | units | size (um) | unit box (um2) | "
+             "empty end (um2) | area (um2) | gate area (um2) | share (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+
+    def share(area):
+        return f"{100 * area / drawn.total_um2:.1f}"
+
+    for index, row in enumerate(drawn.rows, 1):
+        lines.append(f"| row {index} | {' '.join(row.devices)} | {row.units} | "
+                     f"{row.width_um:.2f} x {row.height_um:.2f} | {row.box_um2:.1f} | "
+                     f"{row.empty_um2:.1f} | {row.area_um2:.1f} | {row.gate_um2:.1f} | "
+                     f"{share(row.area_um2)} |")
+    for name, area in (("gap between the rings", drawn.gap_um2),
+                       ("outer ring bands", drawn.rings_um2)):
+        lines.append(f"| {name} | | | | | | {area:.1f} | | {share(area)} |")
+    gates = sum(row.gate_um2 for row in drawn.rows)
+    lines.append(f"| cell | | | {drawn.width_um:.2f} x {drawn.height_um:.2f} | | | "
+                 f"{drawn.total_um2:.1f} | {gates:.1f} | 100.0 |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m hohgrid.sizing.report")
     parser.add_argument("--variant", choices=["A", "B"], nargs="*", default=["A", "B"])
+    parser.add_argument("--area", action="store_true",
+                        help="the hand budgets and the area only, without simulation")
     args = parser.parse_args(argv)
-    tables = {variant: rows(variant) for variant in args.variant}
+    tables = {variant: rows(variant, simulate=not args.area) for variant in args.variant}
     names = [name for name, _, _ in next(iter(tables.values()))]
     print("| figure | " + " | ".join(f"variant {v}" for v in tables) + " | where |")
     print("|---|" + "---|" * len(tables) + "---|")
     for index, name in enumerate(names):
         values = [tables[v][index][1] for v in tables]
         print(f"| {name} | " + " | ".join(values) + f" | {tables[args.variant[0]][index][2]} |")
+    for variant in args.variant:
+        drawn = drawn_area(variant)
+        if drawn is not None:
+            print()
+            print("\n".join(breakdown(variant, drawn)))
     return 0
 
 

@@ -1,10 +1,13 @@
 """The MOS unit: one device of W/L in fingers and series segments, on the HOHGRID lattice.
 
 A unit is one diffusion strip with vertical gates. Source columns run down on
-li1 to the source track (met1, lattice row 0), drain columns run up on li1 to
-their drain track, and every gate finger joins a poly bar above the diffusion
-that is contacted over the source columns, where no li1 passes. A dummy unit
-ties gate, drain and source to the source track.
+li1 to the source track (met1, lattice row 0), drain columns meet their drain
+track on li1, and every gate finger joins a poly bar above the diffusion that
+is contacted over the source columns, where no li1 passes. The tracks of the
+row's nets lie over the diffusion first, between the source track and the gate
+track, and above the gate track only when they do not fit there. A dummy unit
+ties gate, drain and source to the source track, and a capacitor unit has
+every diffusion column on the source track and its gate on a track of its own.
 """
 
 from dataclasses import dataclass
@@ -21,7 +24,7 @@ CONTACT = RULES["licon"]
 SD_WIDTH = CONTACT + 2 * RULES["licon_gate_space"]
 END_WIDTH = RULES["diff_enc_licon"] + CONTACT + RULES["licon_gate_space"]
 LICON_PITCH = CONTACT + RULES["licon_space"]
-DIFF_BOTTOM = PITCH
+DIFF_BOTTOM = 270
 MIN_PAD = 400
 # the gate contact's li1 pad must clear the top of the source li1 strips
 GATE_CLEARANCE = (
@@ -42,6 +45,7 @@ class UnitGeometry:
     gates: tuple
     columns: tuple  # (x centre, "S" or "D")
     gate_track: int
+    band: tuple     # lattice rows of the net tracks, in band order
     drain_track_y: int
 
 
@@ -52,10 +56,18 @@ def _margin(polarity):
     return RULES["diff_space"] // 2
 
 
+def band_rows(gate_track, tracks):
+    """Lattice rows of a band of tracks: over the diffusion, then above the gate."""
+    inside = list(range(1, gate_track))[:tracks]
+    above = [gate_track + 1 + k for k in range(tracks - len(inside))]
+    return tuple(inside + above)
+
+
 def plan(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tracks=1,
-         source_rail=True, min_columns=1):
-    """Return the unit's geometry plan. w and l are the unit's totals in nm, and
-    the unit is at least min_columns lattice pitches wide."""
+         source_rail=True, min_columns=1, gate_track=0, capacitor=False):
+    """Return the unit's geometry plan. w and l are the unit's totals in nm, the
+    unit is at least min_columns lattice pitches wide, and its gate track is at
+    least gate_track, so that units of other widths in one row share it."""
     spec = FLAVOURS[flavour]
     finger_w = w // fingers
     segment_l = l // segments
@@ -74,7 +86,7 @@ def plan(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, track
             if segment < segments - 1:
                 x += RULES["poly_space"]
         kind = "D" if finger % 2 == 0 else "S"
-        if dummy:
+        if dummy or capacitor:
             kind = "S"
         if finger < fingers - 1:
             columns.append((x + SD_WIDTH // 2, kind))
@@ -91,8 +103,9 @@ def plan(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, track
 
     # y: source track, diffusion, gate track, drain tracks
     diff_top = DIFF_BOTTOM + finger_w
-    gate_track = -(-(diff_top + GATE_CLEARANCE - HALF) // PITCH)
-    height = track_y(gate_track + tracks) + HALF
+    gate_track = max(gate_track, -(-(diff_top + GATE_CLEARANCE - HALF) // PITCH))
+    band = band_rows(gate_track, tracks)
+    height = track_y(max(gate_track, band[-1] if band else 0)) + HALF
     return UnitGeometry(
         width=width,
         height=height,
@@ -100,7 +113,8 @@ def plan(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, track
         gates=gates,
         columns=columns,
         gate_track=gate_track,
-        drain_track_y=track_y(gate_track + 1 + drain_track),
+        band=band,
+        drain_track_y=track_y(band[drain_track]),
     )
 
 
@@ -114,13 +128,13 @@ def _licon_rows(bottom, top):
 
 
 def shapes(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tracks=1,
-           source_rail=True, min_columns=1):
+           source_rail=True, min_columns=1, gate_track=0, capacitor=False):
     """Rectangles of one unit as (layer, purpose, x0, y0, x1, y1), and its pins.
     With source_rail the source track runs across the whole unit, so that units
     in a row share it; without, the sources get a pad of their own."""
     spec = FLAVOURS[flavour]
     geo = plan(flavour, w, l, fingers, segments, dummy, drain_track, tracks, source_rail,
-               min_columns)
+               min_columns, gate_track, capacitor)
     out = []
     pins = {}
 
@@ -168,7 +182,8 @@ def shapes(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tra
             rect("mcon", cx - half_contact, y_source - half_contact, cx + half_contact,
                  y_source + half_contact)
         else:
-            rect("li1", cx - half_contact, li_low, cx + half_contact, y_drain + half_contact)
+            rect("li1", cx - half_contact, li_low, cx + half_contact,
+                 max(li_high, y_drain + half_contact))
             rect("mcon", cx - half_contact, y_drain - half_contact, cx + half_contact,
                  y_drain + half_contact)
 
@@ -207,9 +222,10 @@ def shapes(flavour, w, l, fingers=1, segments=1, dummy=False, drain_track=0, tra
         box = pad(source_x, y_gate)
         rect("met1", *box)
         pins["G"] = box
-        box = pad(drain_x, y_drain)
-        rect("met1", *box)
-        pins["D"] = box
+        if drain_x:
+            box = pad(drain_x, y_drain)
+            rect("met1", *box)
+            pins["D"] = box
     return geo, out, pins
 
 

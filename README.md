@@ -17,7 +17,7 @@ The project needs these tools on the PATH: `signoff`, Magic, Netgen, ngspice, xs
 
 ## Layout path
 
-Primitives are placed on one 0.48 um lattice, which is both the placement grid and the pitch of the routing tracks (met1 horizontal, met2 vertical, with a via1 at each crossing). The MOS unit (`hohgrid/tech/mos.py`) is a laygo2 template: sources run down on li1 to the source track, drains run up to their own drain track, and the gate fingers join a poly bar that is contacted above the source columns.
+Primitives are placed on one 0.48 um lattice, which is both the placement grid and the pitch of the routing tracks (met1 horizontal, met2 vertical, with a via1 at each crossing). The MOS unit (`hohgrid/tech/mos.py`) is a laygo2 template. Its sources run down on li1 to the source track at the bottom of the unit, and its gate fingers join a poly bar above the diffusion, which is contacted over the source columns on the gate track. The met1 tracks of the row's nets lie over the diffusion, between the source track and the gate track, and only the tracks that do not fit there go above the gate track. Each drain column meets its net's track on li1.
 
 We use laygo2 for its object model only. Its own GDS writer goes through gdspy, which drops instance transforms and writes references to cells it never writes, so `hohgrid/export.py` walks the laygo2 objects with klayout.db, applies every transform, flattens virtual instances and vias, and raises on anything it cannot resolve. Every GDS is read back after it is written: one top cell, no unresolved cell, as many gates as the subcircuit has devices, and a metal label for every port. `build/report.md` gives the path that ran for each cell. So far every primitive passed that check on the laygo2 path, so no primitive has a direct klayout.db drawing yet.
 
@@ -26,7 +26,7 @@ We use laygo2 for its object model only. Its own GDS writer goes through gdspy, 
 | primitive | file | parameters |
 |---|---|---|
 | simple mirror | `hohgrid/primitives/mirror.py` | device, W, L, fingers, series segments, reference units, a list of output units, dummies per row end, guard ring |
-| cascoded mirror | `hohgrid/primitives/cascode_mirror.py` | the simple mirror's, plus the cascode's W, L, fingers and segments, and the cascode bias (self-biased from the reference stack, or from the pin VC) |
+| cascoded mirror | `hohgrid/primitives/cascode_mirror.py` | the simple mirror's, plus the cascode's W, L, fingers and segments, the cascode bias (self-biased from the reference stack, from the pin VC, or stacked, where the lower gates sit on the middle node X of a two-diode reference), and for each output an optional W of its own and whether it has a cascode |
 | common-centroid pair | `hohgrid/primitives/pair.py` | device, W, L, fingers, segments, units of side A and of side B (even), dummies per row end (at least 1), pattern (ABBA or ABBAABBA) |
 | correlator quad | `hohgrid/primitives/quad.py` | device, W, L of one diode unit, width ratio a of a stack device to a diode (even), dummies per row end |
 | well tap | `hohgrid/primitives/tap.py` | n or p, size in lattice pitches |
@@ -34,7 +34,7 @@ We use laygo2 for its object model only. Its own GDS writer goes through gdspy, 
 
 A bad parameter is refused with a message that names the field, and nothing is written. The JSON Schema of every parameter model is in `schemas/`. After a change to a generator, `make views` copies the rebuilt netlists and schemas over the committed ones, and sign-off checks that the two agree.
 
-The simple mirror, tap and ring draw their own shapes. The cascoded mirror, pair and quad are built by `hohgrid/primitives/block.py`, which stacks rows of MOS units and gives every net its own met1 track above the row, reached on met2.
+The simple mirror, tap and ring draw their own shapes. The cascoded mirror, pair and quad are built by `hohgrid/primitives/block.py`, which stacks rows of MOS units and gives every net of a row its own met1 track, over the diffusion where there is room and above the gate track otherwise. Gates, and sources without a shared rail, reach their tracks on met2. The similarity cell is composed the same way.
 
 The test instances are listed in `hohgrid/instances.py` and signed off in `signoff/primitives.toml`. The main ones are below, and the others cover short, long, multi-finger and stacked devices.
 
@@ -44,6 +44,7 @@ The test instances are listed in `hohgrid/instances.py` and signed off in `signo
 | `mirror_p` | pfet_01v8_lvt 1/20 mirror in two series segments of 10 um, the same ratios, n-well ring |
 | `cascode_n` | nfet_01v8_lvt 2/8 mirror with self-biased 8/1 cascodes, outputs of 1 and 2 units, p-substrate ring |
 | `cascode_p` | pfet_01v8_lvt 1/20 mirror with self-biased cascodes of two 2/0.5 fingers, the same ratios, n-well ring |
+| `cascode_n_stacked` | nfet_01v8_lvt 2/8 mirror in the stacked form with 2/8 cascodes, two reference units, outputs of one 2 um unit and two 1.1 um units, p-substrate ring |
 | `pair_n` | nfet_01v8_lvt 2/2 pair, four units a side in the pattern ABBA, one dummy at each end, p-substrate ring |
 | `quad_n` | nfet_01v8_lvt correlator quad of 4/8 units with a = 2 and its two diodes, p-substrate ring |
 | `tap_p`, `tap_n` | a p+ tap and an n+ tap in its own n-well |
@@ -57,9 +58,19 @@ Sign-off's LVS refuses a cell that holds no device, so the taps and rings have `
 
 ## Similarity cell
 
-The similarity cell is sized in `hohgrid/sizing/`, one TOML parameter set for each variant of the sum (`variant_a.toml`, open loop, and `variant_b.toml`, held sum). `python -m hohgrid.sizing.netlist` writes them to `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, and the chosen variant B once more under the cell name to `netlist/similarity.spice`. `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each with its netlist in netgen, once with the kit's setup and once unit by unit with no tolerance on W and L. `doc/similarity.md` describes the cell and its ports, and `doc/sizing.md` the sizing and the choice of the variant.
+The similarity cell is sized in `hohgrid/sizing/`, with one TOML parameter set for each variant of the sum (`variant_a.toml`, open loop, and `variant_b.toml`, held sum). Variant B is the cell. It is drawn by `hohgrid/cells/similarity.py` (`python -m hohgrid.cells.similarity`, which `make` also runs) from the same parameter set, with the PMOS rows in an n-well ring at the bottom, the NMOS rows in a p-substrate ring above them, and met3 buses for IB, IX and IOUT across the whole cell. The generator writes `build/gds/similarity.gds` and, from the same rows, the LVS netlist `build/cell/similarity.spice`, which includes the layout's dummies.
 
-The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD) and `benches/mc.sp` (40 mismatch samples at tt). Their post scripts are `python -m hohgrid.measure dc` and `mc`. `signoff/similarity.toml` judges them, and `make test` runs it. Until the cell is laid out every row is judged on the schematic, and the rows stay in `signoff/pending` with the figures met there.
+| netlist | written by | contents |
+|---|---|---|
+| `netlist/similarity_a.spice`, `netlist/similarity_b.spice` | `python -m hohgrid.sizing.netlist` | the two variants as sized, each under its own name |
+| `netlist/similarity.spice` | `python -m hohgrid.cells.similarity`, copied by `make views` | variant B as drawn, under the cell name, with the layout's device names and dummies |
+| `build/variants/a/similarity.spice`, `build/variants/b/similarity.spice` | `make variants` | each variant as sized, under the cell name, for the studies below |
+
+The drawn cell measures 69.12 um by 36.00 um, or 2488 um2, under the 2500 um2 of the area row. `signoff run signoff/similarity.toml --only drawn` gives 2488.3 um2, and DRC, LVS and extraction pass in that run.
+
+`make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each in netgen with its netlist in `netlist/`, once with the kit's setup and once unit by unit with no tolerance on W and L. A schematic does not draw the layout's dummies, so the check leaves out of `netlist/similarity.spice` every device whose drain, gate and source sit on one net. The note *Similarity cell* describes the cell and its ports, and *Sizing of the similarity cell* the sizing, the choice of the variant and the area.
+
+The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD) and `benches/mc.sp` (40 mismatch samples at tt). Their post scripts are `python -m hohgrid.measure dc` and `mc`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell, and `make test` runs it. The rows in `signoff/pending` still carry the figures met on the schematic.
 
 These studies run outside CI:
 
@@ -68,17 +79,18 @@ These studies run outside CI:
 | `make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b` (or `mc`, or `variant=a`) | both variants under the cell's own benches |
 | `.venv/bin/python benches/study/mc_score.py FOLDER --first 41 --last 140` | mean and 3 sigma of a saved mismatch run over a range of samples |
 | `benches/study/inn_range.sh LOW HIGH [variant] [vdd]` | the dc bench with other ends of the INN range |
-| `signoff sim benches/study/loop_range/loop.toml loop --schematic --samples 140` and `benches/study/loop_range/limit.sh` | current of the loop device over mismatch, and the capacity of its limit |
+| `make variants`, then `signoff sim benches/study/loop_range/loop.toml loop --schematic --samples 140` and `benches/study/loop_range/limit.sh` | current of the loop device over mismatch, and the capacity of its limit, on `build/variants/b/similarity.spice` |
 | `benches/study/loop_step.sh NETLIST PROCESS TEMP` | step response of the held-sum loop |
 | `.venv/bin/python benches/study/sensitivity.py NETLIST SUBCKT` | peak, peak change and centre for one sigma at the gate of each device |
 | `.venv/bin/python benches/study/mirror_ratios.py A B` | the mirror ratios of design review R8 over the 45 points |
 | `python -m hohgrid.sizing.report` and `python -m hohgrid.sizing.corners` | the budgets and headroom asserts, and the Vin sweeps of the sizing netlists over the corners |
+| `.venv/bin/python -m hohgrid.views.picture GDS PNG [--width N] [--labels]` | a picture of a GDS rendered with KLayout, with the label texts when `--labels` is given |
 
 ## Folders
 
 | folder | contents |
 |---|---|
-| `hohgrid/` | the package: `tech/`, `primitives/`, `sizing/`, `checks/`, `measure.py`, `export.py`, `build.py` |
+| `hohgrid/` | the package: `tech/`, `primitives/`, `cells/`, `sizing/`, `checks/`, `views/`, `measure.py`, `export.py`, `build.py` |
 | `netlist/` | subcircuits written by the generators and the sizing code, committed with a line naming their generator |
 | `xschem/` | schematics of the two variants and of the cell, and the cell symbol |
 | `schemas/` | JSON Schema of every parameter model, written by `hohgrid.build` |

@@ -4,7 +4,9 @@
 
 Every transistor the library draws is a MOS unit (`hohgrid/tech/mos.py`): one diffusion strip with vertical gate fingers, placed on the 0.48 um lattice. The unit's width W is split into fingers and its length L into series segments, each segment a device of its own, because the nfet_01v8_lvt and pfet_01v8_lvt model bins stop at L = 20 um.
 
-Sources run down on li1 to the source track (met1, lattice row 0), and drains run up on li1 to their own drain track, one track per drain net of the row. Above the diffusion the gate fingers join a poly bar, which is contacted over the source columns, where no li1 passes. The licon, li1 pad, mcon and met1 of the gate are stacked there on the gate track. A dummy unit has only source columns, and its source li1 runs up into the gate pad, so gate, drain and source all sit on the source track.
+Sources run down on li1 to the source track (met1, lattice row 0). Above the diffusion the gate fingers join a poly bar, which is contacted over the source columns, where no li1 passes. The licon, li1 pad, mcon and met1 of the gate are stacked there on the gate track. The met1 tracks of the row's nets lie between the two, over the diffusion, and a drain column meets its net's track on li1 with an mcon where they cross. Only the tracks that do not fit under the gate track go above it. A 2 um finger leaves rows 1 to 4 under its gate track, while a 0.5 um finger leaves only row 1, so a narrow unit grows taller with the number of nets and a wide one does not.
+
+A dummy unit has only source columns, and its source li1 runs up into the gate pad, so gate, drain and source all sit on the source track. A capacitor unit, whose drain and source are on one net, also has every diffusion column on the source track, but its gate keeps a track of its own and it needs no drain track. The compensation capacitor MCC of the similarity cell is drawn this way.
 
 | dimension | value | set by |
 |---|---|---|
@@ -13,7 +15,7 @@ Sources run down on li1 to the source track (met1, lattice row 0), and drains ru
 | contacted source or drain column | 0.28 um | licon 0.17 um plus 0.055 um to each gate |
 | end of the diffusion past the last gate | 0.265 um | 0.04 um enclosure, licon, 0.055 um to the gate |
 | unit side margin | 0.135 um (nfet), 0.18 um (pfet) | half the diffusion spacing, or the n-well enclosure of p diffusion |
-| diffusion bottom | 0.48 um | one lattice row above the source track |
+| diffusion bottom | 0.27 um above the unit's bottom | 0.21 um poly spacing from the gate endcaps to the poly bar of the row below |
 | gate track | first track at least 0.355 um above the diffusion | the gate li1 pad clears the source li1 by 0.17 um |
 
 Implant, lvtn and (for the pfet) n-well cover the whole unit, so units abut in a row without a spacing fault. The unit width is rounded up to whole lattice pitches and the device is centred in it.
@@ -22,13 +24,29 @@ A guard ring sits in a band of two pitches (0.96 um) on every side of the box it
 
 ## Rows and tracks
 
-The simple mirror joins its few nets with routes of its own. The cascoded mirror, the pair and the quad have more nets than fit that way, so they are built by `hohgrid/primitives/block.py` from rows of MOS units stacked bottom up. Each row has a band of met1 tracks above its gate track, one per net the row needs, and the unit is drawn tall enough to hold them. A drain pad lands on its net's track directly. A gate pad, or a source pad where the row has no shared rail, is carried along its own track to a met2 column inside the unit and climbs to its net's track, with a via1 at each end. A source off the rail joins a track of the band below, which lies just under it. A net with tracks in two bands, or a track and a rail, is strapped the same way. Columns are handed out so that no two met2 runs share a track in one column, and a row without a rail widens its units to at least three columns so that the gate and source runs have room.
+The simple mirror joins its few nets with routes of its own. The cascoded mirror, the pair and the quad have more nets than fit that way, so they are built by `hohgrid/primitives/block.py` from rows of MOS units stacked bottom up. Each row has a band of met1 tracks, one per net the row needs. The band lies over the diffusion, between the source track and the gate track, and only the tracks that do not fit there go above the gate track. A drain lands on its net's track where its column crosses it. A gate pad, or a source pad where the row has no shared rail, is carried along its own track to a met2 column inside the unit and runs up or down to its net's track, with a via1 at each end. A gate whose net's track lies over the diffusion therefore runs down to it. A source off the rail joins a track of the band below, or the rail of the row below when it is on that net. A net with tracks in two bands, or a track and a rail, is strapped the same way. Columns are handed out so that no two met2 runs share a track in one column, and a row without a rail widens its units to at least three columns so that the gate and source runs have room.
+
+A slot can carry a device size of its own. Its units then differ in the height of their diffusion, so the whole row takes the gate track of its tallest unit and the tracks of the band line up across the row. The similarity cell uses this for rows that mix devices, for example MFA and MFB (1.5/4) next to the 2/10 units of MCC. A row can also be an empty gap of a given number of lattice rows, which the similarity cell places between its n-well ring and its p-substrate ring.
+
+`compose` leads nets out of the block through `exits`. A net given None leaves as a via1 in place on one of its tracks, and every such exit is kept at least two lattice rows from the others, so that met3 buses placed over them keep their spacing. A net given a y leaves as a met2 run from its nearest track to that y, which may lie past the block. The similarity cell takes IB, IX and IOUT out in place to its met3 buses, and INP and INN on met2 to its top edge.
 
 ## Cascoded mirror
 
-The cascoded mirror is a simple mirror's row with a row of cascodes above it, one cascode unit over each mirror unit, so the arrangement and dummies of the simple mirror carry over. The mirror gates sit on D in both forms. With `cascode_bias = "pin"` the cascode gates sit on the pin VC, the wide-swing form, and the user sets the bias. With `cascode_bias = "self"` (the default) the cascode of the reference branch is diode-connected on top of the reference device and every gate sits on D. In weak inversion the node X between the two then sits at VT ln(1 + S_c / S_m), where S is W/L, and each output's middle node follows it as long as its cascode stays saturated. The schema asks for S_c at least 16 times S_m, which puts X near 2.8 VT. That form needs no bias pin and leaves the output compliance near X + 4 VT, about 0.2 V, where the classic two-diode stack needs one VGS more.
+The cascoded mirror is a simple mirror's row with a row of cascodes above it, one cascode unit over each mirror unit, so the arrangement and dummies of the simple mirror carry over. In the self and pin forms the mirror gates sit on D. With `cascode_bias = "pin"` the cascode gates sit on the pin VC, the wide-swing form, and the user sets the bias. With `cascode_bias = "self"` (the default) the cascode of the reference branch is diode-connected on top of the reference device and every gate sits on D. In weak inversion the node X between the two then sits at VT ln(1 + S_c / S_m), where S is W/L, and each output's middle node follows it as long as its cascode stays saturated. The schema asks for S_c at least 16 times S_m, which puts X near 2.8 VT. That form needs no bias pin and leaves the output compliance near X + 4 VT, about 0.2 V, where the classic two-diode stack needs one VGS more.
 
 Before choosing, we compared the two self-biased forms at 20 nA, outputs at vdd/2 and 1.08 V, on the bare devices (`benches/study/cascode_forms.sh`, tt, ss, ff, sf and fs at -40 C and 85 C). The classic stack with 2/8 cascodes held the ratio within 0.13 %, but put D at 1.03 V at fs, -40 C, which leaves no room for the PMOS that feeds it in the cell. The self-biased form with 8/1 cascodes held it within 0.27 % with D at 0.47 V.
+
+With `cascode_bias = "stacked"` the reference is that classic two-diode stack. The lower reference device has its gate and drain on the middle node X, the reference cascode sits on it with gate and drain on D, every lower output device has its gate on X and every cascode its gate on D. X lies one VGS below D, so each lower output device sees the VDS of the lower diode while its cascode is saturated, and no W/L rule applies. The cost is the extra VGS at D found above. X is a port, so the ports are D, X, O1 to On and the rail. The Ix block of the similarity cell uses this form (MXD under MXC, MXH under MXHC, and MLX).
+
+Each output can have a W of its own (`output_widths`, one per output, default W), and `output_units` still counts its units. The cascode over an output scales with it, to cascode_w times the output's W over W, so it runs at the reference cascode's current density, and with cascode_w equal to W it simply has the output's width. An output with its `cascoded` flag false has no cascode. Its port is then the lower device's drain, and a dummy of the cascode's size holds its place in the upper row. The dummies at the row ends take the size of the unit next to them.
+
+Note that the model does not scale the current with W alone. At tt, 27 C and the same VGS, a 1.1/8 nfet_01v8_lvt passes about 10 % less current per um than a 2/8 one, so an output of another width misses its drawn ratio by about that much. In the cascode bench the 1.1 um output O2 of `cascode_n_stacked` reads between -5.2 % (ff) and -15.4 % (ss, 27 C, 1.08 V) over the 45 points of the row, while its 2 um output O1 stays within 0.12 %.
+
+A cell that composes the mirror with rows of its own calls `rows(params, nets, prefix)`, which returns the lower and the upper `block.Row` without the guard ring. `nets` renames the mirror's nets to the cell's, and `prefix` goes in front of every slot name and of every inner net that is not renamed (Yk, between output k and its cascode), so that two mirrors can share one design. For the Ix block, with `output_units = [1, 1]`, `output_widths = [2, 2.2]` and `cascoded = [True, False]`, the call
+
+    rows(ix, {"D": "IX", "X": "NXD", "O1": "PX", "Y1": "NXH", "O2": "NLL"}, prefix="IX_")
+
+gives the same devices as the cell's netlist: MXD from NXD to VSS, MXC from IX to NXD, MXH and MXHC from PX down through NXH, and MLX with its drain on NLL.
 
 ## Common-centroid pair
 
@@ -52,31 +70,34 @@ The quad testbench (`benches/quad.sp`) feeds IL and IR from VDD and holds the ou
 
 ## Test instances
 
-The test instances are listed in `hohgrid/instances.py`. Every one passes the kit's KLayout deck and Magic's full rules, every cell with a device passes LVS, and the taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device. The figures below come from a CI run on a fresh clone at commit 6a8f6e6 (`taskset -c 0,1 bash .ci/run`, 100 s in all). Size is from the build report and area and wiring from `signoff run signoff/primitives.toml`.
+The test instances are listed in `hohgrid/instances.py`. In `signoff run signoff/primitives.toml --only drawn` every one passed the kit's KLayout deck and Magic's full rules, every cell with a device passed LVS, and every extraction passed. The taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device.
 
-| cell | size (um) | area (um2) | wiring (fF) |
-|---|---|---|---|
-| `mirror_n` | 56.64 x 6.72 | 380.6 | 16.2 |
-| `mirror_p` | 128.64 x 5.76 | 741.0 | 133.3 |
-| `mirror_n_short` | 5.76 x 4.80 | 27.6 | 1.2 |
-| `mirror_n_fingers` | 48.00 x 6.24 | 299.5 | 21.8 |
-| `mirror_n_stack` | 61.92 x 4.80 | 297.2 | 15.0 |
-| `mirror_p_short` | 7.68 x 4.80 | 36.9 | 6.9 |
-| `mirror_p_fingers` | 35.52 x 5.76 | 204.6 | 35.1 |
-| `cascode_n` | 56.64 x 18.24 | 1033.1 | 36.8 |
-| `cascode_n_pin` | 23.04 x 10.08 | 232.2 | 10.1 |
-| `cascode_p` | 128.64 x 11.52 | 1481.9 | 256.1 |
-| `pair_n` | 30.72 x 7.20 | 221.2 | 22.5 |
-| `pair_n_fine` | 30.72 x 5.76 | 176.9 | 22.5 |
-| `pair_p` | 13.44 x 7.20 | 96.8 | 22.9 |
-| `quad_n` | 65.76 x 17.76 | 1167.9 | 63.8 |
-| `quad_n_wide` | 26.88 x 12.00 | 322.6 | 37.4 |
-| `tap_p` | 0.96 x 0.96 | 0.92 | 0 |
-| `tap_p_long` | 1.44 x 2.40 | 3.46 | 0 |
-| `tap_n` | 0.96 x 0.96 | 0.92 | 0.3 |
-| `ring_psub`, `ring_nwell` | 4.80 x 3.84 | 18.4 | 0, 3.0 |
+The sizes below are the table that `.venv/bin/python -m hohgrid.build --out /tmp/docs_build` prints, not figures from a CI run. The area is width times height, which is the bounding box that sign-off's area figure measures. The drawn run measured 820.68 um2 for `quad_n`, 271.87 um2 for `mirror_n` and 147.46 um2 for `pair_n`, as in the table. With every net track above the gate track, the same command gave 1168 um2, 299.06 um2 and 162.2 um2.
 
-The same run judged the three rows on the extracted cells:
+| cell | size (um) | area (um2) |
+|---|---|---|
+| `mirror_n` | 56.64 x 4.80 | 271.87 |
+| `mirror_p` | 128.64 x 4.32 | 555.72 |
+| `mirror_n_short` | 5.76 x 3.84 | 22.12 |
+| `mirror_n_fingers` | 48.00 x 4.80 | 230.40 |
+| `mirror_n_stack` | 61.92 x 3.84 | 237.77 |
+| `mirror_p_short` | 7.68 x 3.84 | 29.49 |
+| `mirror_p_fingers` | 35.52 x 4.32 | 153.45 |
+| `cascode_n` | 56.64 x 13.92 | 788.43 |
+| `cascode_n_pin` | 23.04 x 6.72 | 154.83 |
+| `cascode_p` | 128.64 x 7.68 | 987.96 |
+| `cascode_n_stacked` | 65.76 x 8.64 | 568.17 |
+| `pair_n` | 30.72 x 4.80 | 147.46 |
+| `pair_n_fine` | 30.72 x 4.80 | 147.46 |
+| `pair_p` | 13.44 x 4.80 | 64.51 |
+| `quad_n` | 65.76 x 12.48 | 820.68 |
+| `quad_n_wide` | 26.88 x 9.12 | 245.15 |
+| `tap_p` | 0.96 x 0.96 | 0.92 |
+| `tap_p_long` | 1.44 x 2.40 | 3.46 |
+| `tap_n` | 0.96 x 0.96 | 0.92 |
+| `ring_psub`, `ring_nwell` | 4.80 x 3.84 | 18.43 |
+
+The drawn run judges no bench. The three rows below, and the fault check after them, come from a CI run on a fresh clone at commit 6a8f6e6 (`taskset -c 0,1 bash .ci/run`, 100 s in all), on the extracted cells of the earlier layout with every net track above the gate track.
 
 | row | limit | result | worst point |
 |---|---|---|---|
@@ -84,7 +105,7 @@ The same run judged the three rows on the extracted cells:
 | `cascode_ratio` | -1 % to 1 % | 0.43 % | ff, -40 C, 1.32 V |
 | `pair_offset` | -8 mV to 8 mV, mean plus and minus 3 sigma of 40 samples | -5.42 mV to 5.74 mV | tt, 27 C |
 
-The fault `poly_spacing` (`tests/cases/faults/poly_spacing.patch`) cuts the contacted column between two fingers of the MOS unit to 200 nm, and drc fails on the patched copy, as it must.
+The fault `poly_spacing` (`tests/cases/faults/poly_spacing.patch`) cuts the contacted column between two fingers of the MOS unit to 200 nm, and drc failed on the patched copy, as it must.
 
 The mirror bench (`benches/mirror.sp`) feeds each diode 20 nA and holds every output at its diode's voltage, so only a systematic error shows. Over the 45 corners, temperatures and supplies of the row the largest ratio error was 1.8e-8 % (tt, 85 C, 1.08 V), far inside the 1 % limit. The outputs repeat the reference unit exactly and see the same terminal voltages, so nothing but numerical noise remains. The resistance and capacitance corners do not enter this DC bench, because the extraction holds capacitance only and an operating point does not see it.
 

@@ -1,6 +1,27 @@
 # Similarity cell
 
-The cell `similarity` is variant B of the sizing study, the held sum (`doc/sizing.md` explains the choice). An NMOS pair splits Ib, the PMOS mirror adds (Ib + Ix)/2 on each side, the folding devices pass IL and IR into the two correlator diodes, and the quad gives Io = Ix (1 - m^2 tanh^2(kappa Vin / 2VT)) with m = Ib/Ix. Half-width copies of the correlator diodes compare IL + IR with Ix at node NS, and NS drives the loop device ML, which sets the Ix/2 part of the PREF sink. The parameter set is `hohgrid/sizing/variant_b.toml`, its netlist `netlist/similarity.spice` and its schematic `xschem/similarity.sch`. The layout is not drawn yet.
+The cell `similarity` is variant B of the sizing study, the held sum (`doc/sizing.md` explains the choice). An NMOS pair splits Ib, the PMOS mirror adds (Ib + Ix)/2 on each side, the folding devices pass IL and IR into the two correlator diodes, and the quad gives Io = Ix (1 - m^2 tanh^2(kappa Vin / 2VT)) with m = Ib/Ix. Half-width copies of the correlator diodes compare IL + IR with Ix at node NS, and NS drives the loop device ML, which sets the Ix/2 part of the PREF sink. The parameter set is `hohgrid/sizing/variant_b.toml` and its schematic `xschem/similarity.sch`. `hohgrid/cells/similarity.py` draws the layout from the same parameter set and writes, from the same slots, the netlist that LVS compares (`netlist/similarity.spice`, with the layout's dummies).
+
+## Floorplan
+
+![Layout of the similarity cell](pictures/similarity_floorplan.png)
+
+The picture was made from the built GDS with `python -m hohgrid.views.picture build/gds/similarity.gds doc/pictures/similarity_floorplan.png --width 1200 --labels`. The cell is 69.12 um by 36.00 um (2488 um2 against the 2500 um2 of the area row). The PMOS devices sit in one n-well ring at the bottom and the NMOS devices in one p-substrate ring above it. Both rings belong to one composed block, so the met2 straps of the nets that cross between them run over the two ring bands. Rows, from the bottom:
+
+| row | devices | drawn with |
+|---|---|---|
+| 1 | MPA, MPD, MPB (2/20), the top sources about their diode | rows of the MOS unit, VDD rail |
+| 2 | MFA, MFB (1.5/4) and three MCC units (2/10) | MCC units are MOS capacitors, drain and source on VDD |
+| 3 | MPX, MPS (2/20) and two MCC units | VDD rail |
+| 4, 5 | correlator quad with M3 and M4, and the sense copies MS3 (row 4) and MS4 (row 5) at the row ends | the quad primitive's two rows, common centroid |
+| 6 | MXD, MXH, MLX, MXD | lower row of the stacked-diode cascoded mirror, VSS rail |
+| 7 | MCO, MXC, MXHC, ML, MXC, MCO | upper row of that mirror; ML takes the place over MLX, which has no cascode |
+| 8 | MBD, MT, MBH, MT, MBD and MLB | the simple mirror's common-centroid order, VSS rail |
+| 9 | MIR x2, MI1 and MI2 in ABBA, MIR x2 | the pair primitive's order, with the replica leg split over its ends |
+
+Every row ends in a dummy at each side. The input pair row has dummies of the pair's own size. Every other row has dummies of the row's W and an L of 0.5 um, because each unit is a diffusion island of its own, so a dummy only has to repeat the poly and diffusion edges that the end unit sees. Dummies of full length would make the row of the three 2/20 devices 106 um wide instead of 66 um. The tracks of each row's nets lie over its diffusion, which keeps a 2/8 row 2.88 um tall.
+
+The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rings, carried to both side edges at the bottom and the top. IB, IX and IOUT are met3 buses across the whole width, each over a via to one of its tracks. Four cells placed side by side tie these five ports by abutment, and the n-well of the PMOS ring reaches both side edges so that the wells of neighbours merge. INP and INN leave on met2 at the top edge, so that each cell keeps its own inputs. NS, the loop's control node, carries a met1 label in the top cell for the mc testbench's probe.
 
 ## Ports
 
@@ -18,7 +39,7 @@ The INN range comes from the dc testbench on the schematic. `benches/study/inn_r
 
 ## Testbenches
 
-Both decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist as long as the layout labels NS in its top cell. Vin follows an index through a piecewise-linear source, so that one dc sweep takes 20 mV steps in the tails and fine steps over the peak and the half-maximum crossings (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2, 1 mV over +-36 mV at m = 4). On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve.
+Both decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist as long as the layout labels NS in its top cell. Vin follows an index through a piecewise-linear source, so that one dc sweep takes coarse steps where Io is flat and fine steps over the peak and the half-maximum crossings. In the dc deck the fine windows are 2 mV over +-8 mV and +-28 mV to +-58 mV at m = 1.25, 2 mV over +-6 mV and +-14 mV to +-40 mV at m = 2, and 1 mV over +-22 mV at m = 4. They hold every crossing of the 45 corner points at all three INN values with 5 mV to spare (on the schematic the crossings lie at +-33.2 mV to +-51.7 mV, +-20.4 mV to +-30.8 mV and +-10.8 mV to +-15.9 mV). The mc deck, whose centre moves with mismatch, steps 2 mV over +-64 mV at m = 1.25 and 1 mV over +-32 mV at m = 4. On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve. The INN ends run m = 1.25 and m = 4 only, which the rows compare, and the compliance sweeps only span the peak. These grids replaced denser ones (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2 and 1 mV over +-36 mV at m = 4, 1153 points a run against 469 now), because on the extracted cell every dc point costs an operating point of its own under the sign-off's simulator settings. Both versions of each deck ran on the schematic (`signoff sim signoff/similarity.toml dc --schematic`, and `mc`). At all 45 points peak_error and width_ratio agree to the printed digit, peak_change within 0.0001 %, supply within 0.0024 nA and the tail within 0.0011 %. The five 3-sigma figures of the mc deck agree to the printed digit over the 40 samples.
 
 | bench | runs | prints |
 |---|---|---|
@@ -28,3 +49,24 @@ Both decks instantiate the cell by name and read only its ports, apart from V(NS
 `python -m hohgrid.measure dc` and `mc` turn the written sweeps into these figures. The peak is the largest sample refined by a parabola, the half-maximum crossings are interpolated linearly, the centre is their midpoint, and the tail is the larger of Io at the centre -200 mV and +200 mV over the peak. A sweep that never falls to half on one side prints no width, centre or tail for it, and the post script then fails the run, so that a row cannot lose the point unseen. A missing or garbled table prints nothing and fails.
 
 `compliance_error_pct` compares the peak with Ix, as the specification's compliance row says. The peak at 0.35 V and at VDD against the peak at 0.6 V can be read from the same run as the difference to `peak_error_pct` at that corner.
+
+## Results on the extracted cell
+
+`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs both testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run (485 s on 8 cores), and CI runs the same configuration on every landing.
+
+| row | limit | extracted cell | worst at |
+|---|---|---|---|
+| peak_error | -10 % to +10 % | -1.59 % to +5.08 % | fs, 85 C, 1.32 V |
+| width_ratio | at least 3 | 3.003 to 3.234 | sf, -40 C, 1.08 V |
+| peak_change | -5 % to +5 % | +0.08 % to +0.37 % | sf, -40 C, 1.08 V |
+| supply | at most 150 nA | 124.5 nA to 135.5 nA | sf, 85 C, 1.08 V |
+| offset_wide (3 sigma, 40 samples) | -15 mV to +15 mV | -10.48 mV to +8.84 mV | tt |
+| offset_narrow (3 sigma, 40 samples) | -15 mV to +15 mV | -5.42 mV to +5.15 mV | tt |
+| area | at most 2500 um2 | 2488.3 um2 | |
+| tail (the project's row) | at most 2 % | 0.08 % to 1.82 % | fs, 85 C, 1.08 V |
+| compliance (stretch) | -10 % to +10 % | -2.28 % to +5.13 % | fs, 85 C, 1.32 V |
+| peak_error_mc (stretch) | -10 % to +10 % | -17.6 % to +24.0 %, missed | tt |
+| peak_change_mc (stretch) | -5 % to +5 % | -0.12 % to +0.70 % | tt |
+| width_ratio_mc (stretch) | at least 3 | 2.95, missed | tt |
+
+Against the schematic the extraction moves the figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The stability rows (`overshoot`, `settling`) wait for their testbench.

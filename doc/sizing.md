@@ -1,6 +1,6 @@
 # Sizing of the similarity cell
 
-The sizing code in `hohgrid/sizing/` holds the relation that the cell must obey, one parameter set for each variant of the sum, and the budgets that a size change moves. The parameter sets (`variant_a.toml`, `variant_b.toml`) are the only place where a device of the cell is sized. `python -m hohgrid.sizing.netlist` types them into `netlist/similarity_a.spice` and `netlist/similarity_b.spice`, and the chosen variant B once more under the cell's own name into `netlist/similarity.spice`. The xschem schematics in `xschem/` are drawn to match, and `make check-schematic` compares each with its netlist in netgen.
+The sizing code in `hohgrid/sizing/` holds the relation that the cell must obey, one parameter set for each variant of the sum, and the budgets that a size change moves. The parameter sets (`variant_a.toml`, `variant_b.toml`) are the only place where a device of the cell is sized. `python -m hohgrid.sizing.netlist` types them into `netlist/similarity_a.spice` and `netlist/similarity_b.spice`. The netlist of the cell itself is written by the cell generator (`python -m hohgrid.cells.similarity`) from `variant_b.toml` together with the layout, so it holds the layout's device names and dummies, and `make views` copies it to `netlist/similarity.spice`. The xschem schematics in `xschem/` are drawn to match, and `make check-schematic` compares each with its netlist in netgen, leaving the layout's dummies out.
 
 ## Design equations
 
@@ -36,7 +36,7 @@ Both parameter sets start from the baseline circuit of the architecture. The fir
 | MS3, MS4 (B) | 4/16 as two 4/8 in series, 1 | half the diode current at the diode's own width |
 | ML (B) | 2/8, 1 | the loop device, which carries the whole Ix/2 part of the PREF sink |
 | MLX, MLB (B) | 2.2/8 on NXD and 0.5/8 on IB, 1 each | the limit under ML, 0.55 Ix + Ib/8 (section The held sum and its loop range) |
-| MCC (B) | 10/10 pfet gate, 1 | compensation of the sum loop, about 0.8 pF at NS |
+| MCC (B) | 2/10 pfet gate, 5 | compensation of the sum loop, about 0.8 pF at NS, in units narrow enough to share the rows of the 2/20 devices |
 
 The headroom asserts hold in both variants, see the table under Budgets. Before the folding devices were widened from 1/4 to 1.5/4, VSD(MPA) at sf, -40 C, 1.08 V and m = 4 was 149.7 mV in variant B against at least 150.7 mV (`python -m hohgrid.sizing.report` at commit efbc996). With the present sizes it is 166.6 mV against at least 119.8 mV, and the smallest margin of all is VDS(MI1) at fs, 85 C, 1.08 V and m = 1.25, 149.8 mV against at least 123.5 mV.
 
@@ -44,7 +44,7 @@ The headroom asserts hold in both variants, see the table under Budgets. Before 
 
 In variant B the sum IL + IR is held by a loop. The sense copies MS3 and MS4 sink (IL + IR)/2 from NS, MPS sources Ix/2 into it, and NS drives the loop device ML, which carries the Ix/2 part of the PREF sink beside MBH. The loop settles where IL + IR = Ix. Mismatch in the Ib/2 replica and in the top-source mirror moves the sink current that the loop must supply, and since those errors are weighted by Ib, the current ML must carry spreads about twice as wide at m = 4 as at m = 1.25.
 
-ML sits on a limit, MLX (2.2/8 on NXD, 0.55 Ix) and MLB (0.5/8 on IB, Ib/8) in parallel, so ML can carry from zero up to 0.55 Ix + Ib/8, which the device ratios put at 7.06 nA at m = 1.25 (5.5 nA + 1.56 nA) and 10.5 nA at m = 4 (5.5 nA + 5 nA). The limit follows Ib because the mismatch it must absorb does. The budget comes from two runs on the schematic at tt, 27 C, 1.2 V:
+ML sits on a limit, MLX (2.2/8 on NXD, 0.55 Ix) and MLB (0.5/8 on IB, Ib/8) in parallel, so ML can carry from zero up to 0.55 Ix + Ib/8, which the device ratios put at 7.06 nA at m = 1.25 (5.5 nA + 1.56 nA) and 10.5 nA at m = 4 (5.5 nA + 5 nA). The limit follows Ib because the mismatch it must absorb does. The netlist of the cell carries the layout's device names and dummies, so both studies read variant B under the cell name from `build/variants/b/similarity.spice`, and `make variants` must run first. The budget comes from two runs on the schematic at tt, 27 C, 1.2 V:
 
 | figure | m = 1.25 | m = 4 | run |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The loop keeps its compensation MCC. `benches/study/loop_step.sh netlist/similar
 
 The sum of single offsets accounts for the Monte Carlo spread within 5 % for the peak, so the groups are a fair split. The loop does what it was built for. In variant A the Ib/2 replica and the top-source mirror, weighted by Ib, make a peak sigma of 22 % of Ix at m = 4 and a peak change sigma of 12 %. In variant B both groups fall below 0.2 %, and the peak change sigma is 0.10 %.
 
-What is left in variant B is the reference of the loop itself. The loop holds IL + IR at twice the current of MPS, so every error in the chain MXD, MXH, MPX, MPS and in the sense copies goes straight to the peak at every m. The single largest terms are MXH (3.58 % per sigma), MPS and MPX (2.86 % and 2.85 %) and MXD (2.55 %). The stretch row `peak_error_mc` wants the mean plus and minus three sigma within 10 %, which with a mean of 2 % asks for a sigma of about 2.7 % of Ix. That is 2.3 times less than now, so the chain would need about 5 times the gate area of MXH, MPX, MPS, MXD and the sense copies. Those devices take 340 um2 at rule pitches today, so the change would add about 1400 um2, which the area row of 2500 um2 does not leave. The row stays missed, and a shorter reference chain is the better place to look (`hohgrid:stretch:mismatch_peak`). The centre at m = 1.25 is set by the top-source mirror (3.0 mV), the input pair (1.5 mV) and the correlator (1.4 mV).
+What is left in variant B is the reference of the loop itself. The loop holds IL + IR at twice the current of MPS, so every error in the chain MXD, MXH, MPX, MPS and in the sense copies goes straight to the peak at every m. The single largest terms are MXH (3.58 % per sigma), MPS and MPX (2.86 % and 2.85 %) and MXD (2.55 %). The stretch row `peak_error_mc` wants the mean plus and minus three sigma within 10 %, which with a mean of 2 % asks for a sigma of about 2.7 % of Ix. That is 2.3 times less than now, so the chain would need about 5 times the gate area of MXH, MPX, MPS, MXD and the sense copies. Those devices take 340 um2 at rule pitches today, so the change would add about 1400 um2 of devices, while the drawn cell already takes 2488 um2 of the 2500 um2 that the area row allows (section Area). The row stays missed, and a shorter reference chain is the better place to look (`hohgrid:stretch:mismatch_peak`). The centre at m = 1.25 is set by the top-source mirror (3.0 mV), the input pair (1.5 mV) and the correlator (1.4 mV).
 
 ## Choice of the sum
 
@@ -111,7 +111,7 @@ and the same with `variant=a`. The dc bench runs all 45 points with INN at 0.65 
 | sigma of the peak at m = 4 (% of Ix) | | 21.3 | 23.0 | 6.6 | 6.2 |
 | V(NS), smallest and largest (V) | | | | 0.329 to 0.423 | 0.317 to 0.423 |
 
-The architecture chooses by every binding row met, then by the smaller Monte Carlo spread of the peak. Variant B meets every binding row and the tail row on the schematic, and its peak sigma is 6.2 % of Ix over the 100 scoring samples against 23.0 % for variant A. Variant A misses peak_error and peak_change at the cold, low-supply corners, where the gain error of its PMOS mirror is weighted by Ib (section Mirror ratios gives the terms), and at INN 0.46 V it also misses width_ratio and the tail row. So the cell `similarity` is variant B. `python -m hohgrid.sizing.netlist` writes it as `netlist/similarity.spice` from `variant_b.toml`, `xschem/similarity.sch` draws it, and `make check-schematic` ties the two together. Variant A stays as the studied alternative.
+The architecture chooses by every binding row met, then by the smaller Monte Carlo spread of the peak. Variant B meets every binding row and the tail row on the schematic, and its peak sigma is 6.2 % of Ix over the 100 scoring samples against 23.0 % for variant A. Variant A misses peak_error and peak_change at the cold, low-supply corners, where the gain error of its PMOS mirror is weighted by Ib (section Mirror ratios gives the terms), and at INN 0.46 V it also misses width_ratio and the tail row. So the cell `similarity` is variant B. `python -m hohgrid.cells.similarity` draws it from `variant_b.toml` and writes its LVS netlist with the layout's dummies, which becomes `netlist/similarity.spice`. `xschem/similarity.sch` draws the same circuit without the dummies, and `make check-schematic` ties the two together. Variant A stays as the studied alternative.
 
 Variant B misses one stretch row, `peak_error_mc`, by about 2 sigma (section Peak spread by device group). Its width ratio keeps only 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, and 3.04 at INN 0.65 V.
 
@@ -130,14 +130,15 @@ At the bottom the tail device leaves saturation when INP is 200 mV below INN. Th
 
 ## Budgets
 
-The table is the output of `python -m hohgrid.sizing.report` on the present parameter sets. The hand budgets need no simulation. The other figures are ngspice runs of the sizing netlists with the kit's combined models, at tt, 27 C and 1.2 V unless the last column says otherwise, with the bench conditions of the architecture (Ix = 10 nA, INN = 0.65 V, IOUT held at 0.6 V, the references fed from VDD).
+The table is the output of `python -m hohgrid.sizing.report` on the present parameter sets, and its two area rows are from the same command with `--area`, which skips the simulations. The hand budgets need no simulation. The other figures are ngspice runs of the sizing netlists with the kit's combined models, at tt, 27 C and 1.2 V unless the last column says otherwise, with the bench conditions of the architecture (Ix = 10 nA, INN = 0.65 V, IOUT held at 0.6 V, the references fed from VDD).
 
 | figure | variant A | variant B | where |
 |---|---|---|---|
 | supply at m = 4, hand (nA) | 125.0 | 135.0 | budget |
 | centre offset at m = 1.25, mean + 3 sigma, hand (mV) | 20.4 | 20.4 | budget |
 | centre offset at m = 4, mean + 3 sigma, hand (mV) | 10.4 | 10.4 | budget |
-| device area at rule pitches (um2) | 1026 | 1467 | budget |
+| device area at rule pitches (um2) | 1026 | 1499 | budget |
+| drawn area of the cell (um2) | no layout | 2488 (69.12 x 36.00 um) | layout |
 | kappa of MI1, operating point | 0.761 | 0.761 | tt 27 C |
 | kappa of MI1, log-slope | 0.761 | 0.761 | tt 27 C |
 | V(NBH) - V(TAIL) at m = 1.25 (mV) | -0.24 | -0.22 | tt 27 C |
@@ -160,9 +161,34 @@ The table is the output of `python -m hohgrid.sizing.report` on the present para
 | VDS(MI1) at m = 4 (mV) | 159.8 (at least 123.5) | 160.0 (at least 123.5) | fs 85 C 1.08 V |
 | VSD(MPA) at m = 4 (mV) | 174.3 (at least 118.5) | 166.6 (at least 119.8) | sf -40 C 1.08 V |
 
-The headroom figures follow the architecture. VDS(MI1) is read on a sweep where IL has fallen to 0.15 Ix, and the limit is 4 VT at 85 C. VSD(MPA) is read at Vin = 0, and the limit is VDsat of MPA from the model plus 2 VT at -40 C. The supply at m = 4 of variant A lies 1.2 % from the hand budget, which `tests/test_sizing_sim.py` holds within 5 %. The device area counts every unit at (L + 0.28) um by (W + 0.78) um, and dummies, guard rings, taps and routing come on top of it.
+The headroom figures follow the architecture. VDS(MI1) is read on a sweep where IL has fallen to 0.15 Ix, and the limit is 4 VT at 85 C. VSD(MPA) is read at Vin = 0, and the limit is VDsat of MPA from the model plus 2 VT at -40 C. The supply at m = 4 of variant A lies 1.2 % from the hand budget, which `tests/test_sizing_sim.py` holds within 5 %.
 
 The sizing report and the dc bench are two simulations of the same point with their own decks and sweeps. At tt, 27 C, 1.2 V the dc bench of the final run of variant B (section Choice of the sum) prints a peak error of 1.51 % at m = 1.25, a width ratio of 3.171, a peak change of 0.237 % at m = 4 and a supply of 133.25 nA, against 1.5 %, 3.18, 0.24 % and 133.2 nA above.
+
+### Area
+
+The cell is drawn by `python -m hohgrid.cells.similarity`, and only variant B is drawn, so variant A has no drawn area. The drawn area is the boundary of that cell, guard rings included, which is what the row `area` limits to 2500 um2. The device area at rule pitches stays as a budget. It counts every unit at (L + 0.28) um by (W + 0.78) um and leaves out dummies, guard rings, taps and routing.
+
+A run of `python -m hohgrid.sizing.report --area` on the present parameter sets gives the area rows of the table above. The drawn cell of variant B measures 69.12 um by 36.00 um, or 2488 um2, against a device budget of 1499 um2. The same run prints where the area goes:
+
+| variant B, drawn | devices | units | size (um) | unit box (um2) | empty end (um2) | area (um2) | gate area (um2) | share (%) |
+|---|---|---|---|---|---|---|---|---|
+| row 1 | MPA MPD MPB | 5 | 66.24 x 2.88 | 190.8 | 2.8 | 193.5 | 120.0 | 7.8 |
+| row 2 | MFA MFB MCC | 7 | 46.56 x 2.88 | 134.1 | 59.4 | 193.5 | 72.0 | 7.8 |
+| row 3 | MPX MPS MCC | 6 | 67.20 x 2.88 | 193.5 | 0.0 | 193.5 | 120.0 | 7.8 |
+| row 4 | MS3 MC4 MC2 M4 MC3 MC1 | 8 | 65.76 x 5.28 | 347.2 | 7.6 | 354.8 | 224.0 | 14.3 |
+| row 5 | MC1 MC3 M3 MC2 MC4 MS4 | 8 | 65.76 x 5.28 | 347.2 | 7.6 | 354.8 | 224.0 | 14.3 |
+| row 6 | MXD MXH MLX | 6 | 39.36 x 3.36 | 132.2 | 93.5 | 225.8 | 65.6 | 9.1 |
+| row 7 | MCO MXC MXHC ML | 8 | 57.60 x 3.36 | 193.5 | 32.3 | 225.8 | 96.0 | 9.1 |
+| row 8 | MBD MT MBH MLB | 8 | 57.60 x 2.88 | 165.9 | 27.6 | 193.5 | 84.0 | 7.8 |
+| row 9 | MIR MI1 MI2 | 14 | 67.20 x 3.36 | 225.8 | 0.0 | 225.8 | 96.0 | 9.1 |
+| gap between the rings | | | | | | 129.0 | | 5.2 |
+| outer ring bands | | | | | | 198.1 | | 8.0 |
+| cell | | | 69.12 x 36.00 | | | 2488.3 | 1101.6 | 100.0 |
+
+Rows are counted from the bottom. Rows 1 to 3 are the PMOS rows in the n-well ring and rows 4 to 9 the NMOS rows in the p-substrate ring. A row's unit box is the sum of its unit widths from `hohgrid.tech.mos.plan` times the row height, dummies included. The empty end is the part of the block width that a shorter row leaves, so each row's area is one full-width stripe of the block. The gap holds the two ring bands between the PMOS and NMOS rows, and the outer ring bands are the 0.96 um band around the block. Gate area is W x L of the sized units.
+
+So the gates take 44 % of the cell. The correlator rows 4 and 5 are the largest at 29 %, the empty ends of the shorter rows add up to 231 um2, and the rings with the gap take 327 um2. The cell fits the area row with 12 um2 to spare, which is 0.5 % of the row. `tests/test_budgets.py` checks that the rows, the gap and the ring bands add up to the boundary, and `tests/test_area.py` draws the cell and compares the drawn figure with the bounding box read back from its GDS with klayout.db, within 0.1 %. Sign-off's own area figure, from `signoff run signoff/similarity.toml --only drawn`, is 2488.3 um2, the same.
 
 ## Mirror ratios (design review R8)
 
@@ -181,4 +207,4 @@ So the gain error of the PMOS mirror when cold dominates, as review R8 expected,
 - The hand budget of the centre offset is 20.4 mV at m = 1.25 and 10.4 mV at m = 4 (mean + 3 sigma) for both variants, while the mc bench gives -9.79 mV to 9.32 mV and -5.88 mV to 6.18 mV for variant B over the 40 samples of the sign-off (section Choice of the sum). The top sources dominate the hand budget with 6.45 mV of sigma at m = 1.25. The sensitivity study gives the top-source mirror 3.0 mV of centre sigma at m = 1.25 and 1.39 mV at m = 4, against 3.14 mV in the hand budget at m = 4, so the hand budget overstates that term by about 2.3 times. The budget takes the gm of a top source equal to that of an input device at the same current, which would hold in weak inversion. We have not checked how far from weak inversion the 2/20 pfets run at 11 nA. The sum of single offsets, 3.73 mV at m = 1.25, agrees with the Monte Carlo sigma of 3.19 mV within 17 %.
 - The width ratio of variant B keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, and 1.2 % at INN 0.65 V (3.0373). `benches/study/width_ratio.py` showed on the earlier sizes that the input pair and the fold lose most of the ratio against the ideal 3.59 and the correlator almost none. At that corner the top-source output conductance sets the loss, and the loop does not. The architecture's fallback, if extraction takes the ratio under 3, is a widest setting of m = 1.1, which must then pass the offset row again.
 - The peak spread of variant B misses the stretch row `peak_error_mc`, and closing it would cost more area than the area row leaves (section Peak spread by device group).
-- Device area is 1026 um2 (A) and 1467 um2 (B) at rule pitches. With the architecture's 650 um2 for guard rings, taps and routing, variant B comes to about 2120 um2 against 2500 um2, before the dummies of each primitive, and design review T1 finds that the drawn primitives take 2.5 to 3.4 times their device area.
+- The drawn cell of variant B takes 2488 um2 against the 2500 um2 of the area row, which is 1.7 times its device budget of 1499 um2 at rule pitches (section Area). That leaves 12 um2, far short of the about 1400 um2 of devices that closing the peak spread would add (section Peak spread by device group).
