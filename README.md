@@ -44,7 +44,7 @@ The test instances are listed in `hohgrid/instances.py` and signed off in `signo
 | `mirror_p` | pfet_01v8_lvt 1/20 mirror in two series segments of 10 um, the same ratios, n-well ring |
 | `cascode_n` | nfet_01v8_lvt 2/8 mirror with self-biased 8/1 cascodes, outputs of 1 and 2 units, p-substrate ring |
 | `cascode_p` | pfet_01v8_lvt 1/20 mirror with self-biased cascodes of two 2/0.5 fingers, the same ratios, n-well ring |
-| `cascode_n_stacked` | nfet_01v8_lvt 2/8 mirror in the stacked form with 2/8 cascodes, two reference units, outputs of one 2 um unit and two 1.1 um units, p-substrate ring |
+| `cascode_n_stacked` | nfet_01v8_lvt 2/8 mirror in the stacked form with 2/8 cascodes, two reference units, outputs of one 2 um unit and two 2.2 um units, p-substrate ring |
 | `pair_n` | nfet_01v8_lvt 2/2 pair, four units a side in the pattern ABBA, one dummy at each end, p-substrate ring |
 | `quad_n` | nfet_01v8_lvt correlator quad of 4/8 units with a = 2 and its two diodes, p-substrate ring |
 | `tap_p`, `tap_n` | a p+ tap and an n+ tap in its own n-well |
@@ -70,7 +70,7 @@ The drawn cell measures 69.12 um by 36.00 um, or 2488 um2, under the 2500 um2 of
 
 `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each in netgen with its netlist in `netlist/`, once with the kit's setup and once unit by unit with no tolerance on W and L. A schematic does not draw the layout's dummies, so the check leaves out of `netlist/similarity.spice` every device whose drain, gate and source sit on one net. The note *Similarity cell* describes the cell and its ports, and *Sizing of the similarity cell* the sizing, the choice of the variant and the area.
 
-The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD) and `benches/mc.sp` (40 mismatch samples at tt). Their post scripts are `python -m hohgrid.measure dc` and `mc`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell, and `make test` runs it. The rows in `signoff/pending` still carry the figures met on the schematic.
+The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD) and `benches/mc.sp` (40 mismatch samples at tt). Their post scripts are `python -m hohgrid.measure dc` and `mc`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell, and `make test` runs it. Every binding row is met there, and for the cell `signoff/pending` holds only the stability rows, whose testbench is not written, and the cell's faults.
 
 These studies run outside CI:
 

@@ -21,7 +21,7 @@ The picture was made from the built GDS with `python -m hohgrid.views.picture bu
 
 Every row ends in a dummy at each side. The input pair row has dummies of the pair's own size. Every other row has dummies of the row's W and an L of 0.5 um, because each unit is a diffusion island of its own, so a dummy only has to repeat the poly and diffusion edges that the end unit sees. Dummies of full length would make the row of the three 2/20 devices 106 um wide instead of 66 um. The tracks of each row's nets lie over its diffusion, which keeps a 2/8 row 2.88 um tall.
 
-The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rings, carried to both side edges at the bottom and the top. IB, IX and IOUT are met3 buses across the whole width, each over a via to one of its tracks. Four cells placed side by side tie these five ports by abutment, and the n-well of the PMOS ring reaches both side edges so that the wells of neighbours merge. INP and INN leave on met2 at the top edge, so that each cell keeps its own inputs. NS, the loop's control node, carries a met1 label in the top cell for the mc testbench's probe.
+The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rings, carried to both side edges at the bottom and the top. IB, IX and IOUT are met3 buses across the whole width, each over a via to one of its tracks. Four cells placed side by side tie these five ports by abutment, and the n-well of the PMOS ring reaches both side edges so that the wells of neighbours merge. INP and INN leave on met2 at the top edge, so that each cell keeps its own inputs. NS, the loop's control node, carries a met1 label in the top cell for the mc testbench's probe. A one-off check placed four cells side by side with klayout.db: the sign-off's drc (KLayout and Magic rules) passes on the row of four, and IB, IX, IOUT, VDD and VSS each form one net while INP, INN and NS stay four apart. That script is not in the repository yet, and the row of four is the next release's block.
 
 ## Ports
 
