@@ -19,7 +19,7 @@ from hohgrid import export
 from hohgrid.primitives import block, cascode_mirror, mirror, pair, quad, ring
 from hohgrid.primitives.base import DeviceParams, Drawn
 from hohgrid.sizing.netlist import CELL, CHOSEN, VARIANTS, load
-from hohgrid.tech.sky130 import LAYERS, PITCH, RULES, um_to_nm
+from hohgrid.tech.sky130 import PITCH, RULES
 
 GENERATOR = "hohgrid.cells.similarity"
 BAND = ring.MIN_BAND
@@ -215,7 +215,8 @@ def generate(cell, cellname=CELL):
         for y, _, _ in drawn.rail_rows.get(net, []):
             if not y_low < y < y_high:
                 raise CellError(f"a {net} rail at y = {y} lies outside its ring")
-            _rect(design, "met1", BAND // 2, y - 130, width - BAND // 2, y + 130)
+            _rect(design, "met1", BAND // 2, y - block.HALF_TRACK, width - BAND // 2,
+                  y + block.HALF_TRACK)
 
     # supplies: ring sides carried to both side edges for abutment
     tap_low = BAND // 2 - ring.TAP_WIDTH // 2
@@ -243,7 +244,7 @@ def generate(cell, cellname=CELL):
     # inputs on met2 at the top edge
     for net in TOP:
         x, y = drawn.exits[net]
-        _pin(design, "met2", net, (x - 130, y - 2 * PITCH, x + 130, y))
+        _pin(design, "met2", net, (x - block.HALF_TRACK, y - 2 * PITCH, x + block.HALF_TRACK, y))
     for net in PROBES:
         _pin(design, "met1", net, block.port_box(drawn, net))
 

@@ -229,7 +229,7 @@ def compose(design, rows, origin=(0, 0), exits=None):
                 mark(band[slot.drain], pad[0], pad[2])
             pad = box("G")
             target = band[slot.gate]
-            column = columns.take(local((pad[0] + pad[2]) // 2), *sorted((gate_track, target)))
+            column = columns.take(local((pad[0] + pad[2]) // 2), gate_track, target)
             land(pad, column, gate_track, target)
             if row.rail is None:
                 pad = box("S")

@@ -40,7 +40,7 @@ With `cascode_bias = "stacked"` the reference is that classic two-diode stack. T
 
 Each output can have a W of its own (`output_widths`, one per output, default W), and `output_units` still counts its units. The cascode over an output scales with it, to cascode_w times the output's W over W, so it runs at the reference cascode's current density, and with cascode_w equal to W it simply has the output's width. An output with its `cascoded` flag false has no cascode. Its port is then the lower device's drain, and a dummy of the cascode's size holds its place in the upper row. The dummies at the row ends take the size of the unit next to them.
 
-Note that the model does not scale the current with W alone. At tt, 27 C and the same VGS, a 1.1/8 nfet_01v8_lvt passes about 10 % less current per um than a 2/8 one, so an output of another width misses its drawn ratio. In the cascode bench the output O2 of `cascode_n_stacked`, two 2.2 um units against a reference of 2 um units, reads +0.47 % to +1.76 % (worst at ss, 27 C, 1.32 V) over the 45 points, while its 2 um output O1 stays within the locked row. O2 is therefore judged by a stretch row of the project's own, `stacked_width_ratio` in `signoff/primitives.toml`, which misses at 27 of the 45 points and gates nothing. An earlier version of the instance with 1.1 um units read -5.2 % to -15.4 %.
+Note that the model does not scale the current with W alone. At tt, 27 C and the same VGS, a 1.1/8 nfet_01v8_lvt passes about 10 % less current per um than a 2/8 one, so an output of another width misses its drawn ratio. In the cascode bench the output O2 of `cascode_n_stacked`, two 2.2 um units against a reference of 2 um units, reads +0.47 % to +1.76 % (worst at ss, 27 C, 1.32 V) over the 45 points of `signoff sim signoff/primitives.toml cascode`, while its 2 um output O1 stays within the locked row. O2 is therefore judged by a stretch row of the project's own, `stacked_width_ratio` in `signoff/primitives.toml`, which misses at 27 of the 45 points and gates nothing. An earlier version of the instance with 1.1 um units read -5.2 % to -15.4 %.
 
 A cell that composes the mirror with rows of its own calls `rows(params, nets, prefix)`, which returns the lower and the upper `block.Row` without the guard ring. `nets` renames the mirror's nets to the cell's, and `prefix` goes in front of every slot name and of every inner net that is not renamed (Yk, between output k and its cascode), so that two mirrors can share one design. For the Ix block, with `output_units = [1, 1]`, `output_widths = [2, 2.2]` and `cascoded = [True, False]`, the call
 
