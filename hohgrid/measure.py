@@ -394,6 +394,86 @@ def mc_figures(wide, narrow, ix=IX):
     return figures
 
 
+# steps of the stability bench
+DRIVES = ("ib", "ix", "vin")
+SETTLED = 0.01
+SMALLEST_STEP = 0.05
+SHORTEST_WINDOW = 1.5e-3
+
+
+@dataclass(frozen=True)
+class Edge:
+    start: int
+    drive: str
+    hold: bool
+
+
+def drive_edges(sweep):
+    """Where the drives step. A run of samples over which one drive changes is one edge.
+    An Ib step at Vin = 0 is a hold: it should leave Io at the peak."""
+    time = sweep.column(sweep.scale)
+    columns = {name: sweep.column(name) for name in DRIVES}
+    moving = []
+    for index in range(1, len(time)):
+        changed = [name for name, values in columns.items()
+                   if abs(values[index] - values[index - 1])
+                   > 1e-4 * max(abs(value) for value in values)]
+        if len(changed) > 1:
+            raise MeasureError(f"{sweep.path}:{index + 2}: {' and '.join(changed)} step "
+                               "together, so the response cannot be told apart")
+        moving.append(changed[0] if changed else None)
+
+    edges = []
+    for index, drive in enumerate(moving):
+        if drive is None or (index and moving[index - 1] == drive):
+            continue
+        vin = columns["vin"][index]
+        edges.append(Edge(index, drive, hold=drive == "ib" and abs(vin) < 1e-6))
+    if not any(edge.drive in ("ib", "ix") for edge in edges):
+        raise MeasureError(f"{sweep.path}: neither Ib nor Ix steps")
+    return edges
+
+
+def step_figures(sweep, shortest=SHORTEST_WINDOW):
+    """Overshoot, settling and, for a hold, the largest excursion, after each step of
+    Ib or Ix. A step runs until the next edge of any drive or the end of the run."""
+    time, io = sweep.column(sweep.scale), sweep.column("io")
+    edges = drive_edges(sweep)
+    ends = [edge.start for edge in edges[1:]] + [len(time) - 1]
+    figures = Figures()
+    for edge, end in zip(edges, ends):
+        if edge.drive == "vin":
+            continue
+        start = edge.start
+        where = f"{sweep.path}: {edge.drive} step at {1e3 * time[start]:.3f} ms"
+        if time[end] - time[start] < shortest:
+            raise MeasureError(f"{where} is followed by only {1e3 * (time[end] - time[start]):.3f}"
+                               f" ms, shorter than {1e3 * shortest:g} ms")
+        before, final = io[start], io[end]
+        if final <= 0:
+            raise MeasureError(f"{where}: Io ends at {final:g} A, not positive")
+        window = io[start:end + 1]
+
+        # settling: the last sample outside the band
+        band = SETTLED * final
+        last = max((index for index, value in enumerate(window) if abs(value - final) > band),
+                   default=0)
+        figures.add("settling_ms", lambda: 1e3 * (time[start + last] - time[start]))
+
+        if edge.hold:
+            excursion = max(abs(value - final) for value in window)
+            figures.add("glitch_pct", lambda: 100 * excursion / final)
+            continue
+        change = final - before
+        if abs(change) < SMALLEST_STEP * final:
+            raise MeasureError(f"{where}: Io moves by {change:g} A, less than "
+                               f"{100 * SMALLEST_STEP:g} % of its final {final:g} A")
+        beyond = max(value - final for value in window) if change > 0 else \
+            max(final - value for value in window)
+        figures.add("overshoot_pct", lambda: 100 * max(beyond, 0.0) / abs(change))
+    return figures
+
+
 def run_folder(file):
     path = Path(file)
     signoff_dir = os.environ.get("SIGNOFF_DIR")
@@ -490,6 +570,14 @@ def run_mc(args):
     return report([mc_figures(wide, narrow, args.ix)])
 
 
+def run_step(args):
+    sweep = read_wrdata(run_folder(args.file))
+    if sweep.scale != "time":
+        raise MeasureError(f"{sweep.path}:1: the scale is {sweep.scale!r}, expected 'time'")
+    figures = step_figures(sweep, args.shortest * 1e-3)
+    return report([figures])
+
+
 def current(text):
     value = float(text)
     if not math.isfinite(value) or value <= 0:
@@ -543,6 +631,15 @@ def main(argv=None):
                               "relative to $SIGNOFF_DIR")
     cell_options(command)
 
+    command = commands.add_parser(
+        "step", allow_abbrev=False,
+        help="overshoot and settling of Io after each step of Ib or Ix of the similarity cell")
+    command.add_argument("file", help="wrdata table of time, io, ib, ix and vin, relative to "
+                                      "$SIGNOFF_DIR")
+    command.add_argument("--shortest", default=SHORTEST_WINDOW * 1e3, type=float,
+                         help="shortest time after a step in ms, so that lasting ringing "
+                              f"shows (default {SHORTEST_WINDOW * 1e3:g})")
+
     # argparse has printed its message by the time it exits
     try:
         args = parser.parse_args(argv)
@@ -550,7 +647,8 @@ def main(argv=None):
         return stop.code
 
     try:
-        runs = {"offset": run_offset, "centre": run_centre, "dc": run_dc, "mc": run_mc}
+        runs = {"offset": run_offset, "centre": run_centre, "dc": run_dc, "mc": run_mc,
+                "step": run_step}
         left_out = runs[args.command](args)
     except MeasureError as error:
         print(f"measure {args.command}: {error}", file=sys.stderr)

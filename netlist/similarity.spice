@@ -1,22 +1,22 @@
 * similarity, written by hohgrid.cells.similarity from hohgrid/sizing/variant_b.toml with the layout's dummies
 .subckt similarity VDD VSS INP INN IB IX IOUT
 XDUM1_f0_s0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
+XMPX_1_f0_s0 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
+XMPS_1_f0_s0 NS PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
+XMRZ_1_f0_s0 NC PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=9
+XDUM2_f0_s0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
+XDUM3_f0_s0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
 XMPA_1_f0_s0 DA PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 XMPD_1_f0_s0 PREF PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
 XMPB_1_f0_s0 DB PREF VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
-XDUM2_f0_s0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-XDUM3_f0_s0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-XMFA_1_f0_s0 NL TAIL DA VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=4
-XMFB_1_f0_s0 NR TAIL DB VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=4
-XMCC_1_f0_s0 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
-XMCC_2_f0_s0 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
-XMCC_3_f0_s0 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
 XDUM4_f0_s0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
 XDUM5_f0_s0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
-XMPX_1_f0_s0 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
-XMPS_1_f0_s0 NS PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=20
-XMCC_4_f0_s0 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
-XMCC_5_f0_s0 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
+XMFA_1_f0_s0 NL TAIL DA VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=4
+XMFB_1_f0_s0 NR TAIL DB VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=4
+XMCC_1_f0_s0 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
+XMCC_2_f0_s0 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
+XMCC_3_f0_s0 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
+XMCC_4_f0_s0 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
 XDUM6_f0_s0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
 XDUM7_f0_s0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5
 XMS3_1_f0_s0 MS3_1_f0_s1 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8

@@ -78,10 +78,11 @@ XML_1 PREF NS NLL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 XMLX_1 NLL NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.2 L=8
 * MLB: Ib part of the loop limit, Ib/8
 XMLB_1 NLL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8
-* MCC: compensation capacitor at NS, gate to VDD
-XMCC_1 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
-XMCC_2 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
-XMCC_3 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
-XMCC_4 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
-XMCC_5 VDD NS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=10
+* MCC: compensation capacitor at NS, channel to NC
+XMCC_1 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
+XMCC_2 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
+XMCC_3 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
+XMCC_4 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
+* MRZ: zero of the loop, NC to VDD in triode
+XMRZ_1 NC PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=9
 .ends similarity_b

@@ -164,10 +164,11 @@ def test_area_of_b_is_a_plus_its_loop_devices():
             + (8 + 0.28) * (2 + 0.78)         # ML
             + (8 + 0.28) * (2.2 + 0.78)       # MLX, one 2.2/8 unit
             + (8 + 0.28) * (0.5 + 0.78)       # MLB
-            + 5 * (10 + 0.28) * (2 + 0.78))   # MCC, five 2/10 units
+            + 4 * (12 + 0.28) * (2 + 0.78)    # MCC, four 2/12 units
+            + (9 + 0.28) * (1 + 0.78))        # MRZ, one 1/9 unit
     assert b.total_um2 - a.total_um2 == pytest.approx(loop)
     assert b.devices["MLX"] == pytest.approx(24.6744)
-    assert b.devices["MCC"] == pytest.approx(142.892)
+    assert b.devices["MCC"] == pytest.approx(136.5536)
 
 
 # drawn area
@@ -179,8 +180,8 @@ def drawn():
 
 def mcc_units(tmp_path, units):
     body = ('drop = ["MCC"]\n\n[[device]]\nname = "MCC"\nrole = "compensation"\n'
-            f'model = "pfet_01v8_lvt"\nw = 2\nl = 10\nunits = {units}\n'
-            'nets = {d = "VDD", g = "NS", s = "VDD", b = "VDD"}\n')
+            f'model = "pfet_01v8_lvt"\nw = 2\nl = 12\nunits = {units}\n'
+            'nets = {d = "NC", g = "NS", s = "NC", b = "VDD"}\n')
     return variant_file(tmp_path, VARIANTS["B"], body)
 
 
@@ -211,9 +212,9 @@ def test_every_row_fits_the_widest(drawn):
 def test_drawn_rows_hold_every_gate_of_the_parameter_set(drawn):
     gates = sum(device.w * device.l * device.units for device in CELLS["B"].devices)
     assert sum(row.gate_um2 for row in drawn.rows) == pytest.approx(gates)
-    # MPA, MPD, MPB at 2/20 on the bottom row
-    assert drawn.rows[0].devices == ("MPA", "MPD", "MPB")
-    assert drawn.rows[0].gate_um2 == pytest.approx(3 * 2 * 20)
+    # MPX and MPS at 2/20 and MRZ at 1/9 on the bottom row
+    assert drawn.rows[0].devices == ("MPX", "MPS", "MRZ")
+    assert drawn.rows[0].gate_um2 == pytest.approx(2 * 2 * 20 + 1 * 9)
 
 
 def test_variant_a_has_no_drawn_area():
@@ -237,13 +238,13 @@ def test_drawn_area_fails_without_a_device_the_rows_need(tmp_path):
         budgets.drawn_area_um2(cell)
 
 
-@pytest.mark.parametrize("units", [4, 6])
+@pytest.mark.parametrize("units", [3, 5])
 def test_drawn_area_fails_when_the_rows_do_not_take_every_unit(tmp_path, units):
-    # the rows hold exactly five MCC units
+    # the rows hold exactly four MCC units
     with pytest.raises(SizingError, match="MCC"):
         budgets.drawn_area_um2(mcc_units(tmp_path, units))
 
 
 def test_drawn_area_follows_an_edited_set_the_rows_take(tmp_path, drawn):
-    assert budgets.drawn_area_um2(mcc_units(tmp_path, 5)).total_um2 == pytest.approx(
+    assert budgets.drawn_area_um2(mcc_units(tmp_path, 4)).total_um2 == pytest.approx(
         drawn.total_um2)

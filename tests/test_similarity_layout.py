@@ -12,6 +12,7 @@ from laygo2.object.database import Design
 from hohgrid.cells import similarity
 from hohgrid.cells.similarity import CellError, floorplan, generate, write
 from hohgrid.primitives import block
+from hohgrid.primitives.block import BlockError
 from hohgrid.primitives.base import DeviceParams
 from hohgrid.sizing.netlist import CHOSEN, VARIANTS, load, subckt
 from hohgrid.tech.sky130 import LAYERS, PITCH
@@ -70,8 +71,8 @@ def test_a_unit_left_over_fails(cell):
 
 
 def test_a_unit_missing_fails(cell):
-    with pytest.raises(CellError, match="MCC: more units placed than its 4"):
-        floorplan(with_units(cell, "MCC", 4))
+    with pytest.raises(CellError, match="MCC: more units placed than its 3"):
+        floorplan(with_units(cell, "MCC", 3))
 
 
 def test_layout_netlist_is_the_sizing_netlist_with_dummies(cell):
@@ -201,6 +202,15 @@ def test_capacitor_slot_takes_no_drain_track():
     drawn = compose([block.Row(device=TWO_EIGHT, slots=slots, body="VSS", rail="VSS")])
     assert sorted(drawn.tracks) == ["D", "G"]
     assert "XC_f0_s0 VSS G VSS VSS" in drawn.spice
+
+
+def test_rail_row_refuses_a_source_off_its_rail():
+    # every source of a rail row is drawn onto the rail, so another net would be shorted
+    for slot in (block.Slot(name="C", drain="NC", gate="G", source="NC"),
+                 block.Slot(name="M", drain="D", gate="G", source="S")):
+        row = block.Row(device=TWO_EIGHT, slots=[slot], body="VSS", rail="VSS")
+        with pytest.raises(BlockError, match=f"{slot.name}: source off the VSS rail"):
+            compose([row])
 
 
 def test_source_lands_on_the_rail_below():

@@ -158,8 +158,12 @@ N 2180 -480 2180 -440 {lab=NLL}
 N 2180 -380 2180 -360 {lab=VSS}
 N 2180 -410 2210 -410 {lab=VSS}
 N 2120 -410 2140 -410 {lab=IB}
-N 1520 -250 1520 -230 {lab=VDD}
-N 1520 -170 1520 -150 {lab=VDD}
+N 1760 -250 1760 -230 {lab=VDD}
+N 1760 -170 1760 -150 {lab=NC}
+N 1760 -200 1790 -200 {lab=VDD}
+N 1700 -200 1720 -200 {lab=PX}
+N 1520 -250 1520 -230 {lab=NC}
+N 1520 -170 1520 -150 {lab=NC}
 N 1520 -200 1550 -200 {lab=VDD}
 N 1460 -200 1480 -200 {lab=NS}
 C {devices/iopin.sym} -500 -900 0 0 {name=p1 lab=VDD}
@@ -710,9 +714,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2180 -360 0 1 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 2210 -410 0 1 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 2120 -410 0 0 {name=l107 lab=IB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MCC[5:1]
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MCC[4:1]
 W=2
-L=10
+L=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -724,7 +728,25 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -250 0 1 {name=l108 lab=VDD}
-C {devices/lab_pin.sym} 1520 -150 0 1 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} 1520 -250 0 1 {name=l108 lab=NC}
+C {devices/lab_pin.sym} 1520 -150 0 1 {name=l109 lab=NC}
 C {devices/lab_pin.sym} 1550 -200 0 1 {name=l110 lab=VDD}
 C {devices/lab_pin.sym} 1460 -200 0 0 {name=l111 lab=NS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -200 0 0 {name=MRZ
+W=1
+L=9
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1760 -250 0 1 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} 1760 -150 0 1 {name=l901 lab=NC}
+C {devices/lab_pin.sym} 1790 -200 0 1 {name=l902 lab=VDD}
+C {devices/lab_pin.sym} 1700 -200 0 0 {name=l903 lab=PX}

@@ -43,6 +43,7 @@ GROUPS = {
     "folding": ("MFA", "MFB"),
     "loop sink": ("ML", "MLX", "MLB"),
     "IX diode": ("MXD", "MXC"),
+    "loop zero": ("MRZ",),
 }
 INSTANCE = re.compile(r"^X([A-Z][A-Z0-9]*)_(\d+)(?:_s(\d+))?\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
                       r"(sky130_fd_pr__[np]fet_\w+)\s+W=(\S+)\s+L=(\S+)\s*$", re.IGNORECASE)
@@ -105,8 +106,8 @@ def devices(text, subckt):
             raise SystemExit(f"{name}: units differ in model, size or gate")
         device.units = max(device.units, int(unit))
         device.segments = max(device.segments, int(segment or 0) + 1)
-        # a gate over a well tied to its own drain and source carries no DC current
-        device.capacitor = drain == source == bulk
+        # a gate over a channel whose drain and source share a net carries no DC current
+        device.capacitor = drain == source
     return found
 
 

@@ -112,12 +112,13 @@ def floorplan(cell):
                  + [units.dummy(net, like, length)])
         return block.Row(device=like, slots=slots, body=body, rail=rail)
 
-    # PMOS: the top sources about their diode, the folding devices and the
-    # compensation units, then the Ix/2 diode and source
+    # PMOS: the Ix/2 diode and source with the zero device, the top sources about
+    # their diode, then the folding devices and the compensation units, whose sources
+    # land on the tracks of the row below
     pmos = [
+        row(["MPX", "MPS", "MRZ"], "VDD", rail="VDD"),
         row(["MPA", "MPD", "MPB"], "VDD", rail="VDD"),
-        row(["MFA", "MFB", "MCC", "MCC", "MCC"], "VDD", dummy_net="VDD", like=params("MCC")),
-        row(["MPX", "MPS", "MCC", "MCC"], "VDD", rail="VDD"),
+        row(["MFA", "MFB"] + ["MCC"] * 4, "VDD", dummy_net="VDD", like=params("MCC")),
     ]
 
     # correlator quad with the sense copies at the row ends

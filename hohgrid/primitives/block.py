@@ -94,6 +94,12 @@ def _bands(rows):
     """The nets of each row's track band, in first-use order."""
     for index, row in enumerate(rows):
         nets = []
+        if row.rail is not None:
+            stray = [slot.name for slot in row.slots
+                     if not slot.dummy and slot.source not in ("", row.rail)]
+            if stray:
+                raise BlockError(f"{', '.join(stray)}: source off the {row.rail} rail of "
+                                 "its row, which every unit's source lands on")
 
         def need(net):
             if net and net not in nets:
