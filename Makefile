@@ -60,7 +60,20 @@ signoff: layouts
 
 test: pytest check-layout check-schematic check-nets signoff
 
-mc500 crossings datasheet:
+# 500 mismatch samples of the mc bench on the extracted cell, outside CI. signoff sim
+# starts runs in parallel, so start make under taskset to keep it on its own cores. A
+# failed run also fails the summary, which then names its sample.
+MC500_SAMPLES := 500
+MC500_RUN := build/signoff/similarity.sim.mc/spec
+
+mc500: layouts
+	@mkdir -p build/mc500
+	@signoff sim signoff/similarity.toml mc --samples $(MC500_SAMPLES); status=$$?; \
+	$(PY) benches/study/mc500.py $(MC500_RUN) --samples $(MC500_SAMPLES) > build/mc500/summary.txt \
+	  || exit 1; \
+	cat build/mc500/summary.txt; exit $$status
+
+crossings datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
