@@ -70,3 +70,34 @@ Both decks instantiate the cell by name and read only its ports, apart from V(NS
 | width_ratio_mc (stretch) | at least 3 | 2.95, missed | tt |
 
 Against the schematic the extraction moves the figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The stability rows (`overshoot`, `settling`) wait for their testbench.
+
+## Mismatch over 500 samples
+
+`make mc500` runs the mc testbench on the extracted cell with 500 mismatch samples at tt, 27 C, 1.2 V (`signoff sim signoff/similarity.toml mc --samples 500`), outside CI. Sample k runs with seed k, so samples 1 to 40 are the 40 samples of the CI rows. `benches/study/mc500.py` then reads every run folder and prints, for each mc row of the configuration, the mean, the sigma over n - 1 and the mean plus and minus 3 sigma against the row's limit, the worst samples at each bounded end, the samples past each limit, and the spread of V(NS). A sample whose run failed, or whose `post.log` or `run.log` lacks a figure or holds a line it cannot read, fails the summary and is named, as does a missing or extra sample folder. The summary is written to `build/mc500/summary.txt`. The whole target took 5 min 6 s of wall time under `taskset -c 2,3,4`, about 1.8 core-seconds a sample.
+
+| row | limit | mean | sigma | mean - 3 sigma | mean + 3 sigma | 3 sigma | samples below, above | worst samples (sample) |
+|---|---|---|---|---|---|---|---|---|
+| offset_wide (mV) | -15 to 15 | -0.10 | 3.546 | -10.74 | 10.54 | met | 0, 0 | -12.30 (239), -10.72 (88); 11.49 (452), 9.67 (180) |
+| offset_narrow (mV) | -15 to 15 | 0.04 | 1.904 | -5.67 | 5.75 | met | 0, 0 | -7.38 (88), -4.83 (181); 5.38 (230), 5.23 (438) |
+| peak_error_mc (%) | -10 to 10 | 2.18 | 6.471 | -17.24 | 21.59 | missed | 7, 57 | -18.35 (383), -16.96 (245); 23.30 (180), 20.43 (350) |
+| peak_change_mc (%) | -5 to 5 | 0.27 | 0.155 | -0.19 | 0.74 | met | 0, 0 | -0.04 (436), -0.03 (5); 1.55 (412), 1.41 (335) |
+| width_ratio_mc | at least 3 | 3.178 | 0.0676 | 2.976 | | missed | 0 | 3.0235 (383), 3.0271 (245) |
+
+| loop figure | mean (V) | sigma (V) | lowest (sample) | highest (sample) | more than 4 sigma from the median |
+|---|---|---|---|---|---|
+| V(NS) at m = 1.25 (`loop_wide_v`) | 0.373 | 0.0185 | 0.337 (157) | 0.520 (412) | 10 samples, all above (107, 128, 181, 285, 335, 350, 403, 405, 412, 491) |
+| V(NS) at m = 4 (`loop_narrow_v`) | 0.357 | 0.0176 | 0.291 (145) | 0.427 (412) | 2 samples (145, 412) |
+
+The sigma of the last column is taken from the median absolute deviation, so that a few outlying samples do not widen it. The peak_error_mc samples past the limit are 23, 91, 232, 245, 383, 422 and 441 below and 57 samples above, which the summary lists.
+
+The summary was checked against a second computation at two points. Over samples 1 to 40, numpy gives offset_wide a mean of -0.2610 mV and a sigma over n - 1 of 3.4336 mV (3.3904 mV over n), so -10.562 mV to +10.040 mV, which is what `signoff sim signoff/similarity.toml mc --samples 40` prints for the row. Samples 1 to 40 of the two runs have equal `post.log` files. For all five rows at 500 samples, the summary's mean plus and minus 3 sigma equal the figures that signoff sim prints for the same run, and numpy counts the same 7 and 57 peak_error_mc samples past the limit.
+
+Note that these 40 samples are not the draws behind the table of the section above. The sign-off's ngspice mode has changed since that table was made (`set ngbehavior=a`), which gives every device other draws. Samples 1 to 40 now give offset_wide -10.56 mV to +10.04 mV, offset_narrow -5.88 mV to +6.01 mV, peak_error_mc -13.8 % to +18.0 %, peak_change_mc -0.08 % to +0.62 % and width_ratio_mc 3.007.
+
+### What the run shows
+
+The peak spread (design review R1) is what the sensitivity study predicted. The sigma of the peak at m = 4 is 6.47 % of Ix, against 6.58 % over 40 samples of the schematic, and 64 of the 500 samples (12.8 %) lie outside +-10 % of Ix, so peak_error_mc stays missed. The loop holds the peak against m. No sample comes near the +-5 % of peak_change_mc, and its sigma is 0.155 %. The width ratio misses only as a statistic. Mean minus 3 sigma is 2.976, but no sample falls below 3 (the lowest is 3.0235, sample 383), and the 40 samples of CI give 3.007, which meets the row.
+
+The centre offset (R6) holds at m = 1.25. The 3 sigma band of offset_wide is -10.74 mV to +10.54 mV, 4.3 mV inside the row, and the worst of the 500 samples is -12.30 mV (sample 239). The widest setting has not been run at m = 1.1, so the fallback of R6 is still open.
+
+The loop's control voltage (T2) has a tail on the high side at m = 1.25. Ten samples lie more than 4 sigma above the median of 0.370 V, from 0.431 V to 0.520 V, and they carry the largest peak changes (0.36 % to 1.55 %, against a mean of 0.26 % and a sigma of 0.11 % over the other 490 samples). We read this as ML nearing the top of its range at m = 1.25, where the limit is smallest (7.06 nA). The mc bench does not print I(ML), so how close each of these samples comes to the limit was not measured. Even the worst of them (sample 412) keeps its peak change at 1.55 %, well inside the row, and its peak error at m = 4 at +1.0 %.
