@@ -70,3 +70,69 @@ Both decks instantiate the cell by name and read only its ports, apart from V(NS
 | width_ratio_mc (stretch) | at least 3 | 2.95, missed | tt |
 
 Against the schematic the extraction moves the figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The stability rows (`overshoot`, `settling`) wait for their testbench.
+
+## Corner crossings
+
+The locked corners pair the slow process with high resistors and capacitors and the fast process with low ones. `make crossings` adds every other pairing. Its study configuration (`benches/study/crossings/crossings.toml`) includes the sign-off configuration, with its simulator settings, and adds ten corners, each process with the kit's resistors and capacitors both low or both high. `signoff sim` then runs the dc bench and the headroom bench on the extracted cell at -40 C and 85 C and at 1.08 V and 1.32 V, which makes 40 crossings. `python -m hohgrid.crossings` prints the rows at each crossing and names every row that misses its limit and every crossing without figures, which is where the cell stopped working. The target ends with the mirror ratios on the schematic (section Mirror ratios when cold). The whole target took 3 min 48 s under `taskset -c 5,6 make crossings` (2 cores, `JOBS=2` by default), of which 56 s were the mirror ratios.
+
+We chose the dc bench over the mc bench at zero samples. One run of each at sf, -40 C, 1.08 V on one core took 6.4 s of ngspice for the dc deck and 2.1 s for the mc deck. The mc deck prints neither the supply nor the tail, reads the peak at m = 4 only and runs INN at 0.65 V only, while the width ratio is tightest with INN at 0.70 V. So only the dc deck judges every binding dc row.
+
+Every row holds at all 40 crossings, and every crossing gave figures:
+
+| row | limit | 40 crossings | worst at |
+|---|---|---|---|
+| peak_error | -10 % to +10 % | -1.59 % to +5.08 % | fs, 85 C, 1.32 V |
+| width_ratio | at least 3 | 3.003 to 3.232 | sf, -40 C, 1.08 V |
+| peak_change | -5 % to +5 % | -0.02 % to +0.37 % | sf, -40 C, 1.08 V |
+| supply | at most 150 nA | 124.5 nA to 135.5 nA | sf, 85 C, 1.08 V |
+| tail | at most 2 % | 0.08 % to 1.82 % | fs, 85 C, 1.08 V |
+
+The low and high passives gave the same value for every row at every process, temperature and supply (200 groups of figures compared). That is expected, because the cell holds no resistor or capacitor of the kit (MCC is a MOS capacitor) and the wiring R and C of the extraction do not follow the corner. The temperatures and supplies are those of the sign-off sweep, so the worst cases are the ones that the sign-off run finds. The crossings add no new worst case.
+
+Note that `build/signoff/crossings/spec/values.csv`, which the figures are read from, lists a value only once when a run prints it twice, so the study checks that each row has figures at each crossing but cannot count them. A run that fails leaves no figures, and `signoff sim` then exits non-zero as well.
+
+## Headroom on the extracted cell
+
+The sizing code asserts two headroom limits (design review R11). VDS(MI1) must be at least 4 VT where IL has fallen to 0.15 Ix on a Vin sweep at fs, 85 C, 1.08 V. VSD(MPA) must be at least its VDsat plus 2 VT at Vin = 0 at sf, -40 C, 1.08 V. The headroom bench (`python -m hohgrid.sizing.headroom`, a command bench of the crossings study) runs the same sweeps on the extracted netlist. There the devices are renumbered and only the ports and NS keep their names, so the bench finds its nodes from the connections. The nfets gated by INP are the MI1 units, and of their two nets the one that reaches a pfet is DA and the other is TAIL. MPA is the pfet between DA and VDD, the folding pfet leads from DA to NL, and the nfet diode on NL is M3, whose current is IL. On the present layout it reads VDS(MI1) between pieces of DA and TAIL at the drain and source of one MI1 unit, and VSD(MPA) at MPA's own terminals.
+
+| figure | m | extracted cell | limit | schematic | at |
+|---|---|---|---|---|---|
+| VDS(MI1) at IL = 0.15 Ix | 1.25 | 149.82 mV | 123.45 mV | 149.76 mV | fs, 85 C, 1.08 V |
+| VDS(MI1) at IL = 0.15 Ix | 4 | 160.05 mV | 123.45 mV | 160.00 mV | fs, 85 C, 1.08 V |
+| VSD(MPA) at Vin = 0 | 1.25 | 145.11 mV | 99.54 mV | 145.12 mV | sf, -40 C, 1.08 V |
+| VSD(MPA) at Vin = 0 | 4 | 166.61 mV | 119.78 mV | 166.62 mV | sf, -40 C, 1.08 V |
+
+Both asserts hold on the extracted cell, with 26.4 mV of margin for the input devices and 45.6 mV for the top source. The study judges both at every crossing against the limits at the crossing's own temperature. The least margins over the 40 crossings are the two above, so the corners that the sizing code names are the worst ones. The schematic column is the same bench on `netlist/similarity.spice` (`signoff sim benches/study/crossings/crossings.toml headroom --schematic --corner fs_low,sf_low --at temp=-40,85 --at vdd=1.08`), and `python -m hohgrid.sizing.report` (the sizing code's own decks on the sizing netlist) gives 149.8, 160.0, 145.1 and 166.6 mV. `tests/test_headroom.py` holds the first two of these simulations within 1 mV of each other.
+
+### Native tail
+
+A native tail device (nfet_03v3_nvt) would only be used if it bought headroom at the slow cold corner, and it does not. `.venv/bin/python benches/study/native_tail.py` draws the tail mirror (MBD, MT, MBH, MLB) of the schematic as native devices at L = 0.9 um, because the native bins end at L = 0.908 um, and runs both versions at -40 C, 1.08 V with INN at 0.46 V, where the tail's VDS is least. At Vin = 0:
+
+| tail mirror | process | m | V(IB) | VDsat of MT | VDS - VDsat of MT | I(MT) / I(MBD) |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt, 2/8 | ss | 1.25 | 0.425 V | 31.5 mV | 47.5 mV | 0.880 |
+| nfet_01v8_lvt, 2/8 | ss | 4 | 0.463 V | 36.2 mV | 17.0 mV | 0.833 |
+| nfet_01v8_lvt, 2/8 | sf | 4 | 0.415 V | 36.2 mV | 56.6 mV | 0.902 |
+| nfet_01v8_lvt, 2/8 | fs | 4 | 0.471 V | 36.1 mV | 10.2 mV | 0.806 |
+| nfet_03v3_nvt, 2/0.9 | ss | 1.25 | 0.007 V | 39.9 mV | 5.8 mV | 3.62 |
+| nfet_03v3_nvt, 2/0.9 | ss | 4 | 0.019 V | 40.4 mV | -2.3 mV | 1.53 |
+| nfet_03v3_nvt, 2/0.9 | sf | 4 | 0.002 V | 51.9 mV | -27.2 mV | 11.2 |
+| nfet_03v3_nvt, 2/0.9 | fs | 4 | 0.039 V | 39.8 mV | 0.8 mV | 1.02 |
+
+In weak inversion a device saturates a few VT above its source whatever its threshold, so the native device's lower threshold does not lower the VDS that the tail needs. Its VDsat comes out at 39 mV to 52 mV against 31 mV to 36 mV for the lvt device, over the five processes and both settings. Worse, the native diode sinks its current at a gate voltage of 1 mV to 39 mV, so the diode itself runs in triode, and the mirror ratio ranges from 0.52 to 35 over the five processes, both settings and both inputs. The tail stays nfet_01v8_lvt at 2/8. A native MT under the lvt diode was not run, since a gate at 0.38 V to 0.47 V would drive a device with a threshold near zero far out of weak inversion.
+
+The same run shows that with INN at 0.46 V the lvt tail sinks only 81 % to 92 % of Ib at Vin = 0 when cold, and 41 % to 46 % at m = 4 when INP is 200 mV under INN. The rows still hold there (the width ratio at that end is 3.051 at its worst, at fs, -40 C, 1.08 V on the schematic, as Sizing of the similarity cell, section INN range, gives), but the tail's VDS is what sets the bottom of the INN range.
+
+## Mirror ratios when cold
+
+Design review R8 asks for I(MPA)/I(MPD) and I(MT)/(2 I(MBH)) at sf, -40 C, 1.08 V. Both are read by device name on the schematic of variant B (`.venv/bin/python benches/study/mirror_ratios.py B --temp -40 --vdd 1.08`, the last step of `make crossings`):
+
+| process | I(MPA)/I(MPD), m = 1.25 | m = 4 | I(MT)/(2 I(MBH)), m = 1.25 | m = 4 | term, m = 1.25 | m = 4 | I(ML), m = 4 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9816 | 0.9842 | 1.0007 | 1.0008 | -1.91 % | -1.66 % | 5.22 nA |
+| ss | 0.9711 | 0.9755 | 1.0011 | 1.0011 | -2.99 % | -2.55 % | 5.40 nA |
+| ff | 0.9900 | 0.9910 | 1.0004 | 1.0005 | -1.04 % | -0.94 % | 5.07 nA |
+| sf | 0.9482 | 0.9556 | 1.0016 | 1.0019 | -5.34 % | -4.62 % | 5.90 nA |
+| fs | 0.9978 | 0.9973 | 1.0001 | 1.0002 | -0.23 % | -0.29 % | 4.94 nA |
+
+The top-source gain error at sf, -40 C, 1.08 V is the largest of the five and of all 45 points (the full run of `mirror_ratios.py B` gives the same worst figures). The loop device takes it back, so the peak change of the Io sweep at these points lies between 0.29 % and 0.34 %.
