@@ -9,7 +9,7 @@ Baseline circuit, Budgets and Verification. A second review of the plan read
 the plan and the specification and raised three more cases, entered here as
 S1 to S3. A review of the sized design raised four more, T1 to T4.
 
-Most of the tests and runs named here belong to parts that are not built yet.
+Some of the tests and runs named here belong to parts that are not built yet.
 For those, the state gives the row of the sign-off pending list
 (``signoff/pending``) that carries the part until it lands. A state of "built"
 means the test exists in the repository. So far that is every primitive of
@@ -17,9 +17,10 @@ the library (simple and cascoded mirror, common-centroid pair, correlator quad,
 well tap and guard rings), the GDS exporter, the schema tests, the test on the
 layout of ``tests/``, the GDS read-back test, the guard-ring and dummy check,
 signoff drc, lvs, pex and the three primitive rows on the primitives that
-are drawn, the similarity cell's layout (``hohgrid/cells/similarity.py``), and
-its dc and mc benches, which ``signoff run signoff/similarity.toml`` runs in CI
-on the cell's R and C extraction.
+are drawn, the similarity cell's layout (``hohgrid/cells/similarity.py``), its
+dc, mc and stability benches and its five fault patches, which ``signoff run
+signoff/similarity.toml`` runs in CI on the cell's R and C extraction, and the
+studies ``make mc500`` and ``make crossings``, which run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +46,20 @@ on the cell's R and C extraction.
        variants in the sizing study.
      - The mc bench (``benches/mc.sp``) prints the three figures for every
        sample, and the stretch rows run in CI on the extracted cell over 40
-       samples at tt: peak change 3 sigma -0.12 % to +0.70 % is met, peak
-       error -17.6 % to +24.0 % and width ratio 2.95 are missed
-       (``hohgrid:stretch:mismatch_peak``). On the schematic the same rows
+       samples at tt: peak change 3 sigma -0.09 % to +0.63 % is met, peak
+       error -20.5 % to +24.0 % and width ratio 2.968 are missed
+       (``hohgrid:stretch:mismatch_peak``). These draws changed twice this
+       landing, with the simulator mode and with MRZ. On the schematic the same rows
        gave -0.04 % to +0.57 %, -17.8 % to +21.7 % and 3.005 before the
        layout's dummies entered the netlist, which changes the draws of the
        40 samples; the schematic with the dummies gives 2.993. Both variants ran both benches,
        with 100 more samples as a score, and variant B was chosen on them
-       (``doc/sizing.md``, section Choice of the sum). ``make mc500`` is not
-       built yet (``hohgrid:study:mc500``).
+       (Sizing of the similarity cell, section Choice of the sum). ``make mc500``
+       (``benches/study/mc500.py``, ``tests/test_mc500.py``) ran the extracted
+       cell over 500 samples at tt: the peak sigma at m = 4 is 6.0 % of Ix,
+       peak error -15.8 % to +20.3 % with 56 samples past +-10 %, peak change
+       -0.43 % to +1.00 % with none past +-5 %, and width ratio 2.985 with no
+       sample below 3 (Similarity cell, section Mismatch over 500 samples).
    * - R2
      - medium
      - MIR was drawn with two units while it carries the current of a
@@ -106,8 +112,9 @@ on the cell's R and C extraction.
        cell must show an RC extraction.
      - The folder test is built. ``signoff/similarity.toml`` sets
        ``parasitics = "rc"`` on the cell, and every spec row of the cell runs
-       on that extraction (2300 resistors and 700 capacitors). No fault patch
-       is written yet (``similarity:faults:*``).
+       on that extraction (2300 resistors and 700 capacitors). The five
+       fault patches of the cell are in ``tests/cases/faults/`` and run on
+       every landing (R13).
    * - R6
      - high
      - Under a top-source imbalance the centre, taken as the midpoint of the
@@ -122,8 +129,10 @@ on the cell's R and C extraction.
        ``make mc500`` at any new widest setting.
      - The unit test is built (``tests/test_relation.py``, 1.49 at
        m = 1.25 against the factor 1.47, with the change of IL + IR that the
-       imbalance brings). ``make mc500`` is not built yet
-       (``hohgrid:study:mc500``).
+       imbalance brings). ``make mc500`` at m = 1.25 gives ``offset_wide``
+       at -11.45 mV to +10.98 mV over 500 samples of the extracted cell, with
+       none past +-15 mV (worst -11.00 mV). The widest setting has not been
+       run at m = 1.1, so the fallback stays open.
    * - R7
      - high
      - The CI budget had no run count, and its own table came to more than
@@ -148,7 +157,13 @@ on the cell's R and C extraction.
        crossing (469 points a run instead of 1153), the INN ends run two
        settings, and the solver is KLU without the plain Newton start. The
        similarity sign-off then took 485 s on 8 cores, 57 core-minutes of
-       ngspice. The fault runs are not built yet (``similarity:faults:*``).
+       ngspice. The sign-off configuration now drops the hs part of ngspice's
+       mode (``set ngbehavior=a``), so a dc sweep continues from its last
+       point, and the dc figures stay the same at all 45 points. With the
+       stability bench and the five cell faults added, the similarity
+       sign-off took 8 min 48 s under ``taskset -c 0-4``. The time of the
+       whole ``.ci/run`` on 2 cores is in the closing note of the landing
+       that added them.
    * - R8
      - high
      - The peak-change budget counted only the Ib/2 replica, but the gain
@@ -165,8 +180,14 @@ on the cell's R and C extraction.
        1.08 V and m = 1.25, where I(MT)/(2 I(MBH)) is 1.0016. Variant A's
        peak change follows the term, -12.0 % at that corner, and variant B's
        loop takes it back. ``peak_change`` is met on the schematic of
-       variant B at all 45 points. ``make crossings`` is not built yet
-       (``hohgrid:study:crossings``).
+       variant B at all 45 points. ``make crossings`` ends with the same
+       study at -40 C and 1.08 V: at sf, I(MPA)/I(MPD) is 0.9482 at
+       m = 1.25 and 0.9556 at m = 4, and I(MT)/(2 I(MBH)) is 1.0016 and
+       1.0019, while the peak change there stays between 0.29 % and 0.34 %.
+       The dc bench runs on the extracted cell at all 40 crossings of
+       process, temperature, supply and passives, and every row holds
+       (Similarity cell, sections Corner crossings and Mirror ratios when
+       cold).
    * - R9
      - medium
      - Mismatch reaches the peak multiplied by about m + 1, and no bench
@@ -178,7 +199,7 @@ on the cell's R and C extraction.
        mean minus 3 sigma 2.95 (``hohgrid:stretch:mismatch_peak``). On the
        schematic of variant B it gave 3.005, with 3.012 over 100 more samples,
        and 2.993 with the samples drawn again once the layout's dummies joined
-       the netlist. Variant A gives 2.53 (``doc/sizing.md``).
+       the netlist. Variant A gives 2.53 (Sizing of the similarity cell).
    * - R10
      - medium
      - The area estimate of about 1450 um2 was smaller than the gate area it
@@ -194,7 +215,7 @@ on the cell's R and C extraction.
        from the generator's boxes, row by row (``python -m hohgrid.sizing.report
        --area``), and ``tests/test_area.py`` compares it with the bounding box
        of the written GDS within 0.1 %. The device area at rule pitches stays
-       as a budget (1499 um2 for variant B).
+       as a budget (1509 um2 for variant B).
    * - R11
      - high
      - At fs, 85 C, 1.08 V the VDS of the input devices is the VSG of the
@@ -208,8 +229,15 @@ on the cell's R and C extraction.
        and at sf, -40 C, 1.08 V, and the asserts in the sizing code.
      - The headroom asserts are built (``python -m hohgrid.sizing.report``).
        Both variants hold both on the schematic, after the folding devices
-       were widened to 1.5/4 (``doc/sizing.md``). ``make crossings`` is not built
-       yet (``hohgrid:study:crossings``, ``hohgrid:study:headroom``).
+       were widened to 1.5/4 (Sizing of the similarity cell). Met on the extracted cell:
+       ``make crossings`` runs the asserts on the R and C extraction
+       (``python -m hohgrid.sizing.headroom``, ``tests/test_headroom.py``).
+       VDS(MI1) at IL = 0.15 Ix is 149.8 mV and 160.1 mV against 123.5 mV at
+       fs, 85 C, 1.08 V, and VSD(MPA) is 145.1 mV and 166.6 mV against
+       99.5 mV and 119.8 mV at sf, -40 C, 1.08 V. These are the least margins
+       of the 40 crossings. A native tail buys no margin, because its diode
+       runs in triode at 1 mV to 39 mV of gate voltage
+       (``benches/study/native_tail.py``), so the tail stays nfet_01v8_lvt.
    * - R12
      - high
      - laygo2 writes its GDS through gdspy, which drops instance transforms,
@@ -237,8 +265,20 @@ on the cell's R and C extraction.
        shift). ``ib_half_ratio`` stays pending until ``peak_change`` passes.
      - Each fault run alone under signoff, and ``signoff run --only drawn``
        on the patched copy.
-     - Not built yet (``similarity:faults:pair_double_w``,
-       ``similarity:faults:ib_half_ratio``).
+     - Built, with ``pair_double_w`` as a patch to the cell's parameters
+       rather than to the pair primitive: MI1 goes to 4/4 in the parameter
+       set, and ``make views`` redraws the cell and its netlist, whose pair
+       row then holds 4 um units among 2 um ones. The sign-off's faults check
+       runs it on every landing and ``offset_wide`` fails at -39.0 mV to
+       -19.2 mV. ``ib_half_ratio`` plants a full Ib replica in place of Ib/2,
+       because the loop takes up a small ratio error: with MBH 10 % wide the
+       peak change at tt moved only from 0.09 % to 0.36 % up to 0.18 % to
+       0.62 % on the schematic. The full replica fails ``peak_change`` at
+       56 % to 219 %. ``iout_short`` and ``tail_open`` fail lvs, and
+       ``ring_removed`` fails ``make check-layout`` with "is not inside a
+       closed p+ tap ring". ``signoff run --only drawn`` on the patched copy
+       of ``pair_double_w`` was not run separately; drc, lvs and pex passed
+       on that copy when each fault was tried alone.
    * - R14
      - medium
      - Model tracking had no valid tolerance while the peak error stays above
@@ -274,13 +314,19 @@ on the cell's R and C extraction.
      - That transient testbench.
      - Confirmed on the schematic of variant B: without compensation the
        output of the planned circuit swings between 3 nA and 69 nA at tt,
-       27 C. Fixed in the parameter set with MCC, a 10/10 pfet gate of about
-       0.8 pF at NS, after which ``benches/study/loop_step.sh`` settles. On the
-       present sizes it settles within 0.01 nA from 0.5 ms after each step at
-       tt, 27 C and at four processes at -40 C and 85 C. The rows
-       ``overshoot`` and ``settling`` are written and fail until their bench on
-       the extracted cell exists (``similarity:spec:overshoot``,
-       ``similarity:spec:settling``, ``hohgrid:study:stability``).
+       27 C. Fixed in the parameter set with MCC at NS, now four 2/12 pfet
+       gates whose channel goes to VDD through MRZ, a 1/9 pfet in triode
+       gated by PX that adds a zero following the loop's gm. The stability
+       bench (``benches/step.sp``, ``tests/test_step_measure.py``) runs in CI
+       on the extracted cell at the five processes at -40 C and 85 C and
+       1.08 V and 1.32 V. Every step settles within 0.104 ms, so the row
+       ``settling`` is met and no ringing lasts. The row ``overshoot`` misses:
+       Ix steps overshoot by up to 32 % at -40 C and 1.08 V, where MCC's
+       channel is barely inverted, and Ib falling at the half-maximum point
+       by up to 37 % at 85 C through the tail's fast path. The causes and the
+       diagnosis runs are in Similarity cell, section Loop stability,
+       and both rows stay pending (``similarity:spec:overshoot``,
+       ``hohgrid:study:stability``).
    * - S2
      - not rated
      - Nothing limits Io far from the centre. In planning, variant B left 6 %
@@ -313,7 +359,7 @@ on the cell's R and C extraction.
        the range.
      - The dc bench at both ends of the INN range, and the range in the
        datasheet.
-     - The port table of ``doc/similarity.md`` gives 0.46 V to 0.70 V, chosen
+     - The port table of Similarity cell gives 0.46 V to 0.70 V, chosen
        from runs of ``benches/study/inn_range.sh``, and the dc bench runs both
        ends at all 45 points against the same rows. At 0.70 V the width ratio
        keeps 0.1 % of margin at sf, -40 C, 1.08 V. The datasheet is not built
@@ -336,7 +382,8 @@ on the cell's R and C extraction.
        2500 um2, which meets the row but misses the 1500 um2 aim. The next
        step would be units turned by 90 degrees for the long devices, whose
        overhead then lies along L, and a MIM capacitor over the transistors
-       for MCC (five 2/10 units now, about 190 um2 of rows).
+       for MCC (four 2/12 units now, most of a 190 um2 row), which the loop's
+       overshoot at -40 C also asks for.
    * - T2
      - high
      - The held-sum loop could steer only about +-2 nA around its nominal
@@ -352,10 +399,17 @@ on the cell's R and C extraction.
        limit lies 4.8 and 4.9 sigma above the mean current of ML at m = 1.25
        and 4 (``benches/study/loop_range/``), V(NS) stays within 0.317 V to
        0.423 V, and ``peak_change_mc`` is -0.12 % to +0.70 % over the 40
-       samples of CI on the extracted cell. ``benches/study/sensitivity.py`` splits the peak spread
+       samples of CI on the extracted cell (before MRZ; now -0.09 % to
+       +0.63 %). ``benches/study/sensitivity.py`` splits the peak spread
        (``tests/test_sensitivity.py``). ``peak_error_mc`` is still missed,
        set by the Ix/2 reference of the loop (``hohgrid:stretch:mismatch_peak``).
-       ``make mc500`` is not built yet (``hohgrid:study:mc500``).
+       Over the 500 samples of ``make mc500`` on the extracted cell, V(NS)
+       at m = 1.25 has a tail on the high side. Its worst sample sits at
+       0.670 V against a mean of 0.373 V and carries the largest peak change,
+       3.95 %, which we read as ML at the top of its range on about one die
+       in a hundred. No sample passes the +-5 % of ``peak_change_mc``, but
+       the loop's range is still the tightest part of the held sum. I(ML) is
+       not printed, so the limit current itself was not measured.
    * - T3
      - medium
      - The Ix block, with the mirror gates on the middle node NXD of a

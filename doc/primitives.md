@@ -26,7 +26,7 @@ A guard ring sits in a band of two pitches (0.96 um) on every side of the box it
 
 The simple mirror joins its few nets with routes of its own. The cascoded mirror, the pair and the quad have more nets than fit that way, so they are built by `hohgrid/primitives/block.py` from rows of MOS units stacked bottom up. Each row has a band of met1 tracks, one per net the row needs. The band lies over the diffusion, between the source track and the gate track, and only the tracks that do not fit there go above the gate track. A drain lands on its net's track where its column crosses it. A gate pad, or a source pad where the row has no shared rail, is carried along its own track to a met2 column inside the unit and runs up or down to its net's track, with a via1 at each end. A gate whose net's track lies over the diffusion therefore runs down to it. A source off the rail joins a track of the band below, or the rail of the row below when it is on that net. A net with tracks in two bands, or a track and a rail, is strapped the same way. Columns are handed out so that no two met2 runs share a track in one column, and a row without a rail widens its units to at least three columns so that the gate and source runs have room.
 
-A slot can carry a device size of its own. Its units then differ in the height of their diffusion, so the whole row takes the gate track of its tallest unit and the tracks of the band line up across the row. The similarity cell uses this for rows that mix devices, for example MFA and MFB (1.5/4) next to the 2/10 units of MCC. A row can also be an empty gap of a given number of lattice rows, which the similarity cell places between its n-well ring and its p-substrate ring.
+A slot can carry a device size of its own. Its units then differ in the height of their diffusion, so the whole row takes the gate track of its tallest unit and the tracks of the band line up across the row. The similarity cell uses this for rows that mix devices, for example MFA and MFB (1.5/4) next to the 2/12 units of MCC. A row can also be an empty gap of a given number of lattice rows, which the similarity cell places between its n-well ring and its p-substrate ring.
 
 `compose` leads nets out of the block through `exits`. A net given None leaves as a via1 in place on one of its tracks, and every such exit is kept at least two lattice rows from the others, so that met3 buses placed over them keep their spacing. A net given a y leaves as a met2 run from its nearest track to that y, which may lie past the block. The similarity cell takes IB, IX and IOUT out in place to its met3 buses, and INP and INN on met2 to its top edge.
 

@@ -1,6 +1,6 @@
 # Similarity cell
 
-The cell `similarity` is variant B of the sizing study, the held sum (`doc/sizing.md` explains the choice). An NMOS pair splits Ib, the PMOS mirror adds (Ib + Ix)/2 on each side, the folding devices pass IL and IR into the two correlator diodes, and the quad gives Io = Ix (1 - m^2 tanh^2(kappa Vin / 2VT)) with m = Ib/Ix. Half-width copies of the correlator diodes compare IL + IR with Ix at node NS, and NS drives the loop device ML, which sets the Ix/2 part of the PREF sink. The parameter set is `hohgrid/sizing/variant_b.toml` and its schematic `xschem/similarity.sch`. `hohgrid/cells/similarity.py` draws the layout from the same parameter set and writes, from the same slots, the netlist that LVS compares (`netlist/similarity.spice`, with the layout's dummies).
+The cell `similarity` is variant B of the sizing study, the held sum (Sizing of the similarity cell, section Choice of the sum, explains the choice). An NMOS pair splits Ib, the PMOS mirror adds (Ib + Ix)/2 on each side, the folding devices pass IL and IR into the two correlator diodes, and the quad gives Io = Ix (1 - m^2 tanh^2(kappa Vin / 2VT)) with m = Ib/Ix. Half-width copies of the correlator diodes compare IL + IR with Ix at node NS, and NS drives the loop device ML, which sets the Ix/2 part of the PREF sink. The parameter set is `hohgrid/sizing/variant_b.toml` and its schematic `xschem/similarity.sch`. `hohgrid/cells/similarity.py` draws the layout from the same parameter set and writes, from the same slots, the netlist that LVS compares (`netlist/similarity.spice`, with the layout's dummies).
 
 ## Floorplan
 
@@ -10,9 +10,9 @@ The picture was made from the built GDS with `python -m hohgrid.views.picture bu
 
 | row | devices | drawn with |
 |---|---|---|
-| 1 | MPA, MPD, MPB (2/20), the top sources about their diode | rows of the MOS unit, VDD rail |
-| 2 | MFA, MFB (1.5/4) and three MCC units (2/10) | MCC units are MOS capacitors, drain and source on VDD |
-| 3 | MPX, MPS (2/20) and two MCC units | VDD rail |
+| 1 | MPX, MPS (2/20) and MRZ (1/9) | rows of the MOS unit, VDD rail |
+| 2 | MPA, MPD, MPB (2/20), the top sources about their diode | VDD rail |
+| 3 | MFA, MFB (1.5/4) and four MCC units (2/12) | sources on the tracks of row 2; MCC units are MOS capacitors with drain and source on NC |
 | 4, 5 | correlator quad with M3 and M4, and the sense copies MS3 (row 4) and MS4 (row 5) at the row ends | the quad primitive's two rows, common centroid |
 | 6 | MXD, MXH, MLX, MXD | lower row of the stacked-diode cascoded mirror, VSS rail |
 | 7 | MCO, MXC, MXHC, ML, MXC, MCO | upper row of that mirror; ML takes the place over MLX, which has no cascode |
@@ -35,15 +35,16 @@ The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rin
 | IX | current input, sunk by an NMOS diode | 10 nA | 10 nA, fed from VDD |
 | IOUT | current output, sinks Io | 0.35 V to VDD | held at 0.6 V, and at 0.35 V and VDD for the compliance row |
 
-The INN range comes from the dc testbench on the schematic. `benches/study/inn_range.sh` ran it with other ends of the range at the 15 points of 1.08 V, and the committed bench then ran 0.46 V and 0.70 V at all 45 points (`make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b`), where every binding row and the tail row hold. At the bottom the tail device leaves saturation when INP is 200 mV below INN. At 0.45 V the width ratio falls to 2.97 at fs, -40 C, 1.08 V, and at 0.40 V the tail at m = 1.25 reaches 36 % of the peak at ss, -40 C. At the top the top sources run out of headroom when INP is 200 mV above INN, since the tail node and with it their drains follow INP. The width ratio at sf, -40 C, 1.08 V is 3.0035 at 0.70 V, 3.0001 at 0.71 V and 2.98 at 0.72 V, so the top end has almost no margin on the schematic. `doc/sizing.md` gives the runs.
+The INN range comes from the dc testbench on the schematic. `benches/study/inn_range.sh` ran it with other ends of the range at the 15 points of 1.08 V, and the committed bench then ran 0.46 V and 0.70 V at all 45 points (`make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b`), where every binding row and the tail row hold. At the bottom the tail device leaves saturation when INP is 200 mV below INN. At 0.45 V the width ratio falls to 2.97 at fs, -40 C, 1.08 V, and at 0.40 V the tail at m = 1.25 reaches 36 % of the peak at ss, -40 C. At the top the top sources run out of headroom when INP is 200 mV above INN, since the tail node and with it their drains follow INP. The width ratio at sf, -40 C, 1.08 V is 3.0035 at 0.70 V, 3.0001 at 0.71 V and 2.98 at 0.72 V, so the top end has almost no margin on the schematic. Sizing of the similarity cell, section INN range, gives the runs.
 
 ## Testbenches
 
-Both decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist as long as the layout labels NS in its top cell. Vin follows an index through a piecewise-linear source, so that one dc sweep takes coarse steps where Io is flat and fine steps over the peak and the half-maximum crossings. In the dc deck the fine windows are 2 mV over +-8 mV and +-28 mV to +-58 mV at m = 1.25, 2 mV over +-6 mV and +-14 mV to +-40 mV at m = 2, and 1 mV over +-22 mV at m = 4. They hold every crossing of the 45 corner points at all three INN values with 5 mV to spare (on the schematic the crossings lie at +-33.2 mV to +-51.7 mV, +-20.4 mV to +-30.8 mV and +-10.8 mV to +-15.9 mV). The mc deck, whose centre moves with mismatch, steps 2 mV over +-64 mV at m = 1.25 and 1 mV over +-32 mV at m = 4. On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve. The INN ends run m = 1.25 and m = 4 only, which the rows compare, and the compliance sweeps only span the peak. These grids replaced denser ones (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2 and 1 mV over +-36 mV at m = 4, 1153 points a run against 469 now), because on the extracted cell every dc point costs an operating point of its own under the sign-off's simulator settings. Both versions of each deck ran on the schematic (`signoff sim signoff/similarity.toml dc --schematic`, and `mc`). At all 45 points peak_error and width_ratio agree to the printed digit, peak_change within 0.0001 %, supply within 0.0024 nA and the tail within 0.0011 %. The five 3-sigma figures of the mc deck agree to the printed digit over the 40 samples.
+The decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist as long as the layout labels NS in its top cell. Vin follows an index through a piecewise-linear source, so that one dc sweep takes coarse steps where Io is flat and fine steps over the peak and the half-maximum crossings. In the dc deck the fine windows are 2 mV over +-8 mV and +-28 mV to +-58 mV at m = 1.25, 2 mV over +-6 mV and +-14 mV to +-40 mV at m = 2, and 1 mV over +-22 mV at m = 4. They hold every crossing of the 45 corner points at all three INN values with 5 mV to spare (on the schematic the crossings lie at +-33.2 mV to +-51.7 mV, +-20.4 mV to +-30.8 mV and +-10.8 mV to +-15.9 mV). The mc deck, whose centre moves with mismatch, steps 2 mV over +-64 mV at m = 1.25 and 1 mV over +-32 mV at m = 4. On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve. The INN ends run m = 1.25 and m = 4 only, which the rows compare, and the compliance sweeps only span the peak. These grids replaced denser ones (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2 and 1 mV over +-36 mV at m = 4, 1153 points a run against 469 now), because on the extracted cell every dc point then cost an operating point of its own. That came from ngspice's HSPICE mode, which the sign-off sets and which starts each point of a dc sweep afresh. The configuration now drops the hs part of the mode (`init = ["set ngbehavior=a"]`), and a dc sweep continues from its last point. The two modes gave the same dc figures at all 45 points of the extracted cell (1460 values, supply within 0.004 nA, compliance within 0.06 %), and a whole spec run went from 10 min 53 s on 6 cores to 2 min 42 s on 2. Both modes give every device its own mismatch draw, but not the same draws, so the 40 samples of the mc rows changed with it. Both versions of each deck ran on the schematic (`signoff sim signoff/similarity.toml dc --schematic`, and `mc`). At all 45 points peak_error and width_ratio agree to the printed digit, peak_change within 0.0001 %, supply within 0.0024 nA and the tail within 0.0011 %. The five 3-sigma figures of the mc deck agree to the printed digit over the 40 samples.
 
 | bench | runs | prints |
 |---|---|---|
 | `benches/dc.sp` | 45 corners, with INN at 0.65, 0.46 and 0.70 V in one run | `peak_error_pct` at m = 1.25, 2 and 4, `width_ratio` (m = 1.25 against 4), `peak_change_pct` at m = 2 and 4 against 1.25, `tail_pct` at each setting, `supply_na` at m = 4, for each INN; `compliance_error_pct` at IOUT = 0.35 V and VDD, m = 1.25 and 4 |
+| `benches/step.sp` | 20 points, the five processes at -40 C and 85 C and 1.08 V and 1.32 V | `overshoot_pct`, `settling_ms` and `glitch_pct` after each step of Ib and Ix (section Loop stability) |
 | `benches/mc.sp` | 40 mismatch samples at tt | `centre_offset_wide_mv`, `centre_offset_narrow_mv`, `peak_error_pct` (m = 4), `peak_change_pct` (m = 4 against 1.25), `width_ratio`, and `loop_wide_v`, `loop_narrow_v`, the loop's control voltage V(NS) at Vin = 0 |
 
 `python -m hohgrid.measure dc` and `mc` turn the written sweeps into these figures. The peak is the largest sample refined by a parabola, the half-maximum crossings are interpolated linearly, the centre is their midpoint, and the tail is the larger of Io at the centre -200 mV and +200 mV over the peak. A sweep that never falls to half on one side prints no width, centre or tail for it, and the post script then fails the run, so that a row cannot lose the point unseen. A missing or garbled table prints nothing and fails.
@@ -52,59 +53,96 @@ Both decks instantiate the cell by name and read only its ports, apart from V(NS
 
 ## Results on the extracted cell
 
-`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs both testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run (485 s on 8 cores), and CI runs the same configuration on every landing.
+`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs the three testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run on the present cell (8 min 48 s under `taskset -c 0-4`, of which 284 s were the rows and 243 s the faults), and CI runs the same configuration on every landing.
 
 | row | limit | extracted cell | worst at |
 |---|---|---|---|
 | peak_error | -10 % to +10 % | -1.59 % to +5.08 % | fs, 85 C, 1.32 V |
-| width_ratio | at least 3 | 3.003 to 3.234 | sf, -40 C, 1.08 V |
-| peak_change | -5 % to +5 % | +0.08 % to +0.37 % | sf, -40 C, 1.08 V |
+| width_ratio | at least 3 | 3.003 to 3.232 | sf, -40 C, 1.08 V |
+| peak_change | -5 % to +5 % | -0.02 % to +0.37 % | sf, -40 C, 1.08 V |
 | supply | at most 150 nA | 124.5 nA to 135.5 nA | sf, 85 C, 1.08 V |
-| offset_wide (3 sigma, 40 samples) | -15 mV to +15 mV | -10.48 mV to +8.84 mV | tt |
-| offset_narrow (3 sigma, 40 samples) | -15 mV to +15 mV | -5.42 mV to +5.15 mV | tt |
+| offset_wide (3 sigma, 40 samples) | -15 mV to +15 mV | -10.40 mV to +9.92 mV | tt |
+| offset_narrow (3 sigma, 40 samples) | -15 mV to +15 mV | -4.77 mV to +4.88 mV | tt |
 | area | at most 2500 um2 | 2488.3 um2 | |
 | tail (the project's row) | at most 2 % | 0.08 % to 1.82 % | fs, 85 C, 1.08 V |
-| compliance (stretch) | -10 % to +10 % | -2.28 % to +5.13 % | fs, 85 C, 1.32 V |
-| peak_error_mc (stretch) | -10 % to +10 % | -17.6 % to +24.0 %, missed | tt |
-| peak_change_mc (stretch) | -5 % to +5 % | -0.12 % to +0.70 % | tt |
-| width_ratio_mc (stretch) | at least 3 | 2.95, missed | tt |
+| overshoot (the project's row) | at most 10 % | 0.16 % to 36.7 %, missed | fs, 85 C, 1.32 V |
+| settling (the project's row) | at most 1 ms | 0.018 ms to 0.104 ms | fs, -40 C, 1.32 V |
+| compliance (stretch) | -10 % to +10 % | -2.23 % to +5.13 % | fs, 85 C, 1.32 V |
+| peak_error_mc (stretch) | -10 % to +10 % | -20.5 % to +24.0 %, missed | tt |
+| peak_change_mc (stretch) | -5 % to +5 % | -0.09 % to +0.63 % | tt |
+| width_ratio_mc (stretch) | at least 3 | 2.968, missed | tt |
+| glitch (the project's stretch row) | none | 27.6 % to 42.8 % | fs, 85 C, 1.08 V |
 
-Against the schematic the extraction moves the figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The stability rows (`overshoot`, `settling`) wait for their testbench.
+Against the schematic the extraction moves the dc figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The 40 mismatch samples are other draws than those of earlier runs, because the simulator mode changed and MRZ joined the netlist (section Testbenches).
+
+## Loop stability
+
+The held-sum loop closes from NS through the loop device ML, the PREF sink and the top sources to the folded currents, and back through the sense copies MS3 and MS4 to NS. MCC, four 2/12 pfet gates (about 0.8 pF), makes NS the dominant pole. Its channel (node NC) does not go straight to VDD but through MRZ, a 1/9 pfet in triode whose gate sits on PX. MRZ's conductance is that of a device biased like MPX, so it follows the Ix/2 current and the temperature in the same way as the loop's transconductance, and the zero it puts in series with MCC stays near the loop's crossover. With MCC straight to VDD (five 2/10 units) an Ix step overshot by 14.6 % at tt, 27 C, 1.2 V on the schematic, a damping ratio of about 0.5. With MRZ it overshoots by 4.0 % there, and by 2.6 % on the step back (`benches/step.sp` in ngspice with the tt, 27 C, 1.2 V models on `netlist/similarity.spice`, outside the sign-off).
+
+`benches/step.sp` is the stability testbench. It steps Ib and Ix with ideal current sources and holds IOUT at 0.6 V. Each step is followed by 2 ms, twenty times the settling time seen so far, so that a ringing that lasts shows as a settling time of the whole window.
+
+| time | step | Vin |
+|---|---|---|
+| 0.5 ms | Ib 12.5 nA to 40 nA | 0 |
+| 2.5 ms, 4.5 ms | Ix 10 nA to 12 nA and back | 0 |
+| 6.5 ms | Ib back to 12.5 nA | 0 |
+| 8.5 ms | Vin to 13 mV, the half-maximum point of m = 4 at tt | |
+| 9.5 ms, 15.5 ms | Ib 12.5 nA to 40 nA and back | 13 mV |
+| 11.5 ms, 13.5 ms | Ix 10 nA to 12 nA and back | 13 mV |
+
+`python -m hohgrid.measure step` finds the steps in the written drive currents. For each step of Ib or Ix it prints `settling_ms`, the time until Io stays within 1 % of its value at the end of the window. A step that moves Io prints `overshoot_pct`, the largest excursion past the final value in the direction of the step, over the step of Io. At Vin = 0 an Ib step should leave Io at the peak, so an overshoot over its step of a few picoamperes means nothing. Those two steps print `glitch_pct` instead, the largest distance from the final value over the final value, which the project's stretch row `glitch` shows without a limit. A step that moves Io by less than 5 %, a window shorter than 1.5 ms, two drives that step together, or a table without a step fails the run. `tests/test_step_measure.py` holds the overshoot of a second-order step against the textbook exp(-pi zeta / sqrt(1 - zeta^2)) within 0.05 % at three dampings.
+
+The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the five processes at -40 C and 85 C and at 1.08 V and 1.32 V. On the extracted cell (`signoff sim signoff/similarity.toml step`, 8 min 43 s on 2 cores) every step settles within 0.104 ms (fs, -40 C, 1.32 V), so the loop is stable everywhere, but the overshoot misses:
+
+| step | worst overshoot | at |
+|---|---|---|
+| Ix up, Vin = 0 | 32.3 % | sf, -40 C, 1.08 V |
+| Ix down, Vin = 0 | 27.5 % | sf, -40 C, 1.08 V |
+| Ib up, Vin = 13 mV | 5.0 % | sf, -40 C, 1.08 V |
+| Ix up, Vin = 13 mV | 15.7 % | sf, -40 C, 1.08 V |
+| Ix down, Vin = 13 mV | 5.2 % | sf, -40 C, 1.08 V |
+| Ib down, Vin = 13 mV | 36.7 % | fs, 85 C, 1.32 V |
+| glitch of the Ib steps at Vin = 0 | 27.6 % to 42.8 % | 42.8 % at fs, 85 C, 1.08 V |
+
+The two misses have different causes.
+
+- At -40 C and 1.08 V the loop rings because MCC loses most of its capacitance. Its gate sits at V(NS), about 0.36 V, and its channel at VDD, so only about 0.7 V of VSG is left, which barely inverts a slow pfet when cold. On the schematic at sf, -40 C, 1.08 V, an ideal 0.8 pF capacitor in place of MCC (a diagnosis only) overshoots by 6.8 % without MRZ, where MCC gives 34 %. Four 2/12 nfet gates with their channel on NS and their gate on NC, which see the same 0.7 V but a lower threshold, give at most 7.5 % with MRZ at the eight corners tried. The NMOS rows have no room for them, and a MIM capacitor over the PMOS rows would remove the problem and the MCC row. That is the next step.
+- When Ib falls at the half-maximum point at 85 C, Io jumps past its final value within 10 us. The tail takes the new current at once, while the top sources follow through PREF and the large gates of the PMOS diode, so for a few microseconds the folded currents carry the difference. It is the same disturbance that the glitch row shows at Vin = 0. An ideal 5 MOhm resistor in series with the gates of MT (a diagnosis only) cuts this overshoot at fs, 85 C, 1.08 V from 37 % to 0.4 % and the glitch from 46 % to 25 %, but at -40 C the same resistor delays the tail too much. A resistor that follows the time constant of PREF would be needed.
+
+The overshoot row stays in the pending list with these figures (`similarity:spec:overshoot`).
 
 ## Mismatch over 500 samples
 
-`make mc500` runs the mc testbench on the extracted cell with 500 mismatch samples at tt, 27 C, 1.2 V (`signoff sim signoff/similarity.toml mc --samples 500`), outside CI. Sample k runs with seed k, so samples 1 to 40 are the 40 samples of the CI rows. `benches/study/mc500.py` then reads every run folder and prints, for each mc row of the configuration, the mean, the sigma over n - 1 and the mean plus and minus 3 sigma against the row's limit, the worst samples at each bounded end, the samples past each limit, and the spread of V(NS). A sample whose run failed, or whose `post.log` or `run.log` lacks a figure or holds a line it cannot read, fails the summary and is named, as does a missing or extra sample folder. The summary is written to `build/mc500/summary.txt`. The whole target took 5 min 6 s of wall time under `taskset -c 2,3,4`, about 1.8 core-seconds a sample.
+`make mc500` runs the mc testbench on the extracted cell with 500 mismatch samples at tt, 27 C, 1.2 V (`signoff sim signoff/similarity.toml mc --samples 500`), outside CI. Sample k runs with seed k, so samples 1 to 40 are the 40 samples of the CI rows. `benches/study/mc500.py` then reads every run folder and prints, for each mc row of the configuration, the mean, the sigma over n - 1 and the mean plus and minus 3 sigma against the row's limit, the worst samples at each bounded end, the samples past each limit, and the spread of V(NS). A sample whose run failed, or whose `post.log` or `run.log` lacks a figure or holds a line it cannot read, fails the summary and is named, as does a missing or extra sample folder. The summary is written to `build/mc500/summary.txt`. On the present cell, with MRZ, the run took 6 min 28 s of wall time under `taskset -c 5,6,7`, about 2.2 core-seconds a sample.
 
 | row | limit | mean | sigma | mean - 3 sigma | mean + 3 sigma | 3 sigma | samples below, above | worst samples (sample) |
 |---|---|---|---|---|---|---|---|---|
-| offset_wide (mV) | -15 to 15 | -0.10 | 3.546 | -10.74 | 10.54 | met | 0, 0 | -12.30 (239), -10.72 (88); 11.49 (452), 9.67 (180) |
-| offset_narrow (mV) | -15 to 15 | 0.04 | 1.904 | -5.67 | 5.75 | met | 0, 0 | -7.38 (88), -4.83 (181); 5.38 (230), 5.23 (438) |
-| peak_error_mc (%) | -10 to 10 | 2.18 | 6.471 | -17.24 | 21.59 | missed | 7, 57 | -18.35 (383), -16.96 (245); 23.30 (180), 20.43 (350) |
-| peak_change_mc (%) | -5 to 5 | 0.27 | 0.155 | -0.19 | 0.74 | met | 0, 0 | -0.04 (436), -0.03 (5); 1.55 (412), 1.41 (335) |
-| width_ratio_mc | at least 3 | 3.178 | 0.0676 | 2.976 | | missed | 0 | 3.0235 (383), 3.0271 (245) |
+| offset_wide (mV) | -15 to 15 | -0.24 | 3.737 | -11.45 | 10.98 | met | 0, 0 | -11.00 (123), -10.33 (445); 10.38 (476), 10.32 (49) |
+| offset_narrow (mV) | -15 to 15 | -0.04 | 1.994 | -6.02 | 5.95 | met | 0, 0 | -5.22 (260), -5.10 (123); 5.85 (49), 4.89 (308) |
+| peak_error_mc (%) | -10 to 10 | 2.22 | 6.017 | -15.83 | 20.27 | missed | 7, 49 | -14.94 (11), -11.27 (25); 18.34 (418), 17.88 (110) |
+| peak_change_mc (%) | -5 to 5 | 0.28 | 0.237 | -0.43 | 1.00 | met | 0, 0 | -0.11 (90), -0.05 (77); 3.95 (366), 2.85 (184) |
+| width_ratio_mc | at least 3 | 3.184 | 0.0664 | 2.985 | | missed | 0 | 3.0269 (11), 3.0454 (300) |
 
 | loop figure | mean (V) | sigma (V) | lowest (sample) | highest (sample) | more than 4 sigma from the median |
 |---|---|---|---|---|---|
-| V(NS) at m = 1.25 (`loop_wide_v`) | 0.373 | 0.0185 | 0.337 (157) | 0.520 (412) | 10 samples, all above (107, 128, 181, 285, 335, 350, 403, 405, 412, 491) |
-| V(NS) at m = 4 (`loop_narrow_v`) | 0.357 | 0.0176 | 0.291 (145) | 0.427 (412) | 2 samples (145, 412) |
+| V(NS) at m = 1.25 (`loop_wide_v`) | 0.373 | 0.0222 | 0.340 (224) | 0.670 (366) | 8 samples (79, 86, 147, 184, 351, 366, 408, 412) |
+| V(NS) at m = 4 (`loop_narrow_v`) | 0.356 | 0.0171 | 0.283 (224) | 0.433 (366) | 4 samples (184, 224, 366, 454) |
 
-The sigma of the last column is taken from the median absolute deviation, so that a few outlying samples do not widen it. The peak_error_mc samples past the limit are 23, 91, 232, 245, 383, 422 and 441 below and 57 samples above, which the summary lists.
+The sigma of the last column is taken from the median absolute deviation, so that a few outlying samples do not widen it. The summary lists the 56 peak_error_mc samples past the limit by number.
 
-The summary was checked against a second computation at two points. Over samples 1 to 40, numpy gives offset_wide a mean of -0.2610 mV and a sigma over n - 1 of 3.4336 mV (3.3904 mV over n), so -10.562 mV to +10.040 mV, which is what `signoff sim signoff/similarity.toml mc --samples 40` prints for the row. Samples 1 to 40 of the two runs have equal `post.log` files. For all five rows at 500 samples, the summary's mean plus and minus 3 sigma equal the figures that signoff sim prints for the same run, and numpy counts the same 7 and 57 peak_error_mc samples past the limit.
-
-Note that these 40 samples are not the draws behind the table of the section above. The sign-off's ngspice mode has changed since that table was made (`set ngbehavior=a`), which gives every device other draws. Samples 1 to 40 now give offset_wide -10.56 mV to +10.04 mV, offset_narrow -5.88 mV to +6.01 mV, peak_error_mc -13.8 % to +18.0 %, peak_change_mc -0.08 % to +0.62 % and width_ratio_mc 3.007.
+The summary was checked against a second computation. Over samples 1 to 40 of this run, numpy gives offset_wide a mean of -0.238 mV and a sigma over n - 1 of 3.386 mV, so -10.397 mV to +9.921 mV, which is what the sign-off run of the present cell prints for the row (section Results on the extracted cell), and the `post.log` files of the two runs agree. On the cell before MRZ, whose draws differ, the same check and a numpy count of the samples past the peak_error_mc limit agreed with the summary as well.
 
 ### What the run shows
 
-The peak spread (design review R1) is what the sensitivity study predicted. The sigma of the peak at m = 4 is 6.47 % of Ix, against 6.58 % over 40 samples of the schematic, and 64 of the 500 samples (12.8 %) lie outside +-10 % of Ix, so peak_error_mc stays missed. The loop holds the peak against m. No sample comes near the +-5 % of peak_change_mc, and its sigma is 0.155 %. The width ratio misses only as a statistic. Mean minus 3 sigma is 2.976, but no sample falls below 3 (the lowest is 3.0235, sample 383), and the 40 samples of CI give 3.007, which meets the row.
+The peak spread (design review R1) is what the sensitivity study predicted. The sigma of the peak at m = 4 is 6.0 % of Ix, against 6.58 % over 40 samples of the schematic, and 56 of the 500 samples (11 %) lie outside +-10 % of Ix, so peak_error_mc stays missed. The loop holds the peak against m on almost every sample. The sigma of the peak change is 0.24 %, and no sample passes +-5 %. The width ratio misses only as a statistic. Mean minus 3 sigma is 2.985, but no sample falls below 3 (the lowest is 3.027, sample 11).
 
-The centre offset (R6) holds at m = 1.25. The 3 sigma band of offset_wide is -10.74 mV to +10.54 mV, 4.3 mV inside the row, and the worst of the 500 samples is -12.30 mV (sample 239). The widest setting has not been run at m = 1.1, so the fallback of R6 is still open.
+The centre offset (R6) holds at m = 1.25. The 3 sigma band of offset_wide is -11.45 mV to +10.98 mV, 3.5 mV inside the row, and the worst of the 500 samples is -11.00 mV (sample 123). The widest setting has not been run at m = 1.1, so the fallback of R6 is still open.
 
-The loop's control voltage (T2) has a tail on the high side at m = 1.25. Ten samples lie more than 4 sigma above the median of 0.370 V, from 0.431 V to 0.520 V, and they carry the largest peak changes (0.36 % to 1.55 %, against a mean of 0.26 % and a sigma of 0.11 % over the other 490 samples). We read this as ML nearing the top of its range at m = 1.25, where the limit is smallest (7.06 nA). The mc bench does not print I(ML), so how close each of these samples comes to the limit was not measured. Even the worst of them (sample 412) keeps its peak change at 1.55 %, well inside the row, and its peak error at m = 4 at +1.0 %.
+The loop's control voltage (T2) has a tail on the high side at m = 1.25. Eight samples lie more than 4 sigma from the median, and the worst, sample 366, sits at 0.670 V against a mean of 0.373 V. That sample has the largest peak change of the run, 3.95 %, and sample 184 the next, 2.85 %. We read this as ML reaching the top of its range at m = 1.25, where the limit is smallest (7.06 nA), so that the loop stops holding the sum on about one die in a hundred. The mc bench does not print I(ML), so the current at the limit was not measured. Both samples stay inside the +-5 % of peak_change_mc. The draws of this run differ from those of the run before MRZ joined the netlist, whose worst peak change was 1.55 %, so the tail of this figure is only known to within what 500 samples show.
 
 ## Corner crossings
 
-The locked corners pair the slow process with high resistors and capacitors and the fast process with low ones. `make crossings` adds every other pairing. Its study configuration (`benches/study/crossings/crossings.toml`) includes the sign-off configuration, with its simulator settings, and adds ten corners, each process with the kit's resistors and capacitors both low or both high. `signoff sim` then runs the dc bench and the headroom bench on the extracted cell at -40 C and 85 C and at 1.08 V and 1.32 V, which makes 40 crossings. `python -m hohgrid.crossings` prints the rows at each crossing and names every row that misses its limit and every crossing without figures, which is where the cell stopped working. The target ends with the mirror ratios on the schematic (section Mirror ratios when cold). The whole target took 3 min 24 s and 3 min 48 s in two runs under `taskset -c 5,6 make crossings` (2 cores, `JOBS=2` by default), of which 46 s and 56 s were the mirror ratios.
+The locked corners pair the slow process with high resistors and capacitors and the fast process with low ones. `make crossings` adds every other pairing. Its study configuration (`benches/study/crossings/crossings.toml`) includes the sign-off configuration, with its simulator settings, and adds ten corners, each process with the kit's resistors and capacitors both low or both high. `signoff sim` then runs the dc bench and the headroom bench on the extracted cell at -40 C and 85 C and at 1.08 V and 1.32 V, which makes 40 crossings. `python -m hohgrid.crossings` prints the rows at each crossing and names every row that misses its limit and every crossing without figures, which is where the cell stopped working. The target ends with the mirror ratios on the schematic (section Mirror ratios when cold). The whole target took 3 min 24 s and 3 min 48 s in two runs under `taskset -c 5,6 make crossings` (2 cores, `JOBS=2` by default), of which 46 s and 56 s were the mirror ratios. It ran a third time on the present cell, with MRZ, in 4 min 14 s under `taskset -c 0,1`, and gave the figures below to the printed digit.
 
 We chose the dc bench over the mc bench at zero samples. One run of each at sf, -40 C, 1.08 V on one core took 6.4 s of ngspice for the dc deck and 2.1 s for the mc deck. The mc deck prints neither the supply nor the tail, reads the peak at m = 4 only and runs INN at 0.65 V only, while the width ratio is tightest with INN at 0.70 V. So only the dc deck judges every binding dc row.
 
