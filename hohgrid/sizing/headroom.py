@@ -3,8 +3,6 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,14 +10,13 @@ from pathlib import Path
 from hohgrid.measure import MeasureError, read_wrdata
 from hohgrid.sizing.operating import FOLDED_FRACTION, IB, IX, vds_at_folded
 from hohgrid.sizing.relation import thermal_voltage
-from hohgrid.sizing.simulate import SimulationError
+from hohgrid.sizing.simulate import SimulationError, run
 
 CELL = "similarity"
 # the cell's ports in order, and the bench's nodes on them
 PORTS = ("vdd", "vss", "inp", "inn", "ib", "ix", "iout")
 OUTSIDE = ("vdd", "0", "inp", "inn", "ib", "ix", "iout")
 SETTINGS = {1.25: "wide", 4: "narrow"}
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 # a hang guard; the four runs take a few seconds on the extracted cell
 TIMEOUT_S = 600
 
@@ -244,29 +241,7 @@ def deck(nodes, header, netlist):
 def simulate(text, folder):
     """Run a deck in folder and return the figures it echoes. The start-up file is the
     caller's (sign-off sets SPICE_USERINIT_DIR), so none is written here."""
-    (folder / "headroom.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice is not on the PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice did not finish in {TIMEOUT_S} s") from error
-    log = result.stdout + result.stderr
-    (folder / "headroom.log").write_text(log)
-    if result.returncode:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see headroom.log")
-    errors = [line.strip() for line in log.splitlines()
-              if line.strip().lower().startswith("error")]
-    if errors:
-        raise SimulationError(errors[0])
-    figures = {}
-    for name, value in FIGURE.findall(log):
-        try:
-            figures[name] = float(value)
-        except ValueError as error:
-            raise SimulationError(f"{name} = {value} is not a number") from error
-    return figures
+    return run(text, folder, startup=False, timeout=TIMEOUT_S)
 
 
 @dataclass(frozen=True)

@@ -43,20 +43,23 @@ def probe(cell, device, unit=1, quantity="id"):
     return f"@m.xdut.x{device.lower()}_{unit}.{model}[{quantity}]"
 
 
-def run(deck, folder, names):
-    """Run a deck in folder and return the named figures it echoes."""
+def run(deck, folder, names=None, startup=True, timeout=TIMEOUT_S):
+    """Run a deck in folder and return the named figures it echoes, or all of them
+    when names is None. Under the sign-off, which brings its own start-up file, startup
+    is False."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     # the kit's start-up settings, which also skip its slow model check
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    if startup:
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
+                                text=True, timeout=timeout)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on the PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{folder}: ngspice did not finish in {TIMEOUT_S} s") from error
+        raise SimulationError(f"{folder}: ngspice did not finish in {timeout} s") from error
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode:
@@ -71,6 +74,8 @@ def run(deck, folder, names):
             figures[name] = float(value)
         except ValueError as error:
             raise SimulationError(f"{folder}: {name} = {value} is not a number") from error
+    if names is None:
+        names = list(figures)
     missing = [name for name in names if name not in figures]
     if missing:
         raise SimulationError(f"{folder}: no figure for {', '.join(missing)}")
