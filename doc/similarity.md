@@ -107,7 +107,7 @@ The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the projec
 The two misses have different causes.
 
 - At -40 C and 1.08 V the loop rings because MCC loses most of its capacitance. Its gate sits at V(NS), about 0.36 V, and its channel at VDD, so only about 0.7 V of VSG is left, which barely inverts a slow pfet when cold. On the schematic at sf, -40 C, 1.08 V, an ideal 0.8 pF capacitor in place of MCC (a diagnosis only) overshoots by 6.8 % without MRZ, where MCC gives 34 %. Four 2/12 nfet gates with their channel on NS and their gate on NC, which see the same 0.7 V but a lower threshold, give at most 7.5 % with MRZ at the eight corners tried. The NMOS rows have no room for them, and a MIM capacitor over the PMOS rows would remove the problem and the MCC row. That is the next step.
-- When Ib falls at the half-maximum point at 85 C, Io jumps past its final value within 10 us. The tail takes the new current at once, while the top sources follow through PREF and the large gates of the PMOS diode, so for a few microseconds the folded currents carry the difference. It is the same disturbance that the glitch row shows at Vin = 0. An ideal 5 MOhm resistor in series with the gates of MT (a diagnosis only) cuts this overshoot at fs, 85 C, 1.08 V from 37 % to 0.4 % and the glitch from 46 % to 25 %, but at -40 C the same resistor delays the tail too much. A resistor that follows the time constant of PREF would be needed.
+- When Ib falls at the half-maximum point at 85 C, Io jumps past its final value within 10 us. The tail takes the new current at once, while the top sources follow through PREF and the large gates of the PMOS diode, so for a few microseconds the folded currents carry the difference. It is the same disturbance that the glitch row shows at Vin = 0. An ideal 5 MOhm resistor in series with the gates of MT (a diagnosis only) cuts this overshoot at fs, 85 C, 1.08 V from 37 % to 0.4 % and the glitch from 46 % to 25 %, but at -40 C the same resistor delays the tail too much. An nfet in its place, 2/8 or 0.5/8 with its gate on IX, made the glitch larger (55 % to 160 %) and also slowed the loop, so a resistor that follows the time constant of PREF is still to be found.
 
 The overshoot row stays in the pending list with these figures (`similarity:spec:overshoot`).
 
