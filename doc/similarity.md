@@ -39,7 +39,9 @@ The INN range comes from the dc testbench on the schematic. `benches/study/inn_r
 
 ## Testbenches
 
-The decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist as long as the layout labels NS in its top cell. Vin follows an index through a piecewise-linear source, so that one dc sweep takes coarse steps where Io is flat and fine steps over the peak and the half-maximum crossings. In the dc deck the fine windows are 2 mV over +-8 mV and +-28 mV to +-58 mV at m = 1.25, 2 mV over +-6 mV and +-14 mV to +-40 mV at m = 2, and 1 mV over +-22 mV at m = 4. They hold every crossing of the 45 corner points at all three INN values with 5 mV to spare (on the schematic the crossings lie at +-33.2 mV to +-51.7 mV, +-20.4 mV to +-30.8 mV and +-10.8 mV to +-15.9 mV). The mc deck, whose centre moves with mismatch, steps 2 mV over +-64 mV at m = 1.25 and 1 mV over +-32 mV at m = 4. On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve. The INN ends run m = 1.25 and m = 4 only, which the rows compare, and the compliance sweeps only span the peak. These grids replaced denser ones (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2 and 1 mV over +-36 mV at m = 4, 1153 points a run against 469 now), because on the extracted cell every dc point then cost an operating point of its own. That came from ngspice's HSPICE mode, which the sign-off sets and which starts each point of a dc sweep afresh. The configuration now drops the hs part of the mode (`init = ["set ngbehavior=a"]`), and a dc sweep continues from its last point. The two modes gave the same dc figures at all 45 points of the extracted cell (1460 values, supply within 0.004 nA, compliance within 0.06 %), and a whole spec run went from 10 min 53 s on 6 cores to 2 min 42 s on 2. Both modes give every device its own mismatch draw, but not the same draws, so the 40 samples of the mc rows changed with it. Both versions of each deck ran on the schematic (`signoff sim signoff/similarity.toml dc --schematic`, and `mc`). At all 45 points peak_error and width_ratio agree to the printed digit, peak_change within 0.0001 %, supply within 0.0024 nA and the tail within 0.0011 %. The five 3-sigma figures of the mc deck agree to the printed digit over the 40 samples.
+The decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist as long as the layout labels NS in its top cell. Vin follows an index through a piecewise-linear source, so that one dc sweep takes coarse steps where Io is flat and fine steps over the peak and the half-maximum crossings. In the dc deck the fine windows are 2 mV over +-8 mV and +-28 mV to +-58 mV at m = 1.25, 2 mV over +-6 mV and +-14 mV to +-40 mV at m = 2, and 1 mV over +-22 mV at m = 4. They hold every crossing of the 45 corner points at all three INN values with 5 mV to spare (on the schematic the crossings lie at +-33.2 mV to +-51.7 mV, +-20.4 mV to +-30.8 mV and +-10.8 mV to +-15.9 mV). The mc deck, whose centre moves with mismatch, steps 2 mV over +-64 mV at m = 1.25 and 1 mV over +-32 mV at m = 4. On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve. The INN ends run m = 1.25 and m = 4 only, which the rows compare, and the compliance sweeps only span the peak. These grids replaced denser ones (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2 and 1 mV over +-36 mV at m = 4, 1153 points a run against 469 now), because on the extracted cell every dc point then cost an operating point of its own. Both grids of each deck ran on the schematic (`signoff sim signoff/similarity.toml dc --schematic`, and `mc`). At all 45 points peak_error and width_ratio agree to the printed digit, peak_change within 0.0001 %, supply within 0.0024 nA and the tail within 0.0011 %. The five 3-sigma figures of the mc deck agree to the printed digit over the 40 samples.
+
+The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets and which starts each point of a dc sweep afresh. The configuration now drops the hs part of the mode (`init = ["set ngbehavior=a"]`), and a dc sweep continues from its last point. The two modes gave the same dc figures at all 45 points of the extracted cell (1460 values, supply within 0.004 nA, compliance within 0.06 %), and a whole spec run went from 10 min 53 s on 6 cores to 2 min 42 s on 2. Both modes give every device its own mismatch draw, but not the same draws, so the 40 samples of the mc rows changed with it.
 
 | bench | runs | prints |
 |---|---|---|
