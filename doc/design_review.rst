@@ -318,8 +318,8 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        gates whose channel goes to VDD through MRZ, a 1/9 pfet in triode
        gated by PX that adds a zero following the loop's gm. The stability
        bench (``benches/step.sp``, ``tests/test_step_measure.py``) runs in CI
-       on the extracted cell at the five processes at -40 C and 85 C and
-       1.08 V and 1.32 V. Every step settles within 0.104 ms, so the row
+       on the extracted cell at the 45 points of the other rows. Every step
+       settles within 0.104 ms, so the row
        ``settling`` is met and no ringing lasts. The row ``overshoot`` misses:
        Ix steps overshoot by up to 32 % at -40 C and 1.08 V, where MCC's
        channel is barely inverted, and Ib falling at the half-maximum point

@@ -1,7 +1,6 @@
 """Headroom asserts of the sizing code on any netlist of the cell, extracted or not."""
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
@@ -10,7 +9,7 @@ from pathlib import Path
 from hohgrid.measure import MeasureError, read_wrdata
 from hohgrid.sizing.operating import FOLDED_FRACTION, IB, IX, vds_at_folded
 from hohgrid.sizing.relation import thermal_voltage
-from hohgrid.sizing.simulate import SimulationError, run
+from hohgrid.sizing.simulate import SimulationError, require, run
 
 CELL = "similarity"
 # the cell's ports in order, and the bench's nodes on them
@@ -268,12 +267,7 @@ class Headroom:
 
 def measure(figures, folder, temp_c):
     names = [f"{name}_{tag}" for tag in SETTINGS.values() for name in ("vsd", "vdsat")]
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise SimulationError(f"no figure for {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(figures[name])]
-    if bad:
-        raise SimulationError(f"{', '.join(bad)} not finite")
+    figures = require(figures, names)
 
     found = []
     for m, tag in SETTINGS.items():

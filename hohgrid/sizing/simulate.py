@@ -74,14 +74,17 @@ def run(deck, folder, names=None, startup=True, timeout=TIMEOUT_S):
             figures[name] = float(value)
         except ValueError as error:
             raise SimulationError(f"{folder}: {name} = {value} is not a number") from error
-    if names is None:
-        names = list(figures)
+    return require(figures, list(figures) if names is None else names, f"{folder}: ")
+
+
+def require(figures, names, where=""):
+    """The named figures, each present and finite."""
     missing = [name for name in names if name not in figures]
     if missing:
-        raise SimulationError(f"{folder}: no figure for {', '.join(missing)}")
+        raise SimulationError(f"{where}no figure for {', '.join(missing)}")
     bad = [name for name in names if not math.isfinite(figures[name])]
     if bad:
-        raise SimulationError(f"{folder}: {', '.join(bad)} not finite")
+        raise SimulationError(f"{where}{', '.join(bad)} not finite")
     return {name: figures[name] for name in names}
 
 

@@ -70,7 +70,7 @@ The drawn cell measures 69.12 um by 36.00 um, or 2488 um2, under the 2500 um2 of
 
 `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each in netgen with its netlist in `netlist/`, once with the kit's setup and once unit by unit with no tolerance on W and L. A schematic does not draw the layout's dummies, so the check leaves out of `netlist/similarity.spice` every device whose drain, gate and source sit on one net. The note *Similarity cell* describes the cell and its ports, and *Sizing of the similarity cell* the sizing, the choice of the variant and the area.
 
-The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt) and `benches/step.sp` (steps of Ib and Ix at the five processes, -40 C and 85 C, 1.08 V and 1.32 V). Their post scripts are `python -m hohgrid.measure dc`, `mc` and `step`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. For the cell `signoff/pending` holds the project's overshoot row, which the loop misses at -40 C and 1.08 V and on Ib steps at 85 C, and the three faults of the behavioural model, which is not written.
+The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt) and `benches/step.sp` (steps of Ib and Ix at the 45 corner crossings). Their post scripts are `python -m hohgrid.measure dc`, `mc` and `step`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. For the cell `signoff/pending` holds the project's overshoot row, which the loop misses at -40 C and 1.08 V and on Ib steps at 85 C, and the three faults of the behavioural model, which is not written.
 
 These studies run outside CI:
 

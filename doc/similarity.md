@@ -46,7 +46,7 @@ The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets 
 | bench | runs | prints |
 |---|---|---|
 | `benches/dc.sp` | 45 corners, with INN at 0.65, 0.46 and 0.70 V in one run | `peak_error_pct` at m = 1.25, 2 and 4, `width_ratio` (m = 1.25 against 4), `peak_change_pct` at m = 2 and 4 against 1.25, `tail_pct` at each setting, `supply_na` at m = 4, for each INN; `compliance_error_pct` at IOUT = 0.35 V and VDD, m = 1.25 and 4 |
-| `benches/step.sp` | 20 points, the five processes at -40 C and 85 C and 1.08 V and 1.32 V | `overshoot_pct`, `settling_ms` and `glitch_pct` after each step of Ib and Ix (section Loop stability) |
+| `benches/step.sp` | 45 corners | `overshoot_pct`, `settling_ms` and `glitch_pct` after each step of Ib and Ix (section Loop stability) |
 | `benches/mc.sp` | 40 mismatch samples at tt | `centre_offset_wide_mv`, `centre_offset_narrow_mv`, `peak_error_pct` (m = 4), `peak_change_pct` (m = 4 against 1.25), `width_ratio`, and `loop_wide_v`, `loop_narrow_v`, the loop's control voltage V(NS) at Vin = 0 |
 
 `python -m hohgrid.measure dc` and `mc` turn the written sweeps into these figures. The peak is the largest sample refined by a parabola, the half-maximum crossings are interpolated linearly, the centre is their midpoint, and the tail is the larger of Io at the centre -200 mV and +200 mV over the peak. A sweep that never falls to half on one side prints no width, centre or tail for it, and the post script then fails the run, so that a row cannot lose the point unseen. A missing or garbled table prints nothing and fails.
@@ -55,7 +55,7 @@ The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets 
 
 ## Results on the extracted cell
 
-`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs the three testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run on the present cell (8 min 48 s under `taskset -c 0-4`, of which 284 s were the rows and 243 s the faults), and CI runs the same configuration on every landing.
+`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs the three testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run on the present cell (8 min 48 s under `taskset -c 0-4`, of which 284 s were the rows and 243 s the faults), and CI runs the same configuration on every landing. That run held the step rows at 20 points. They now run at all 45, and their three lines below come from `signoff sim signoff/similarity.toml step` at those 45 points.
 
 | row | limit | extracted cell | worst at |
 |---|---|---|---|
@@ -68,12 +68,12 @@ The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets 
 | area | at most 2500 um2 | 2488.3 um2 | |
 | tail (the project's row) | at most 2 % | 0.08 % to 1.82 % | fs, 85 C, 1.08 V |
 | overshoot (the project's row) | at most 10 % | 0.16 % to 36.7 %, missed | fs, 85 C, 1.32 V |
-| settling (the project's row) | at most 1 ms | 0.018 ms to 0.104 ms | fs, -40 C, 1.32 V |
+| settling (the project's row) | at most 1 ms | 0.018 ms to 0.104 ms | fs, -40 C, 1.2 V |
 | compliance (stretch) | -10 % to +10 % | -2.23 % to +5.13 % | fs, 85 C, 1.32 V |
 | peak_error_mc (stretch) | -10 % to +10 % | -20.5 % to +24.0 %, missed | tt |
 | peak_change_mc (stretch) | -5 % to +5 % | -0.09 % to +0.63 % | tt |
 | width_ratio_mc (stretch) | at least 3 | 2.968, missed | tt |
-| glitch (the project's stretch row) | none | 27.6 % to 42.8 % | fs, 85 C, 1.08 V |
+| glitch (the project's stretch row) | none | 27.6 % to 44.5 % | fs, 27 C, 1.08 V |
 
 Against the schematic the extraction moves the dc figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The 40 mismatch samples are other draws than those of earlier runs, because the simulator mode changed and MRZ joined the netlist (section Testbenches).
 
@@ -94,7 +94,7 @@ The held-sum loop closes from NS through the loop device ML, the PREF sink and t
 
 `python -m hohgrid.measure step` finds the steps in the written drive currents. For each step of Ib or Ix it prints `settling_ms`, the time until Io stays within 1 % of its value at the end of the window. A step that moves Io prints `overshoot_pct`, the largest excursion past the final value in the direction of the step, over the step of Io. At Vin = 0 an Ib step should leave Io at the peak, so an overshoot over its step of a few picoamperes means nothing. Those two steps print `glitch_pct` instead, the largest distance from the final value over the final value, which the project's stretch row `glitch` shows without a limit. A step that moves Io by less than 5 %, a window shorter than 1.5 ms, two drives that step together, or a table without a step fails the run. `tests/test_step_measure.py` holds the overshoot of a second-order step against the textbook exp(-pi zeta / sqrt(1 - zeta^2)) within 0.05 % at three dampings.
 
-The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the five processes at -40 C and 85 C and at 1.08 V and 1.32 V. On the extracted cell (`signoff sim signoff/similarity.toml step`, 8 min 43 s on 2 cores) every step settles within 0.104 ms (fs, -40 C, 1.32 V), so the loop is stable everywhere, but the overshoot misses:
+The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the 45 points of the other rows. On the extracted cell (`signoff sim signoff/similarity.toml step`, 5 min 40 s on 8 cores) every step settles within 0.104 ms (fs, -40 C, 1.2 V), so the loop is stable everywhere, but the overshoot misses at 37 of the 270 values. At tt, 27 C, 1.2 V the six overshoots are 0.8 % to 6.3 %.
 
 | step | worst overshoot | at |
 |---|---|---|
@@ -102,9 +102,9 @@ The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the projec
 | Ix down, Vin = 0 | 27.5 % | sf, -40 C, 1.08 V |
 | Ib up, Vin = 13 mV | 5.0 % | sf, -40 C, 1.08 V |
 | Ix up, Vin = 13 mV | 15.7 % | sf, -40 C, 1.08 V |
-| Ix down, Vin = 13 mV | 5.2 % | sf, -40 C, 1.08 V |
+| Ix down, Vin = 13 mV | 6.0 % | sf, 27 C, 1.08 V |
 | Ib down, Vin = 13 mV | 36.7 % | fs, 85 C, 1.32 V |
-| glitch of the Ib steps at Vin = 0 | 27.6 % to 42.8 % | 42.8 % at fs, 85 C, 1.08 V |
+| glitch of the Ib steps at Vin = 0 | 27.6 % to 44.5 % | 44.5 % at fs, 27 C, 1.08 V |
 
 The two misses have different causes.
 
