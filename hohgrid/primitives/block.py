@@ -124,25 +124,27 @@ def _bands(rows):
             row.band.append(row.body)
 
 
-def compose(design, rows, origin=(0, 0), exits=None):
-    """Place rows bottom up from origin (nm, on the lattice). Returns the Block.
+@dataclass
+class RowPlan:
+    units: list               # unit parameters of each slot
+    geos: list                # UnitGeometry of each slot
+    height: int
 
-    exits maps a net to None, for a via1 on one of its tracks where a met2 pad
-    is free, or to a y (nm) that a met2 run from its nearest track must reach,
-    inside or past the block. Block.exits gives where each one ends."""
-    grid = sky130.placement_grid()
-    routing = sky130.routing_grid_m1m2()
-    _bands(rows)
-    ox, oy = origin
-    if ox % PITCH or oy % PITCH:
-        raise BlockError(f"origin {origin} is off the {PITCH} nm lattice")
-    base_col, base_row = ox // PITCH, oy // PITCH
 
-    # unit plans, widths and row heights
+@dataclass
+class RowTracks:
+    base: int                 # absolute lattice row of the row's source track
+    band: dict                # net: absolute track row
+    below: dict               # net: track row that a source or dummy of this row lands on
+    gate_track: int = 0
+
+
+def _plan_rows(rows):
+    """Unit parameters and geometry of every slot, and each row's height."""
     plans = []
     for row in rows:
         if row.empty:
-            plans.append(([], [], row.gap * PITCH))
+            plans.append(RowPlan(units=[], geos=[], height=row.gap * PITCH))
             continue
         need = 2 if row.rail is not None else 3
         common = dict(tracks=len(row.band), source_rail=row.rail is not None,
@@ -151,199 +153,258 @@ def compose(design, rows, origin=(0, 0), exits=None):
         shared = max(plan(**device.unit(**common)).gate_track for device in devices)
         units = [device.unit(**common, gate_track=shared) for device in devices]
         geos = [plan(**unit) for unit in units]
-        plans.append((units, geos, max(geo.height for geo in geos)))
-    width = max(sum(geo.width for geo in geos) for _, geos, _ in plans if geos)
-    columns = Columns(width // PITCH)
+        plans.append(RowPlan(units=units, geos=geos, height=max(geo.height for geo in geos)))
+    return plans
 
-    spice = []
-    gates = 0
-    track_rows = {}      # net: [absolute track row]
-    rails = {}
-    verticals = []       # (column, low row, high row)
-    extensions = []      # met1 boxes that carry a pad out to its via
-    items = {}           # absolute track row: [x0, x1] of pads and vias on it
-    row_base = base_row
 
-    def mark(track, x0, x1):
-        span = items.setdefault(track, [x0, x1])
+def _pad(inst, name):
+    (x0, y0), (x1, y1) = inst.pins[name].bbox
+    return (int(x0), int(y0), int(x1), int(y1))
+
+
+class _Composer:
+    """The state that the steps of compose share: the met2 columns, the x span of
+    pads and vias on each track row, the track rows and rails of every net, and the
+    met2 runs and met1 extensions that the last step draws."""
+
+    def __init__(self, design, origin, width):
+        ox, oy = origin
+        if ox % PITCH or oy % PITCH:
+            raise BlockError(f"origin {origin} is off the {PITCH} nm lattice")
+        self.design = design
+        self.grid = sky130.placement_grid()
+        self.routing = sky130.routing_grid_m1m2()
+        self.ox = ox
+        self.width = width
+        self.base_col, self.base_row = ox // PITCH, oy // PITCH
+        self.columns = Columns(width // PITCH)
+        self.spice = []
+        self.gates = 0
+        self.track_rows = {}      # net: [absolute track row]
+        self.rails = {}           # net: [absolute row of each rail]
+        self.verticals = []       # (column, low row, high row)
+        self.extensions = []      # met1 boxes that carry a pad out to its via
+        self.items = {}           # absolute track row: [x0, x1] of pads and vias on it
+        self.exit_vias = []       # column and track row of each exit's via1
+        self.stubs = []           # (x, y0, y1) of exit runs, with no via1 at y1
+        self.exits = {}           # net: (x, y) where it leaves
+
+    def column_x(self, column):
+        return (self.base_col + column) * PITCH + PITCH // 2
+
+    def nearest(self, columns, x):
+        return sorted(columns, key=lambda column: abs(self.column_x(column) - x))
+
+    def mark(self, track, x0, x1):
+        span = self.items.setdefault(track, [x0, x1])
         span[0], span[1] = min(span[0], x0), max(span[1], x1)
 
-    def column_x(column):
-        return (base_col + column) * PITCH + PITCH // 2
-
-    def land(pad, column, start, target):
-        """Carry a pad along its track to the column and run met2 to the target track."""
+    def land(self, pad, columns, start, target):
+        """Carry a pad along its track to the nearest free column of the unit and run
+        met2 from there to the target track."""
         x0, y0, x1, y1 = pad
-        x = column_x(column)
-        extensions.append((min(x0, x - HALF_PAD), y0, max(x1, x + HALF_PAD), y1))
-        verticals.append((column, min(start, target), max(start, target)))
-        mark(target, x - HALF_PAD, x + HALF_PAD)
+        column = self.columns.take(self.nearest(columns, (x0 + x1) // 2), start, target)
+        x = self.column_x(column)
+        self.extensions.append((min(x0, x - HALF_PAD), y0, max(x1, x + HALF_PAD), y1))
+        self.verticals.append((column, min(start, target), max(start, target)))
+        self.mark(target, x - HALF_PAD, x + HALF_PAD)
 
-    layout = []
-    for index, (row, (units, geos, row_height)) in enumerate(zip(rows, plans)):
-        if row.empty:
-            layout.append((row_base, {}))
-            row_base += row_height // PITCH
-            continue
-        gate_track = row_base + geos[0].gate_track
-        band = {net: row_base + track for net, track in zip(row.band, geos[0].band)}
-        below = dict(layout[index - 1][1]) if index and layout[index - 1][1] else dict(band)
-        if index and layout[index - 1][1] and rows[index - 1].rail is not None:
-            below[rows[index - 1].rail] = layout[index - 1][0]
-        for net, track in band.items():
-            track_rows.setdefault(net, []).append(track)
-        if row.rail is not None:
-            rails.setdefault(row.rail, []).append(row_base)
-            track_rows.setdefault(row.rail, []).append(row_base)
-        layout.append((row_base, band))
+    # rows and their tracks
 
-        x_next = ox
-        for position, slot in enumerate(row.slots):
-            unit, geo = units[position], geos[position]
-            x_unit, x_next = x_next, x_next + geo.width
-            drain_track = 0 if slot.dummy or slot.capacitor else row.band.index(slot.drain)
-            params = dict(unit, dummy=slot.dummy, drain_track=drain_track,
-                          capacitor=slot.capacitor)
-            inst = MOS_UNIT.generate(name=slot.name, params=params)
-            design.place(inst, grid, [x_unit // PITCH, row_base])
-            gates += unit["fingers"] * unit["segments"]
-            first_column = (x_unit - ox) // PITCH
-            unit_columns = range(first_column, first_column + geo.width // PITCH)
-
-            def box(name):
-                (x0, y0), (x1, y1) = inst.pins[name].bbox
-                return (int(x0), int(y0), int(x1), int(y1))
-
-            def local(candidates_from):
-                return sorted(unit_columns, key=lambda c: abs(column_x(c) - candidates_from))
-
-            if slot.dummy:
-                net = row.rail if row.rail is not None else slot.drain
-                spice.append(mos_lines(slot.name, net, net, net, row.body, unit))
-                if row.rail is None:
-                    pad = box("S")
-                    target = below[net]
-                    column = columns.take(local((pad[0] + pad[2]) // 2),
-                                          *sorted((row_base, target)))
-                    land(pad, column, row_base, target)
+    def lay_tracks(self, rows, plans):
+        """The base, track band and landing tracks of every row, bottom up."""
+        placed = []
+        row_base = self.base_row
+        for index, (row, row_plan) in enumerate(zip(rows, plans)):
+            if row.empty:
+                placed.append(RowTracks(base=row_base, band={}, below={}))
+                row_base += row_plan.height // PITCH
                 continue
+            geo = row_plan.geos[0]
+            band = {net: row_base + track for net, track in zip(row.band, geo.band)}
+            previous = placed[index - 1] if index else None
+            if previous and previous.band:
+                below = dict(previous.band)
+                if rows[index - 1].rail is not None:
+                    below[rows[index - 1].rail] = previous.base
+            else:
+                below = dict(band)
+            for net, track in band.items():
+                self.track_rows.setdefault(net, []).append(track)
+            if row.rail is not None:
+                self.rails.setdefault(row.rail, []).append(row_base)
+                self.track_rows.setdefault(row.rail, []).append(row_base)
+            placed.append(RowTracks(base=row_base, band=band, below=below,
+                                    gate_track=row_base + geo.gate_track))
+            row_base += row_plan.height // PITCH
+        return placed
 
-            spice.append(mos_lines(slot.name, slot.drain, slot.gate, slot.source or row.rail,
-                                   row.body, unit))
-            if not slot.capacitor:
-                pad = box("D")
-                mark(band[slot.drain], pad[0], pad[2])
-            pad = box("G")
-            target = band[slot.gate]
-            column = columns.take(local((pad[0] + pad[2]) // 2), gate_track, target)
-            land(pad, column, gate_track, target)
+    # units with their pads and met2 landings
+
+    def place(self, rows, plans, placed):
+        for row, row_plan, tracks in zip(rows, plans, placed):
+            x_next = self.ox
+            for slot, unit, geo in zip(row.slots, row_plan.units, row_plan.geos):
+                x_unit, x_next = x_next, x_next + geo.width
+                first = (x_unit - self.ox) // PITCH
+                columns = range(first, first + geo.width // PITCH)
+                self.place_unit(row, slot, unit, x_unit, columns, tracks)
+
+    def place_unit(self, row, slot, unit, x_unit, columns, tracks):
+        drain_track = 0 if slot.dummy or slot.capacitor else row.band.index(slot.drain)
+        params = dict(unit, dummy=slot.dummy, drain_track=drain_track,
+                      capacitor=slot.capacitor)
+        inst = MOS_UNIT.generate(name=slot.name, params=params)
+        self.design.place(inst, self.grid, [x_unit // PITCH, tracks.base])
+        self.gates += unit["fingers"] * unit["segments"]
+
+        if slot.dummy:
+            net = row.rail if row.rail is not None else slot.drain
+            self.spice.append(mos_lines(slot.name, net, net, net, row.body, unit))
             if row.rail is None:
-                pad = box("S")
-                target = below[slot.source]
-                column = columns.take(local((pad[0] + pad[2]) // 2), *sorted((row_base, target)))
-                land(pad, column, row_base, target)
-        row_base += row_height // PITCH
+                self.land(_pad(inst, "S"), columns, tracks.base, tracks.below[net])
+            return
 
-    height = (row_base - base_row) * PITCH
+        self.spice.append(mos_lines(slot.name, slot.drain, slot.gate,
+                                    slot.source or row.rail, row.body, unit))
+        if not slot.capacitor:
+            pad = _pad(inst, "D")
+            self.mark(tracks.band[slot.drain], pad[0], pad[2])
+        self.land(_pad(inst, "G"), columns, tracks.gate_track, tracks.band[slot.gate])
+        if row.rail is None:
+            self.land(_pad(inst, "S"), columns, tracks.base, tracks.below[slot.source])
 
     # straps between the tracks of one net, nearest first
-    for net, tracks in track_rows.items():
-        tracks = sorted(set(tracks))
-        for low, high in zip(tracks, tracks[1:]):
-            spans = [items.get(t) for t in (low, high) if items.get(t)]
-            centre = sum((a + b) // 2 for a, b in spans) // len(spans) if spans else ox
-            order = sorted(range(len(columns.used)), key=lambda c: abs(column_x(c) - centre))
-            column = columns.take(order, low, high)
-            x = column_x(column)
-            verticals.append((column, low, high))
-            for track in (low, high):
-                if track not in rails.get(net, []):
-                    mark(track, x - HALF_PAD, x + HALF_PAD)
+
+    def strap(self):
+        for net, tracks in self.track_rows.items():
+            tracks = sorted(set(tracks))
+            for low, high in zip(tracks, tracks[1:]):
+                spans = [self.items.get(t) for t in (low, high) if self.items.get(t)]
+                centre = (sum((a + b) // 2 for a, b in spans) // len(spans) if spans
+                          else self.ox)
+                column = self.columns.take(
+                    self.nearest(range(len(self.columns.used)), centre), low, high)
+                x = self.column_x(column)
+                self.verticals.append((column, low, high))
+                for track in (low, high):
+                    if track not in self.rails.get(net, []):
+                        self.mark(track, x - HALF_PAD, x + HALF_PAD)
 
     # exits: a via1 in place, or a met2 run to a y that may lie past the block
-    last_row = row_base - 1
-    stubs = []
-    in_place = []
-    block_exits = {}
-    # nets with the fewest tracks choose first
-    for net, target in sorted((exits or {}).items(),
-                              key=lambda item: len(set(track_rows.get(item[0], [])))):
-        if net not in track_rows:
-            raise BlockError(f"net {net} has no track to leave the block from")
-        tracks = sorted(set(track_rows[net]))
-        goal = None if target is None else (target - PITCH // 2) / PITCH
-        if goal is None:
-            # exits in place keep two rows apart, so that buses over them keep their
-            # spacing; a net with no such track runs on met2 to the nearest free row
-            spaced = [t for t in tracks if all(abs(t - r) >= 2 for r in in_place)]
-            if spaced:
-                track = spaced[0]
-            else:
-                track = tracks[0]
-                rows_free = [r for r in range(base_row, last_row + 1)
-                             if all(abs(r - q) >= 2 for q in in_place)]
-                if not rows_free:
-                    raise BlockError(f"net {net} has no row two rows from the other exits")
-                goal = min(rows_free, key=lambda r: abs(r - track))
-                target = track_y(goal)
-            in_place.append(track if goal is None else goal)
-        else:
-            track = min(tracks, key=lambda t: abs(t - goal))
-        span = items.get(track, [ox, ox + width])
-        centre = (span[0] + span[1]) // 2
-        order = sorted(range(len(columns.used)), key=lambda c: abs(column_x(c) - centre))
-        if goal is None:
-            # the via2 over it takes a longer met2 pad, so the column stays clear a row
-            # either side
-            low, high = track - 1, track + 1
-        else:
-            reach = min(max(round(goal), base_row), last_row)
-            low, high = min(track, reach), max(track, reach)
-        column = columns.take(order, low, high)
-        x = column_x(column)
-        if track not in rails.get(net, []):
-            mark(track, x - HALF_PAD, x + HALF_PAD)
-        design.via(grid=routing, mn=[base_col + column, track])
-        y = track_y(track) if target is None else target
-        if target is not None:
-            stubs.append((x, track_y(track), y))
-        block_exits[net] = (x, y)
 
-    # met2 runs with their vias, then the met1 of pads and tracks
-    for x, y0, y1 in stubs:
-        low, high = (y0 - HALF_PAD, y1) if y1 >= y0 else (y1, y0 + HALF_PAD)
-        design.append(Rect(xy=[[x - HALF_TRACK, low], [x + HALF_TRACK, high]],
-                           layer=["met2", "drawing"]))
-    for column, low, high in verticals:
-        design.route(grid=routing, mn=[[base_col + column, low], [base_col + column, high]],
-                     via_tag=[True, True])
-    for x0, y0, x1, y1 in extensions:
-        design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=["met1", "drawing"]))
-    spans = {}
-    for net, tracks in track_rows.items():
-        for track in sorted(set(tracks)):
-            if track in rails.get(net, []):
-                continue
-            if track not in items:
-                raise BlockError(f"track of {net} at row {track} has nothing on it")
-            x0, x1 = items[track]
-            y = track_y(track)
-            design.append(Rect(xy=[[x0, y - HALF_TRACK], [x1, y + HALF_TRACK]],
-                               layer=["met1", "drawing"]))
-            spans.setdefault(net, []).append((y, x0, x1))
-    # rails run the whole block width, so that a strap may land anywhere on them
-    rail_spans = {}
-    rail_rows = {}
-    for net, tracks in rails.items():
-        for track in tracks:
-            y = track_y(track)
-            design.append(Rect(xy=[[ox, y - HALF_TRACK], [ox + width, y + HALF_TRACK]],
-                               layer=["met1", "drawing"]))
-            rail_spans.setdefault(net, (y, ox, ox + width))
-            rail_rows.setdefault(net, []).append((y, ox, ox + width))
-    row_spans = [(base * PITCH, base * PITCH + plan_[2]) for (base, _), plan_ in zip(layout, plans)]
-    return Block(width=width, height=height, spice="".join(spice), gates=gates,
-                 rails=rail_spans, tracks=spans, exits=block_exits, rail_rows=rail_rows,
+    def leave(self, exits, last_row):
+        in_place = []
+        # nets with the fewest tracks choose first
+        for net, target in sorted(exits.items(),
+                                  key=lambda item: len(set(self.track_rows.get(item[0], [])))):
+            if net not in self.track_rows:
+                raise BlockError(f"net {net} has no track to leave the block from")
+            tracks = sorted(set(self.track_rows[net]))
+            goal = None if target is None else (target - PITCH // 2) / PITCH
+            if goal is None:
+                # exits in place keep two rows apart, so that buses over them keep their
+                # spacing; a net with no such track runs on met2 to the nearest free row
+                spaced = [t for t in tracks if all(abs(t - r) >= 2 for r in in_place)]
+                if spaced:
+                    track = spaced[0]
+                else:
+                    track = tracks[0]
+                    rows_free = [r for r in range(self.base_row, last_row + 1)
+                                 if all(abs(r - q) >= 2 for q in in_place)]
+                    if not rows_free:
+                        raise BlockError(f"net {net} has no row two rows from the other exits")
+                    goal = min(rows_free, key=lambda r: abs(r - track))
+                    target = track_y(goal)
+                in_place.append(track if goal is None else goal)
+            else:
+                track = min(tracks, key=lambda t: abs(t - goal))
+            span = self.items.get(track, [self.ox, self.ox + self.width])
+            order = self.nearest(range(len(self.columns.used)), (span[0] + span[1]) // 2)
+            if goal is None:
+                # the via2 over it takes a longer met2 pad, so the column stays clear a row
+                # either side
+                low, high = track - 1, track + 1
+            else:
+                reach = min(max(round(goal), self.base_row), last_row)
+                low, high = min(track, reach), max(track, reach)
+            column = self.columns.take(order, low, high)
+            x = self.column_x(column)
+            if track not in self.rails.get(net, []):
+                self.mark(track, x - HALF_PAD, x + HALF_PAD)
+            self.exit_vias.append((column, track))
+            y = track_y(track) if target is None else target
+            if target is not None:
+                self.stubs.append((x, track_y(track), y))
+            self.exits[net] = (x, y)
+
+    # drawing: met2 runs with their vias, then the met1 of pads, tracks and rails
+
+    def draw_met2(self):
+        for column, track in self.exit_vias:
+            self.design.via(grid=self.routing, mn=[self.base_col + column, track])
+        for x, y0, y1 in self.stubs:
+            low, high = (y0 - HALF_PAD, y1) if y1 >= y0 else (y1, y0 + HALF_PAD)
+            self.design.append(Rect(xy=[[x - HALF_TRACK, low], [x + HALF_TRACK, high]],
+                                    layer=["met2", "drawing"]))
+        for column, low, high in self.verticals:
+            x = self.base_col + column
+            self.design.route(grid=self.routing, mn=[[x, low], [x, high]],
+                              via_tag=[True, True])
+
+    def draw_met1(self):
+        """Returns the met1 spans of the tracks of each net, and of its rails."""
+        for x0, y0, x1, y1 in self.extensions:
+            self.design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=["met1", "drawing"]))
+        spans = {}
+        for net, tracks in self.track_rows.items():
+            for track in sorted(set(tracks)):
+                if track in self.rails.get(net, []):
+                    continue
+                if track not in self.items:
+                    raise BlockError(f"track of {net} at row {track} has nothing on it")
+                x0, x1 = self.items[track]
+                y = track_y(track)
+                self.design.append(Rect(xy=[[x0, y - HALF_TRACK], [x1, y + HALF_TRACK]],
+                                        layer=["met1", "drawing"]))
+                spans.setdefault(net, []).append((y, x0, x1))
+        # rails run the whole block width, so that a strap may land anywhere on them
+        rail_rows = {}
+        x0, x1 = self.ox, self.ox + self.width
+        for net, tracks in self.rails.items():
+            for track in tracks:
+                y = track_y(track)
+                self.design.append(Rect(xy=[[x0, y - HALF_TRACK], [x1, y + HALF_TRACK]],
+                                        layer=["met1", "drawing"]))
+                rail_rows.setdefault(net, []).append((y, x0, x1))
+        return spans, rail_rows
+
+
+def compose(design, rows, origin=(0, 0), exits=None):
+    """Place rows bottom up from origin (nm, on the lattice). Returns the Block.
+
+    exits maps a net to None, for a via1 on one of its tracks where a met2 pad
+    is free, or to a y (nm) that a met2 run from its nearest track must reach,
+    inside or past the block. Block.exits gives where each one ends."""
+    _bands(rows)
+    plans = _plan_rows(rows)
+    width = max(sum(geo.width for geo in row_plan.geos) for row_plan in plans if row_plan.geos)
+    composer = _Composer(design, origin, width)
+
+    placed = composer.lay_tracks(rows, plans)
+    composer.place(rows, plans, placed)
+    composer.strap()
+    top = placed[-1].base + plans[-1].height // PITCH
+    composer.leave(exits or {}, last_row=top - 1)
+
+    composer.draw_met2()
+    spans, rail_rows = composer.draw_met1()
+    rail_spans = {net: rows_of_net[0] for net, rows_of_net in rail_rows.items()}
+    row_spans = [(tracks.base * PITCH, tracks.base * PITCH + row_plan.height)
+                 for tracks, row_plan in zip(placed, plans)]
+    return Block(width=width, height=(top - composer.base_row) * PITCH,
+                 spice="".join(composer.spice), gates=composer.gates, rails=rail_spans,
+                 tracks=spans, exits=composer.exits, rail_rows=rail_rows,
                  row_spans=row_spans)
 
 
