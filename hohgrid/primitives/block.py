@@ -302,6 +302,7 @@ class _Composer:
                 raise BlockError(f"net {net} has no track to leave the block from")
             tracks = sorted(set(self.track_rows[net]))
             goal = None if target is None else (target - PITCH // 2) / PITCH
+            moved = False
             if goal is None:
                 # exits in place keep two rows apart, so that buses over them keep their
                 # spacing; a net with no such track runs on met2 to the nearest free row
@@ -316,6 +317,7 @@ class _Composer:
                         raise BlockError(f"net {net} has no row two rows from the other exits")
                     goal = min(rows_free, key=lambda r: abs(r - track))
                     target = track_y(goal)
+                    moved = True
                 in_place.append(track if goal is None else goal)
             else:
                 track = min(tracks, key=lambda t: abs(t - goal))
@@ -325,10 +327,17 @@ class _Composer:
                 # the via2 over it takes a longer met2 pad, so the column stays clear a row
                 # either side
                 low, high = track - 1, track + 1
+            elif moved:
+                # an in-place exit moved to a free row gets the same via2 pad at its end,
+                # so the column stays clear a row past that end too
+                low, high = (track, goal + 1) if goal > track else (goal - 1, track)
             else:
                 reach = min(max(round(goal), self.base_row), last_row)
                 low, high = min(track, reach), max(track, reach)
-            column = self.columns.take(order, low, high)
+            try:
+                column = self.columns.take(order, low, high)
+            except BlockError as error:
+                raise BlockError(f"exit of {net}: {error}") from None
             x = self.column_x(column)
             if track not in self.rails.get(net, []):
                 self.mark(track, x - HALF_PAD, x + HALF_PAD)

@@ -28,7 +28,7 @@ The simple mirror joins its few nets with routes of its own. The cascoded mirror
 
 A slot can carry a device size of its own. Its units then differ in the height of their diffusion, so the whole row takes the gate track of its tallest unit and the tracks of the band line up across the row. The similarity cell uses this for rows that mix devices, for example MFA and MFB (1.5/4) next to the 2/12 units of MCC. A row can also be an empty gap of a given number of lattice rows, which the similarity cell places between its n-well ring and its p-substrate ring.
 
-`compose` leads nets out of the block through `exits`. A net given None leaves as a via1 in place on one of its tracks, and every such exit is kept at least two lattice rows from the others, so that met3 buses placed over them keep their spacing. A net given a y leaves as a met2 run from its nearest track to that y, which may lie past the block. The similarity cell takes IB, IX and IOUT out in place to its met3 buses, and INP and INN on met2 to its top edge.
+`compose` leads nets out of the block through `exits`. A net given None leaves as a via1 in place on one of its tracks, and every such exit is kept at least two lattice rows from the others, so that met3 buses placed over them keep their spacing. A net given a y leaves as a met2 run from its nearest track to that y, which may lie past the block. A net given None that has no track two rows from the exits already placed is moved: it runs on met2 from its nearest track to the nearest row that is, and ends there without a via1. The via2 that the cell puts over an exit has a longer met2 pad than a via1, so the column is kept clear one row past the end of a moved exit, as it is on both sides of an exit in place. An exit that finds no such column is refused with a message naming the net. The similarity cell takes IB, IX and IOUT out in place to its met3 buses (IOUT is moved one row down), and INP and INN on met2 to its top edge.
 
 ## Cascoded mirror
 
