@@ -29,8 +29,8 @@ def row(rail, *slots):
 
 
 # In each floorplan the second bus finds its only track one row from the first bus's
-# exit, so it is moved a row further, next to another met2 run in the
-# nearest column. "up" moves R above its track, "down" moves R below it.
+# exit, so it is moved a row further, next to another met2 run in the nearest column.
+# "up" moves R above its track, "down" moves R below it.
 def floorplans():
     return {
         "up": ([row("VSS", ("A", "Q", "R", ""), ("B", "P", "S", ""), ("C", "S", "R", ""))],
