@@ -87,9 +87,9 @@ crossings: layouts
 	@status=0; \
 	signoff sim $(CROSSINGS) dc headroom --corner $(CROSSING_CORNERS) --at temp=$(CROSSING_TEMPS) \
 	  --at vdd=$(CROSSING_SUPPLIES) -j $(JOBS) --out build/signoff/crossings || status=1; \
-	$(PY) -m hohgrid.crossings build/signoff/crossings/spec/values.csv --config $(CROSSINGS) \
-	  --corners $(CROSSING_CORNERS) --temp=$(CROSSING_TEMPS) --vdd $(CROSSING_SUPPLIES) \
-	  --rows $(CROSSING_ROWS) || status=1; \
+	$(PY) benches/study/crossings/crossings.py build/signoff/crossings/spec/values.csv \
+	  --config $(CROSSINGS) --corners $(CROSSING_CORNERS) --temp=$(CROSSING_TEMPS) \
+	  --vdd $(CROSSING_SUPPLIES) --rows $(CROSSING_ROWS) || status=1; \
 	$(PY) benches/study/mirror_ratios.py B --temp -40 --vdd 1.08 --workers $(JOBS) || status=1; \
 	exit $$status
 

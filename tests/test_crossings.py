@@ -1,10 +1,18 @@
 """Judging of the crossing figures on a small values.csv in the form that signoff sim writes."""
 
+import importlib.util
+import subprocess
+import sys
+
 import pytest
 
 from conftest import ROOT
-from hohgrid import crossings
-from hohgrid.crossings import CrossingError, Row
+
+SCRIPT = ROOT / "benches" / "study" / "crossings" / "crossings.py"
+SPEC = importlib.util.spec_from_file_location("crossings", SCRIPT)
+crossings = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(crossings)
+CrossingError, Row = crossings.CrossingError, crossings.Row
 
 CASES = ROOT / "tests" / "cases" / "crossings"
 CONFIG = "tests/cases/crossings/study.toml"
@@ -173,3 +181,18 @@ def test_unknown_rows_and_broken_configs_fail(tmp_path, capsys):
     twice.write_text("[[spec]\n")
     with pytest.raises(CrossingError, match="twice.toml"):
         crossings.load_rows(twice, ROOT)
+
+
+@pytest.mark.parametrize("text, status, says", [
+    (None, 0, "4 crossings, 0 with a miss"),
+    ("", 1, "expected the header"),
+])
+def test_the_script_runs_from_the_project_root(tmp_path, text, status, says):
+    path = tmp_path / "values.csv"
+    path.write_text(base() if text is None else text)
+    run = subprocess.run([sys.executable, str(SCRIPT), str(path), "--config", CONFIG,
+                          "--corners", "sf_low,sf_high", "--temp=-40,85", "--vdd", "1.08",
+                          "--rows", ROWS], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == status
+    assert says in run.stdout + run.stderr

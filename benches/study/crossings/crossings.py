@@ -1,4 +1,9 @@
-"""Figures of `make crossings` at each corner crossing, judged against the rows' limits."""
+"""Figures of `make crossings` at each corner crossing, judged against the rows' limits.
+
+    .venv/bin/python benches/study/crossings/crossings.py build/signoff/crossings/spec/values.csv \
+        --config benches/study/crossings/crossings.toml --corners tt_low,tt_high \
+        --temp=-40,85 --vdd 1.08,1.32 --rows peak_error,width_ratio
+"""
 
 import argparse
 import csv
@@ -167,7 +172,7 @@ def numbers(text, kind):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m hohgrid.crossings")
+    parser = argparse.ArgumentParser(prog="benches/study/crossings/crossings.py")
     parser.add_argument("values", help="values.csv of a signoff sim run")
     parser.add_argument("--config", required=True, help="the study configuration")
     parser.add_argument("--corners", required=True, help="corner names, with commas")

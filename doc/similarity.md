@@ -144,7 +144,7 @@ The loop's control voltage (T2) has a tail on the high side at m = 1.25. Eight s
 
 ## Corner crossings
 
-The locked corners pair the slow process with high resistors and capacitors and the fast process with low ones. `make crossings` adds every other pairing. Its study configuration (`benches/study/crossings/crossings.toml`) includes the sign-off configuration, with its simulator settings, and adds ten corners, each process with the kit's resistors and capacitors both low or both high. `signoff sim` then runs the dc bench and the headroom bench on the extracted cell at -40 C and 85 C and at 1.08 V and 1.32 V, which makes 40 crossings. `python -m hohgrid.crossings` prints the rows at each crossing and names every row that misses its limit and every crossing without figures, which is where the cell stopped working. The target ends with the mirror ratios on the schematic (section Mirror ratios when cold). The whole target took 3 min 24 s and 3 min 48 s in two runs under `taskset -c 5,6 make crossings` (2 cores, `JOBS=2` by default), of which 46 s and 56 s were the mirror ratios. It ran a third time on the present cell, with MRZ, in 4 min 14 s under `taskset -c 0,1`, and gave the figures below to the printed digit.
+The locked corners pair the slow process with high resistors and capacitors and the fast process with low ones. `make crossings` adds every other pairing. Its study configuration (`benches/study/crossings/crossings.toml`) includes the sign-off configuration, with its simulator settings, and adds ten corners, each process with the kit's resistors and capacitors both low or both high. `signoff sim` then runs the dc bench and the headroom bench on the extracted cell at -40 C and 85 C and at 1.08 V and 1.32 V, which makes 40 crossings. `benches/study/crossings/crossings.py` prints the rows at each crossing and names every row that misses its limit and every crossing without figures, which is where the cell stopped working. The target ends with the mirror ratios on the schematic (section Mirror ratios when cold). The whole target took 3 min 24 s and 3 min 48 s in two runs under `taskset -c 5,6 make crossings` (2 cores, `JOBS=2` by default), of which 46 s and 56 s were the mirror ratios. It ran a third time on the present cell, with MRZ, in 4 min 14 s under `taskset -c 0,1`, and gave the figures below to the printed digit.
 
 We chose the dc bench over the mc bench at zero samples. One run of each at sf, -40 C, 1.08 V on one core took 6.4 s of ngspice for the dc deck and 2.1 s for the mc deck. The mc deck prints neither the supply nor the tail, reads the peak at m = 4 only and runs INN at 0.65 V only, while the width ratio is tightest with INN at 0.70 V. So only the dc deck judges every binding dc row.
 
