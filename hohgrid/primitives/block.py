@@ -301,51 +301,55 @@ class _Composer:
             if net not in self.track_rows:
                 raise BlockError(f"net {net} has no track to leave the block from")
             tracks = sorted(set(self.track_rows[net]))
-            goal = None if target is None else (target - PITCH // 2) / PITCH
-            moved = False
-            if goal is None:
-                # exits in place keep two rows apart, so that buses over them keep their
-                # spacing; a net with no such track runs on met2 to the nearest free row
-                spaced = [t for t in tracks if all(abs(t - r) >= 2 for r in in_place)]
-                if spaced:
-                    track = spaced[0]
-                else:
-                    track = tracks[0]
-                    rows_free = [r for r in range(self.base_row, last_row + 1)
-                                 if all(abs(r - q) >= 2 for q in in_place)]
-                    if not rows_free:
-                        raise BlockError(f"net {net} has no row two rows from the other exits")
-                    goal = min(rows_free, key=lambda r: abs(r - track))
-                    target = track_y(goal)
-                    moved = True
-                in_place.append(track if goal is None else goal)
-            else:
-                track = min(tracks, key=lambda t: abs(t - goal))
-            span = self.items.get(track, [self.ox, self.ox + self.width])
-            order = self.nearest(range(len(self.columns.used)), (span[0] + span[1]) // 2)
-            if goal is None:
-                # the via2 over it takes a longer met2 pad, so the column stays clear a row
-                # either side
-                low, high = track - 1, track + 1
-            elif moved:
-                # an in-place exit moved to a free row gets the same via2 pad at its end,
-                # so the column stays clear a row past that end too
-                low, high = (track, goal + 1) if goal > track else (goal - 1, track)
-            else:
-                reach = min(max(round(goal), self.base_row), last_row)
-                low, high = min(track, reach), max(track, reach)
-            try:
-                column = self.columns.take(order, low, high)
-            except BlockError as error:
-                raise BlockError(f"exit of {net}: {error}") from None
-            x = self.column_x(column)
-            if track not in self.rails.get(net, []):
-                self.mark(track, x - HALF_PAD, x + HALF_PAD)
-            self.exit_vias.append((column, track))
-            y = track_y(track) if target is None else target
             if target is not None:
-                self.stubs.append((x, track_y(track), y))
-            self.exits[net] = (x, y)
+                goal = (target - PITCH // 2) / PITCH
+                track = min(tracks, key=lambda t: abs(t - goal))
+                reach = min(max(round(goal), self.base_row), last_row)
+                self.leave_on(net, track, min(track, reach), max(track, reach), target)
+                continue
+
+            track, end = self.exit_row(net, tracks, in_place, last_row)
+            in_place.append(end)
+            # the via2 over an exit takes a longer met2 pad, so the column stays clear a
+            # row either side of it, and a row past the end of a moved one
+            if end == track:
+                self.leave_on(net, track, track - 1, track + 1)
+            elif end > track:
+                self.leave_on(net, track, track, end + 1, track_y(end))
+            else:
+                self.leave_on(net, track, end - 1, track, track_y(end))
+
+    def exit_row(self, net, tracks, in_place, last_row):
+        """The track a net leaves from in place and the row where it ends. Exits in
+        place keep two rows apart, so that buses over them keep their spacing, and a net
+        with no such track is moved on met2 to the nearest row that has it."""
+        spaced = [t for t in tracks if all(abs(t - r) >= 2 for r in in_place)]
+        if spaced:
+            return spaced[0], spaced[0]
+        rows_free = [r for r in range(self.base_row, last_row + 1)
+                     if all(abs(r - q) >= 2 for q in in_place)]
+        if not rows_free:
+            raise BlockError(f"net {net} has no row two rows from the other exits")
+        return tracks[0], min(rows_free, key=lambda r: abs(r - tracks[0]))
+
+    def leave_on(self, net, track, low, high, y=None):
+        """A via1 on the track in the nearest column that is free from low to high, and
+        a met2 run on to y when given."""
+        span = self.items.get(track, [self.ox, self.ox + self.width])
+        order = self.nearest(range(len(self.columns.used)), (span[0] + span[1]) // 2)
+        try:
+            column = self.columns.take(order, low, high)
+        except BlockError as error:
+            raise BlockError(f"exit of {net}: {error}") from None
+        x = self.column_x(column)
+        if track not in self.rails.get(net, []):
+            self.mark(track, x - HALF_PAD, x + HALF_PAD)
+        self.exit_vias.append((column, track))
+        if y is None:
+            y = track_y(track)
+        else:
+            self.stubs.append((x, track_y(track), y))
+        self.exits[net] = (x, y)
 
     # drawing: met2 runs with their vias, then the met1 of pads, tracks and rails
 
