@@ -397,8 +397,9 @@ def compose(design, rows, origin=(0, 0), exits=None):
     """Place rows bottom up from origin (nm, on the lattice). Returns the Block.
 
     exits maps a net to None, for a via1 on one of its tracks where a met2 pad
-    is free, or to a y (nm) that a met2 run from its nearest track must reach,
-    inside or past the block. Block.exits gives where each one ends."""
+    is free (or a met2 run to the nearest row two rows from the other such exits),
+    or to a y (nm) that a met2 run from its nearest track must reach, inside or
+    past the block. Block.exits gives where each one ends."""
     _bands(rows)
     plans = _plan_rows(rows)
     width = max(sum(geo.width for geo in row_plan.geos) for row_plan in plans if row_plan.geos)
