@@ -10,12 +10,12 @@ import klayout.db as kdb
 
 from hohgrid import export
 from hohgrid.instances import INSTANCES
-from hohgrid.primitives import cascode_mirror, mirror, pair, quad, ring, tap
+from hohgrid.primitives import cascode_mirror, mimcap, mirror, pair, quad, ring, tap
 from hohgrid.tech.sky130 import LAYERS
 
 PRIMITIVES = {
     "mirror": mirror, "cascode_mirror": cascode_mirror, "pair": pair, "quad": quad, "tap": tap,
-    "ring": ring,
+    "ring": ring, "mimcap": mimcap,
 }
 SCHEMAS = {
     "mirror": mirror.MirrorParams,
@@ -24,6 +24,7 @@ SCHEMAS = {
     "pair": pair.PairParams,
     "cascode_mirror": cascode_mirror.CascodeMirrorParams,
     "quad": quad.QuadParams,
+    "mimcap": mimcap.MimcapParams,
 }
 GENERATOR = "hohgrid.build"
 

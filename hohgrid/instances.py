@@ -1,6 +1,7 @@
 """Test instances of the primitives, each signed off on its own."""
 
 from hohgrid.primitives.cascode_mirror import CascodeMirrorParams
+from hohgrid.primitives.mimcap import MimcapParams
 from hohgrid.primitives.mirror import MirrorParams
 from hohgrid.primitives.pair import PairParams
 from hohgrid.primitives.quad import QuadParams
@@ -47,4 +48,7 @@ INSTANCES = {
     "tap_n": ("tap", TapParams(kind="n", nx=2, ny=2)),
     "ring_psub": ("ring", RingParams(kind="psub", width=2.88, height=1.92)),
     "ring_nwell": ("ring", RingParams(kind="nwell", width=2.88, height=1.92)),
+    "mimcap": ("mimcap", MimcapParams(w=20, l=20)),
+    "mimcap_min": ("mimcap", MimcapParams(w=1.2, l=1.2)),
+    "mimcap_max": ("mimcap", MimcapParams(w=30, l=30)),
 }

@@ -94,7 +94,9 @@ def test_command_line_passes_drawn_cells(drawn, capsys):
     assert main([str(path) for path in drawn.values()]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == len(INSTANCES)
-    assert all(line.startswith("PASS ") for line in lines)
+    verdicts = {line.split()[1].rstrip(":"): line.split()[0] for line in lines}
+    for name, (primitive, _) in INSTANCES.items():
+        assert verdicts[name] == ("N/A" if primitive == "mimcap" else "PASS"), name
 
 
 # guard rings
@@ -368,6 +370,42 @@ def test_cell_with_nothing_to_check_fails(tmp_path):
     sketch.box("met1", 0, 0, 960, 260)
     (finding,) = check(sketch.write(tmp_path))
     assert "nothing to check" in finding.reason
+
+
+# MIM capacitors
+
+def test_mim_alone_is_reported_not_judged(drawn):
+    report = inspect(drawn["mimcap"])
+    assert report.findings == []
+    assert report.mims == 1
+    assert not report.judged
+    assert "no ring or dummy to judge" in report.summary()
+
+
+def test_mim_beside_an_unringed_device_fails(tmp_path):
+    sketch = Sketch()
+    sketch.row(["A"], x=BAND, y=BAND)
+    sketch.box("met4", 4000, 0, 6280, 2280)
+    sketch.box("capm2", 4140, 140, 6140, 2140)
+    (finding,) = check(sketch.write(tmp_path))
+    assert "NMOS is not inside a closed p+ tap ring" in finding.reason
+
+
+def test_met4_without_capm2_has_nothing_to_check(tmp_path):
+    sketch = Sketch("plate_only")
+    sketch.box("met4", 0, 0, 2280, 2280)
+    (finding,) = check(sketch.write(tmp_path))
+    assert "nothing to check" in finding.reason
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_command_line_with_a_mim_fails_if_any_file_fails(drawn, tmp_path, capsys, order):
+    files = [str(drawn["mimcap"]), str(tmp_path / "absent.gds")]
+    if order:
+        files.reverse()
+    assert main(files) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert sorted(line.split()[0] for line in lines) == ["FAIL", "N/A"]
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -66,6 +66,8 @@ CELLS = [
     pytest.param("quad", {**NFET, "w": 0.42, "l": 0.15, "a": 6}, id="quad-small-a6"),
     pytest.param("quad", {**NFET, "w": 2, "l": 1, "fingers": 2, "segments": 2, "dummies": 3},
                  id="quad-fingers-segments"),
+    pytest.param("mimcap", {"w": 1.2, "l": 1.2}, id="mimcap-min"),
+    pytest.param("mimcap", {"w": 20, "l": 7.005}, id="mimcap-off-lattice"),
 ]
 
 # mirrors with a net whose drain pads sit in one lattice column

@@ -42,8 +42,17 @@ class Report:
     gates: dict = field(default_factory=dict)
     rings: int = 0
     pair_rows: int = 0
+    mims: int = 0
+
+    @property
+    def judged(self):
+        """False for a cell of MIM capacitors alone, which this check has no rule for."""
+        return not self.mims
 
     def summary(self):
+        if not self.judged:
+            return (f"{self.mims} MIM capacitor(s) and no gate or tap, so no ring or dummy "
+                    "to judge")
         return (f"{self.gates.get('NMOS', 0)} NMOS and {self.gates.get('PMOS', 0)} PMOS gates "
                 f"inside {self.rings} closed ring(s), {self.pair_rows} pair row(s) ending "
                 "in dummies")
@@ -129,7 +138,10 @@ class Cell:
         self.licon = self.region("licon1")
         gates = self.poly & self.diff
         if gates.is_empty() and self.tap.is_empty():
-            self.fail("no gate and no tap drawn, nothing to check", self.top.bbox().p1)
+            # a MIM needs no ring, so a cell of MIMs alone is reported as not judged
+            self.report.mims = self.region("capm2").merged().count()
+            if not self.report.mims:
+                self.fail("no gate and no tap drawn, nothing to check", self.top.bbox().p1)
             return self.report
 
         self.rings = self.find_rings()
@@ -387,6 +399,8 @@ def main(argv=None):
             print(f"FAIL {finding}")
         if report.findings:
             failed = True
+        elif not report.judged:
+            print(f"N/A  {report.cell}: {report.summary()}")
         else:
             print(f"PASS {report.cell}: {report.summary()}")
     return 1 if failed else 0

@@ -38,6 +38,15 @@ LAYERS = {
     ("met3", "drawing"): (70, 20),
     ("met3", "label"): (70, 5),
     ("met3", "pin"): (70, 16),
+    ("via3", "drawing"): (70, 44),
+    ("met4", "drawing"): (71, 20),
+    ("met4", "label"): (71, 5),
+    ("met4", "pin"): (71, 16),
+    ("via4", "drawing"): (71, 44),
+    ("met5", "drawing"): (72, 20),
+    ("met5", "label"): (72, 5),
+    ("met5", "pin"): (72, 16),
+    ("capm2", "drawing"): (97, 44),
     ("prBoundary", "drawing"): (235, 4),
 }
 
@@ -85,6 +94,25 @@ RULES = {
     "met3_width": 300,
     "met3_space": 300,
     "met3_enc_via2": 65,
+    "via3": 200,
+    "via3_space": 200,
+    "met4_width": 300,
+    "met4_space": 300,
+    "met4_enc_via3": 65,
+    "via4": 800,
+    "via4_space": 800,
+    "met4_enc_via4": 190,
+    "met5_width": 1600,
+    "met5_space": 1600,
+    "met5_enc_via4": 310,
+    "met5_area": 4_000_000,  # nm2
+    "capm2_width": 1000,
+    "capm2_space": 840,
+    "capm2_aspect": 20,  # longer side over shorter, not in either DRC deck
+    "met4_enc_capm2": 140,
+    "capm2_enc_via4": 200,
+    "capm2_via3_space": 140,  # Magic asks 80
+    "capm2_met4_space": 1340,  # Magic, to met4 of another net; the KLayout deck asks 500
     "implant_enc_diff": 125,
     "implant_width": 380,
     "implant_space": 380,

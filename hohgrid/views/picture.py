@@ -29,8 +29,11 @@ STYLES = [
     ("met3", 0xD81B60, LIGHT_RIGHT_HATCHED, True),
     ("capm", 0x6D4C41, LIGHT_CROSS_HATCHED, True),
     ("met4", 0x00ACC1, LIGHT_LEFT_HATCHED, True),
+    ("capm2", 0x6D4C41, LIGHT_CROSS_HATCHED, True),
+    ("via4", 0x424242, SOLID, True),
+    ("met5", 0x7CB342, LIGHT_RIGHT_HATCHED, True),
 ]
-LABELLED = ["met1", "met2", "met3"]
+LABELLED = ["met1", "met2", "met3", "met4", "met5"]
 TEXT_COLOUR = 0x000000
 BACKGROUND = 0xFFFFFF
 

@@ -31,10 +31,11 @@ We use laygo2 for its object model only. Its own GDS writer goes through gdspy, 
 | correlator quad | `hohgrid/primitives/quad.py` | device, W, L of one diode unit, width ratio a of a stack device to a diode (even), dummies per row end |
 | well tap | `hohgrid/primitives/tap.py` | n or p, size in lattice pitches |
 | guard ring | `hohgrid/primitives/ring.py` | n-well ring with n+ tap or p-substrate ring with p+ tap, enclosed width and height, band width, contact pitch |
+| MIM capacitor | `hohgrid/primitives/mimcap.py` | W and L of the top plate (capm2 of `sky130_fd_pr__cap_mim_m3_2`, bottom plate on met4, top plate on met5), net of each plate |
 
 A bad parameter is refused with a message that names the field, and nothing is written. The JSON Schema of every parameter model is in `schemas/`. After a change to a generator, `make views` copies the rebuilt netlists and schemas over the committed ones, and sign-off checks that the two agree.
 
-The simple mirror, tap and ring draw their own shapes. The cascoded mirror, pair and quad are built by `hohgrid/primitives/block.py`, which stacks rows of MOS units and gives every net of a row its own met1 track, over the diffusion where there is room and above the gate track otherwise. Gates, and sources without a shared rail, reach their tracks on met2. The similarity cell is composed the same way.
+The simple mirror, tap, ring and MIM capacitor draw their own shapes. The cascoded mirror, pair and quad are built by `hohgrid/primitives/block.py`, which stacks rows of MOS units and gives every net of a row its own met1 track, over the diffusion where there is room and above the gate track otherwise. Gates, and sources without a shared rail, reach their tracks on met2. The similarity cell is composed the same way.
 
 The test instances are listed in `hohgrid/instances.py` and signed off in `signoff/primitives.toml`. The main ones are below, and the others cover short, long, multi-finger and stacked devices.
 
@@ -49,10 +50,11 @@ The test instances are listed in `hohgrid/instances.py` and signed off in `signo
 | `quad_n` | nfet_01v8_lvt correlator quad of 4/8 units with a = 2 and its two diodes, p-substrate ring |
 | `tap_p`, `tap_n` | a p+ tap and an n+ tap in its own n-well |
 | `ring_psub`, `ring_nwell` | one guard ring of each kind around an empty 2.88 um by 1.92 um box |
+| `mimcap`, `mimcap_min`, `mimcap_max` | MIM capacitors of 20 um by 20 um (812 fF at tt), 1.2 um by 1.2 um and 30 um by 30 um |
 
-The benches are ngspice decks in `benches/`. `mirror.sp` and `cascode.sp` print the ratio error of every output over the corners, temperatures and supplies of the locked rows. `pair.sp` sweeps the differential input of `pair_n`, and its post script (`python -m hohgrid.measure offset`) prints the offset at which the two drain currents are equal, once per mismatch sample. `quad.sp` prints the output of `quad_n` at two input pairs for comparison with the weak-inversion hand calculation, and no row judges it.
+The benches are ngspice decks in `benches/`. `mirror.sp` and `cascode.sp` print the ratio error of every output over the corners, temperatures and supplies of the locked rows. `pair.sp` sweeps the differential input of `pair_n`, and its post script (`python -m hohgrid.measure offset`) prints the offset at which the two drain currents are equal, once per mismatch sample. `quad.sp` prints the output of `quad_n` at two input pairs for comparison with the weak-inversion hand calculation, and no row judges it. `mimcap.sp` prints the capacitance between the plates of `mimcap` at 1 kHz, which the row `mim_capacitance` holds between 680 fF and 960 fF at every corner.
 
-`make check-layout` reads every drawn GDS with klayout.db and fails when a device is not inside a closed guard ring of its kind, when a ring is open or has no contacts, or when a pair row lacks a dummy at either end.
+`make check-layout` reads every drawn GDS with klayout.db and fails when a device is not inside a closed guard ring of its kind, when a ring is open or has no contacts, or when a pair row lacks a dummy at either end. A cell that holds MIM capacitors and no gate or tap has nothing for these rules, so it is printed as N/A with that reason and does not fail the run.
 
 Sign-off's LVS refuses a cell that holds no device, so the taps and rings have `tool:` rows in `signoff/pending`, and `make check-nets` stands in for them: the drawn conductors must form exactly one net, labelled with the port, with no gate.
 

@@ -68,9 +68,45 @@ which is a (IL + IR) / 2 at IL = IR. Both rows hold half the units of every stac
 
 The quad testbench (`benches/quad.sp`) feeds IL and IR from VDD and holds the output at 0.6 V. At tt, 27 C on the schematic (`signoff sim signoff/primitives.toml quad --corner tt --schematic`) it printed 10.92 nA for IL = IR = 5 nA against 10 nA from the formula above, and 8.06 nA for 2.5 nA and 7.5 nA against 7.5 nA. Over every process at -40 C, 27 C and 85 C and 1.08 V and 1.32 V the first figure stayed between 10.59 nA and 11.20 nA, cold lowest and hot highest. The excess comes from the stack devices, whose drains sit at 0.6 V while the diodes sit at one VGS. That is the stack-against-diode term of the peak error that the cell has to close.
 
+## MIM capacitor
+
+The MIM capacitor is the kit's second MIM, `sky130_fd_pr__cap_mim_m3_2`. Its bottom plate is met4, and its top plate is the capm2 layer (GDS 97/44) on it, which an array of via4 ties to met5. W runs along x and L along y, and both are sides of the capm2, which is what the kit's model and Magic's extraction call w and l. The model gives
+
+    C = ca (W + dw) (L + dw)
+
+with ca = 2.00 fF/um2 and dw = 0.15 um at typical, so the 20 um by 20 um test instance `mimcap` has 812 fF. The cap-low corner of the kit sets ca = 1.78 fF/um2 and dw = 0.055 um, and the cap-high corner 2.23 fF/um2 and 0.245 um. Note that the kit's passive corner files also carry a camimc of 1.778 and 2.231 fF/um2, which this model does not read.
+
+![The smallest MIM capacitor, mimcap_min](pictures/mimcap_min.png)
+
+The picture shows `mimcap_min`, made with `python -m hohgrid.views.picture build/gds/mimcap_min.gds doc/pictures/mimcap_min.png --width 800 --labels`. The met4 passes the capm2 by 0.14 um (cap2m.3) on three sides and by 0.6 um on the west side. That strip is where a cell lands a via3 from below, because a via3 must stay 0.14 um clear of the capm2 (cap2m.8). The via4 cuts keep 0.2 um inside the capm2 (cap2m.4) and 0.31 um inside met5 (m5.3), at a pitch of 1.6 um, so the 20 um plate holds 12 by 12 of them. met5 covers the plate and runs on east into a tab 1.6 um wide that starts 1.34 um past the capm2. Under the tab a cell can put a via4 on a met4 pad of its own, because Magic keeps met4 of another net 1.34 um from a capm2 (the KLayout deck asks only 0.5 um). On a plate narrower than 1.6 um, met5 is widened past the capm2 to its minimum width. The test instances carry the met5 pin of the top plate on the tab and the met4 pin of the bottom plate on the strip.
+
+| parameter | limit | set by |
+|---|---|---|
+| W, L | at least 1.2 um | one via4 (0.8 um) with 0.2 um of capm2 around it; cap2m.1 alone allows 1.0 um |
+| W, L | at most 30 um | the kit's MIM generator in Magic; neither DRC deck has a maximum |
+| longer side | at most 20 times the shorter | cap2m.6 of the rule manual, which neither deck checks |
+| W, L | 5 nm grid | manufacturing grid |
+| top, bottom | two different nets | |
+
+Plates of 200 um by 200 um and of 1.2 um by 30 um passed both DRC decks in a sign-off run on drawings made outside the parameter model, so the upper limits are ours and the kit's generator's, not the decks'.
+
+A cell that places the plate itself, for example over its transistor rows, calls `add_to(design, params, origin)` with the origin in nm. It returns the landing boxes in nm: `top` is the met5 tab, `bottom` the met4 strip, and `capm2` and `boundary` (whole lattice pitches) come with them. Both landing boxes run the full height of the plate, so a met3 bus that crosses under the plate anywhere can reach either one. Over its own rows, such a cell must keep its met4 of other nets 1.34 um from the capm2 and put no via3 under it.
+
+Magic extracts the device with the drawn w and l and, in addition, counts met5 over met4 inside the plate as wiring between the two plates, at the 68.33 aF/um2 of the kit's technology file. The extracted `mimcap` therefore holds 29.4 fF more between its plates than the model, or 3.6 %. The top plate lies between the two metals at the potential of met5, so this part is counted twice. We keep met5 over the whole plate, which gives the top plate its full via4 array, and leave the excess in the extracted netlists.
+
+The bench `benches/mimcap.sp` drives the top plate with 1 V AC at 1 kHz and holds the bottom plate at 0 V through a source, whose current is then the current between the plates alone. It prints C = Im(I) / (2 pi f) as `cap_ff`. The row `mim_capacitance` in `signoff/primitives.toml` holds it between 680 fF and 960 fF, which are the cap-low and cap-high values of the model less and plus 5 %. The figures below come from `signoff sim signoff/primitives.toml mimcap --schematic` and `signoff sim signoff/primitives.toml mimcap`.
+
+| corner | model (fF) | schematic (fF) | extracted (fF) |
+|---|---|---|---|
+| tt, sf, fs | 812.0 | 812.04 | 841.48 |
+| ss (cap high) | 914.0 | 913.99 | 943.42 |
+| ff (cap low) | 715.9 | 715.92 | 745.36 |
+
+`tests/test_mimcap.py` runs the bench on the schematic at tt and holds it within 0.5 % of the hand value, which leaves out both a missing dw (800 fF, 1.5 % low) and a factor of 2.
+
 ## Test instances
 
-The test instances are listed in `hohgrid/instances.py`. In `signoff run signoff/primitives.toml --only drawn` every one passed the kit's KLayout deck and Magic's full rules, every cell with a device passed LVS, and every extraction passed. The taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device.
+The test instances are listed in `hohgrid/instances.py`. In `signoff run signoff/primitives.toml --only drawn` every one passed the kit's KLayout deck and Magic's full rules, every cell with a device passed LVS, and every extraction passed. The taps and rings stand on `make check-nets` until sign-off's LVS accepts a cell without a device. The three MIM capacitors were added later and passed DRC, LVS and extraction in the same command. `make check-layout` prints N/A for them, with the reason, because a cell of MIMs alone has no ring or dummy to judge, while a cell with no gate, no tap and no capm2 still fails.
 
 The sizes below are the table that `.venv/bin/python -m hohgrid.build --out /tmp/docs_build` prints, not figures from a CI run. The area is width times height, which is the bounding box that sign-off's area figure measures. The drawn run measured 820.68 um2 for `quad_n`, 271.87 um2 for `mirror_n` and 147.46 um2 for `pair_n`, as in the table. With every net track above the gate track, the same command gave 1168 um2, 299.06 um2 and 162.2 um2.
 
@@ -96,6 +132,9 @@ The sizes below are the table that `.venv/bin/python -m hohgrid.build --out /tmp
 | `tap_p_long` | 1.44 x 2.40 | 3.46 |
 | `tap_n` | 0.96 x 0.96 | 0.92 |
 | `ring_psub`, `ring_nwell` | 4.80 x 3.84 | 18.43 |
+| `mimcap` | 24.00 x 20.64 | 495.36 |
+| `mimcap_min` | 4.80 x 1.92 | 9.22 |
+| `mimcap_max` | 33.60 x 30.72 | 1032.19 |
 
 The drawn run judges no bench. The three rows below, and the fault check after them, come from a CI run on a fresh clone at commit 6a8f6e6 (`taskset -c 0,1 bash .ci/run`, 100 s in all), on the extracted cells of the earlier layout with every net track above the gate track.
 
