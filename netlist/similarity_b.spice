@@ -1,13 +1,5 @@
 * similarity_b, written by hohgrid.sizing.netlist from hohgrid/sizing/variant_b.toml
 .subckt similarity_b VDD VSS INP INN IB IX IOUT
-* MBD: IB diode
-XMBD_1 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-XMBD_2 IB IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-* MT: tail, Ib
-XMT_1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-XMT_2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
-* MBH: Ib/2 replica
-XMBH_1 NBH IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MIR: replica leg on INN, a full copy of one input device
 XMIR_1 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
 XMIR_2 PREF INN NBH VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4
@@ -58,6 +50,18 @@ XMCO_2 IOUT IX NO VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MC4: stack 2, bottom
 XMC4_1 N2 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
 XMC4_2 N2 NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=8
+* MBD: IB diode, lower device of the stack
+XMBD_1 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMBD_2 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MBC: IB diode, upper device of the stack, gate drive of MR
+XMBC_1 IB IB NB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2
+* MR: delay of the tail's gates, NB to MTG in triode
+XMR_1 MTG IB NB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4
+* MT: tail, Ib
+XMT_1 TAIL MTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+XMT_2 TAIL MTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
+* MBH: Ib/2 replica
+XMBH_1 NBH NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MXH: Ix/2 replica, feeds the PMOS diode at PX through its cascode
 XMXH_1 NXH NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MXHC: cascode of the Ix/2 replica
@@ -77,12 +81,9 @@ XML_1 PREF NS NLL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8
 * MLX: Ix part of the loop limit, 0.55 Ix
 XMLX_1 NLL NXD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.2 L=8
 * MLB: Ib part of the loop limit, Ib/8
-XMLB_1 NLL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8
-* MCC: compensation capacitor at NS, channel to NC
-XMCC_1 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
-XMCC_2 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
-XMCC_3 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
-XMCC_4 NC NS NC VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=12
+XMLB_1 NLL NB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=8
 * MRZ: zero of the loop, NC to VDD in triode
 XMRZ_1 NC PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=9
+* CC: compensation capacitor at NS, bottom plate on NC
+XCC_1 NS NC sky130_fd_pr__cap_mim_m3_2 W=23 L=23
 .ends similarity_b

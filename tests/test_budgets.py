@@ -158,17 +158,21 @@ def test_area_totals_beside_the_architecture(variant):
 
 def test_area_of_b_is_a_plus_its_loop_devices():
     a, b = (budgets.device_area_um2(CELLS[variant]) for variant in "AB")
-    # MXH and MXHC move from PREF to PX at the same size
+    # MXH and MXHC move from PREF to PX, and MBD, MT and MBH to the stacked IB input,
+    # each at the same size
     loop = (2 * (20 + 0.28) * (2 + 0.78)      # MPX, MPS
             + 4 * (8 + 0.28) * (4 + 0.78)     # MS3, MS4, two 4/8 segments each
             + (8 + 0.28) * (2 + 0.78)         # ML
             + (8 + 0.28) * (2.2 + 0.78)       # MLX, one 2.2/8 unit
             + (8 + 0.28) * (0.5 + 0.78)       # MLB
-            + 4 * (12 + 0.28) * (2 + 0.78)    # MCC, four 2/12 units
-            + (9 + 0.28) * (1 + 0.78))        # MRZ, one 1/9 unit
+            + (9 + 0.28) * (1 + 0.78)         # MRZ, one 1/9 unit
+            + (2 + 0.28) * (2 + 0.78)         # MBC, one 2/2 unit
+            + (4 + 0.28) * (1 + 0.78))        # MR, one 1/4 unit
     assert b.total_um2 - a.total_um2 == pytest.approx(loop)
     assert b.devices["MLX"] == pytest.approx(24.6744)
-    assert b.devices["MCC"] == pytest.approx(136.5536)
+    assert b.devices["MR"] == pytest.approx(7.6184)
+    # the MIM lies over the rows, so it is no device area
+    assert "CC" not in b.devices
 
 
 # drawn area
@@ -178,10 +182,10 @@ def drawn():
     return budgets.drawn_area_um2(CELLS["B"])
 
 
-def mcc_units(tmp_path, units):
-    body = ('drop = ["MCC"]\n\n[[device]]\nname = "MCC"\nrole = "compensation"\n'
-            f'model = "pfet_01v8_lvt"\nw = 2\nl = 12\nunits = {units}\n'
-            'nets = {d = "NC", g = "NS", s = "NC", b = "VDD"}\n')
+def mbc_units(tmp_path, units):
+    body = ('drop = ["MBC"]\n\n[[device]]\nname = "MBC"\nrole = "upper IB diode"\n'
+            f'model = "nfet_01v8_lvt"\nw = 2\nl = 2\nunits = {units}\n'
+            'nets = {d = "IB", g = "IB", s = "NB", b = "VSS"}\n')
     return variant_file(tmp_path, VARIANTS["B"], body)
 
 
@@ -212,9 +216,9 @@ def test_every_row_fits_the_widest(drawn):
 def test_drawn_rows_hold_every_gate_of_the_parameter_set(drawn):
     gates = sum(device.w * device.l * device.units for device in CELLS["B"].devices)
     assert sum(row.gate_um2 for row in drawn.rows) == pytest.approx(gates)
-    # MPX and MPS at 2/20 and MRZ at 1/9 on the bottom row
-    assert drawn.rows[0].devices == ("MPX", "MPS", "MRZ")
-    assert drawn.rows[0].gate_um2 == pytest.approx(2 * 2 * 20 + 1 * 9)
+    # the top sources and their diode at 2/20 on the bottom row
+    assert drawn.rows[0].devices == ("MPA", "MPD", "MPB")
+    assert drawn.rows[0].gate_um2 == pytest.approx(3 * 2 * 20)
 
 
 def test_variant_a_has_no_drawn_area():
@@ -227,24 +231,24 @@ def test_drawn_area_fails_on_a_missing_or_garbled_parameter_file(tmp_path):
     with pytest.raises(SizingError, match="missing.toml"):
         budgets.drawn_area_um2(load(tmp_path / "missing.toml"))
     garbled = tmp_path / "garbled.toml"
-    garbled.write_text('cell = "similarity_b"\nvariant = "B"\n[[device]\nname = "MCC"\n')
+    garbled.write_text('cell = "similarity_b"\nvariant = "B"\n[[device]\nname = "MBC"\n')
     with pytest.raises(SizingError, match="garbled.toml"):
         budgets.drawn_area_um2(load(garbled))
 
 
 def test_drawn_area_fails_without_a_device_the_rows_need(tmp_path):
-    cell = variant_file(tmp_path, VARIANTS["B"], 'drop = ["MCC"]\n')
-    with pytest.raises(SizingError, match="no device MCC"):
+    cell = variant_file(tmp_path, VARIANTS["B"], 'drop = ["MR"]\n')
+    with pytest.raises(SizingError, match="no device MR"):
         budgets.drawn_area_um2(cell)
 
 
-@pytest.mark.parametrize("units", [3, 5])
+@pytest.mark.parametrize("units", [2, 3])
 def test_drawn_area_fails_when_the_rows_do_not_take_every_unit(tmp_path, units):
-    # the rows hold exactly four MCC units
-    with pytest.raises(SizingError, match="MCC"):
-        budgets.drawn_area_um2(mcc_units(tmp_path, units))
+    # the rows hold exactly one MBC unit
+    with pytest.raises(SizingError, match="MBC"):
+        budgets.drawn_area_um2(mbc_units(tmp_path, units))
 
 
 def test_drawn_area_follows_an_edited_set_the_rows_take(tmp_path, drawn):
-    assert budgets.drawn_area_um2(mcc_units(tmp_path, 4)).total_um2 == pytest.approx(
+    assert budgets.drawn_area_um2(mbc_units(tmp_path, 1)).total_um2 == pytest.approx(
         drawn.total_um2)

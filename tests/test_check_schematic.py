@@ -87,14 +87,14 @@ CHOSEN_SCHEMATIC, CHOSEN_NETLIST = VARIANTS["chosen"]
 
 def test_cell_netlist_holds_the_layout_dummies(tmp_path):
     result = check(CHOSEN_SCHEMATIC, CHOSEN_NETLIST, tmp_path)
-    assert result.dummies == 18
+    assert result.dummies == 16
     assert "XDUM" not in (tmp_path / "netlist.spice").read_text()
 
 
 def test_dummy_with_its_source_on_another_net_is_a_device(tmp_path):
     # one pair-row dummy with its source moved to VSS conducts, so it must show
     netlist = copy_with(CHOSEN_NETLIST, tmp_path / "similarity.spice",
-                        "XDUM17_f0_s0 TAIL TAIL TAIL VSS", "XDUM17_f0_s0 TAIL TAIL VSS VSS")
+                        "XDUM15_f0_s0 TAIL TAIL TAIL VSS", "XDUM15_f0_s0 TAIL TAIL VSS VSS")
     with pytest.raises(CheckError):
         check(CHOSEN_SCHEMATIC, netlist, tmp_path / "run")
 
@@ -262,7 +262,7 @@ def test_missing_netlist_fails(tmp_path):
     (r"^\.subckt ", ".include x.spice\n.subckt ", "unexpected line"),
     (r" L=\S+$", "", "has no L"),
     (r" W=\S+ ", " W=two ", "W=two is not a number"),
-    (r"^(X\S+ \S+ \S+ \S+) \S+ ", r"\1 ", "four nets and a model"),
+    (r"^(X\S+ \S+ \S+ \S+) \S+ ", r"\1 ", "4 nets and a model"),
     (r" sky130_fd_pr__nfet_01v8_lvt ", " sky130_fd_pr__nfet_01v8 ", "unknown model"),
 ])
 def test_garbled_netlist_fails(tmp_path, pattern, replacement, message):
@@ -480,3 +480,34 @@ def test_segmented_unit_as_one_long_device_fails(tmp_path):
         segments[1], "XMS3_1 NS NL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=16\n"))
     with pytest.raises(CheckError):
         check(schematic, copy, tmp_path / "run")
+
+
+# the MIM capacitor of variant B
+
+SCHEMATIC_B, NETLIST_B = VARIANTS["B"]
+
+
+@pytest.mark.parametrize("key, step", [("W", 0.005), ("L", -0.005)])
+def test_mim_size_change_inside_pdk_tolerance_fails(tmp_path, key, step):
+    copy = tmp_path / "similarity_b.sch"
+    with_attribute(SCHEMATIC_B, copy, "CC", key, lambda value: f"{float(value) + step:.3f}")
+    with pytest.raises(CheckError, match=rf"netgen \(units\): property errors.* {key} circuit1"):
+        check(copy, NETLIST_B, tmp_path / "run")
+
+
+def test_mim_plates_swapped_fail(tmp_path):
+    netlist = copy_with(NETLIST_B, tmp_path / "similarity_b.spice", "XCC_1 NS NC ",
+                        "XCC_1 NC NS ")
+    with pytest.raises(CheckError, match="Netlists do not match"):
+        check(SCHEMATIC_B, netlist, tmp_path / "run")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XCC_1 NS NC ", "XCC_1 NS NC VDD ", "expected 2 nets"),
+    ("XCC_1 NS NC ", "XCC_1 NS ", "expected 2 nets"),
+    (" W=23 L=23", " W=23 L=23 mf=2", "mf=2"),
+])
+def test_garbled_mim_line_fails(tmp_path, old, new, message):
+    netlist = copy_with(NETLIST_B, tmp_path / "similarity_b.spice", old, new)
+    with pytest.raises(CheckError, match=message):
+        check(SCHEMATIC_B, netlist, tmp_path / "run")

@@ -46,8 +46,16 @@ def test_named_netlist_of_the_cell():
     assert [device.name for device in nodes.diodes] == ["xm3_1_f0_s0"]
 
 
+def test_the_kits_mim_is_read_as_a_capacitor():
+    text = changed(r"^\.ends similarity", "X40 ns VDD sky130_fd_pr__cap_mim_m3_2 w=23 l=23\n"
+                   ".ends similarity")
+    assert nodes_of(text) == nodes_of(CASE.read_text())
+
+
 @pytest.mark.parametrize("pattern, replacement, says", [
     (r"^(X[12] \S+ )INP__label6xt\d", r"\1INN", "no nfet is gated by INP"),
+    (r"^\.ends similarity", "X40 ns VDD zz sky130_fd_pr__cap_mim_m3_2 w=23 l=23\n.ends similarity",
+     "is not a fet"),
     (r"^Rw3 .*\n", "", "do not share one drain net"),
     (r"^X5 .*\n", "", "no pfet lies between"),
     (r"^X8 .*\n", "", "no nfet diode"),

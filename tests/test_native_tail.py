@@ -24,12 +24,12 @@ def test_every_tail_mirror_unit_and_nothing_else_turns_native():
     assert sorted(units(edited, "nfet_03v3_nvt")) == ["MBD", "MBD", "MBH", "MLB", "MT", "MT"]
     assert all(line.endswith(" L=0.9") for line in edited.splitlines() if "nvt" in line)
     assert len(units(edited, "nfet_01v8_lvt")) == len(units(SOURCE, "nfet_01v8_lvt")) - 6
-    assert "XMLB_1 NLL IB VSS VSS sky130_fd_pr__nfet_03v3_nvt W=0.5 L=0.9" in edited
+    assert "XMLB_1 NLL NB VSS VSS sky130_fd_pr__nfet_03v3_nvt W=0.5 L=0.9" in edited
 
 
 def test_a_unit_at_another_length_fails():
-    text = SOURCE.replace("XMT_2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8",
-                          "XMT_2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4")
+    text = SOURCE.replace("XMT_2 TAIL MTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=8",
+                          "XMT_2 TAIL MTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4")
     assert text != SOURCE
     with pytest.raises(SystemExit, match="changed 5 of the 6"):
         study.native(text)

@@ -29,8 +29,9 @@ def test_units_segments_and_capacitor_of_variant_b():
     assert (found["MI1"].units, found["MI1"].segments) == (4, 1)
     assert (found["MS3"].units, found["MS3"].segments, found["MS3"].l) == (1, 2, 8)
     assert found["MS3"].gate == "NL"
-    assert found["MCC"].capacitor
     assert not found["MPD"].capacitor
+    # the MIM capacitor has no gate, so no offset source reaches it
+    assert "CC" not in found
 
 
 def test_offset_source_sits_on_every_unit_and_segment():

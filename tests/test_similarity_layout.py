@@ -13,6 +13,7 @@ from hohgrid.cells import similarity
 from hohgrid.cells.similarity import CellError, floorplan, generate, write
 from hohgrid.primitives import block
 from hohgrid.primitives.block import BlockError
+from hohgrid.primitives.mimcap import MimcapParams
 from hohgrid.primitives.base import DeviceParams
 from hohgrid.sizing.netlist import CHOSEN, VARIANTS, load, subckt
 from hohgrid.tech.sky130 import LAYERS, PITCH
@@ -71,8 +72,8 @@ def test_a_unit_left_over_fails(cell):
 
 
 def test_a_unit_missing_fails(cell):
-    with pytest.raises(CellError, match="MCC: more units placed than its 3"):
-        floorplan(with_units(cell, "MCC", 3))
+    with pytest.raises(CellError, match="MCO: more units placed than its 1"):
+        floorplan(with_units(cell, "MCO", 1))
 
 
 def test_layout_netlist_is_the_sizing_netlist_with_dummies(cell):
@@ -259,3 +260,52 @@ def test_columns_take_a_range_in_either_order():
     assert columns.take([0], 8, 2) == 0
     with pytest.raises(block.BlockError):
         columns.take([0], 5, 3)
+
+
+# the compensation MIM over the rows
+
+def test_mim_lies_over_the_rows_with_its_netlist_line(cell, drawn):
+    layout, out = drawn
+    top = layout.top_cell()
+    capm2 = kdb.Region(top.begin_shapes_rec(layout.layer(97, 44))).merged()
+    plate = cell.capacitor("CC")
+    assert capm2.count() == 1
+    box = capm2.bbox()
+    assert (box.width(), box.height()) == (round(plate.w * 1000), round(plate.l * 1000))
+    assert top.bbox().contains(box.p1) and top.bbox().contains(box.p2)
+    text = (out / "cell" / "similarity.spice").read_text()
+    assert "XCC_1 NS NC sky130_fd_pr__cap_mim_m3_2 W=23 L=23" in text.splitlines()
+
+
+def test_mim_larger_than_the_cell_is_refused(cell):
+    # 30 um of plate takes about 30.5 um with its met4 margins, more than a 30 um cell
+    tall = mimcap_params(cell, 23, 30)
+    with pytest.raises(CellError, match="does not fit"):
+        similarity.place_capacitor(Design(name="t", libname="t"), tall,
+                                   {"NS": (10000, 5000), "NC": (20000, 5000)},
+                                   (69120, 30000), [])
+
+
+def mimcap_params(cell, w, l):
+    return MimcapParams(w=w, l=l, top="NS", bottom="NC")
+
+
+def test_exits_farther_apart_than_the_plate_are_refused(cell):
+    plate = mimcap_params(cell, 10, 10)
+    with pytest.raises(CellError, match="misses its plate's landing"):
+        similarity.place_capacitor(Design(name="t", libname="t"), plate,
+                                   {"NS": (10000, 1000), "NC": (20000, 30000)},
+                                   (69120, 35520), [])
+
+
+@pytest.mark.parametrize("gap, refused", [(699, True), (700, False)])
+def test_a_plate_run_keeps_the_met3_spacing_to_the_buses(cell, gap, refused):
+    plate = mimcap_params(cell, 10, 10)
+    exits = {"NS": (40000, 10000), "NC": (20000, 12000)}
+    place = lambda: similarity.place_capacitor(Design(name="t", libname="t"), plate, exits,
+                                               (69120, 35520), [10000 + gap])
+    if refused:
+        with pytest.raises(CellError, match="too close to a bus"):
+            place()
+    else:
+        place()

@@ -9,6 +9,7 @@ from hohgrid.sizing.netlist import CELL, VARIANTS, SizingError, load, main, subc
 
 ROOT = Path(__file__).resolve().parents[1]
 DEVICE = re.compile(r"^X(\w+?)_(\d+)(_s\d+)? (\S+) (\S+) (\S+) (\S+) (\S+) W=(\S+) L=(\S+)$")
+PLATE = re.compile(r"^X(\w+?)_1 (\S+) (\S+) sky130_fd_pr__cap_mim_m3_2 W=(\S+) L=(\S+)$")
 
 
 @pytest.mark.parametrize("variant", ["A", "B"])
@@ -31,9 +32,10 @@ def test_units_are_repeated_instances(variant):
     text = subckt(cell)
     assert " m=" not in text.lower()
     lines = [line for line in text.splitlines() if line.startswith("X")]
-    assert len(lines) == sum(device.units * device.segments for device in cell.devices)
+    assert len(lines) == (sum(device.units * device.segments for device in cell.devices)
+                          + len(cell.capacitors))
     for line in lines:
-        assert DEVICE.match(line), line
+        assert DEVICE.match(line) or PLATE.match(line), line
 
 
 def test_mir_is_a_full_copy_of_one_input_device():
@@ -145,3 +147,81 @@ def test_name_needs_exactly_one_variant(tmp_path):
     with pytest.raises(SystemExit) as raised:
         main(["--out", str(tmp_path), "--name", "trial"])
     assert raised.value.code == 2
+
+
+# the MIM capacitor of the parameter set
+
+CAPACITOR = """cell = "test"
+variant = "A"
+ports = ["D", "G", "VDD"]
+a = 2
+[[device]]
+name = "MP"
+role = "test device"
+model = "pfet_01v8_lvt"
+w = 1
+l = 1
+units = 1
+nets = {{d = "D", g = "G", s = "VDD", b = "VDD"}}
+[[capacitor]]
+name = "CC"
+role = "test capacitor"
+model = "cap_mim_m3_2"
+{extra}
+"""
+
+
+def test_capacitor_line_puts_the_top_plate_first(tmp_path):
+    path = tmp_path / "cap.toml"
+    path.write_text(CAPACITOR.format(extra='w = 23\nl = 20\nnets = {top = "G", bottom = "D"}'))
+    cell = load(path)
+    assert "XCC_1 G D sky130_fd_pr__cap_mim_m3_2 W=23 L=20" in subckt(cell).splitlines()
+    # kit model at typical, 2.00 fF/um2 over W and L grown by 0.15 um each
+    assert cell.capacitor("CC").typical_pf() == pytest.approx(2.00 * 23.15 * 20.15 / 1000)
+
+
+@pytest.mark.parametrize("extra, word", [
+    ('w = 0.99\nl = 20\nnets = {top = "G", bottom = "D"}', "w"),
+    ('w = 20\nl = 0.99\nnets = {top = "G", bottom = "D"}', "l"),
+    ('w = 20\nl = 20\nnets = {top = "G", bottom = "G"}', "nets"),
+    ('w = 20\nl = 20\nnets = {top = "G"}', "nets"),
+    ('w = 20\nl = 20\nnets = {top = "G", bottom = "D", side = "VDD"}', "nets"),
+    ('w = 20\nl = 20\nmodel = "cap_mim_m3_1"\nnets = {top = "G", bottom = "D"}', "model"),
+])
+def test_bad_capacitor_is_refused_by_field(tmp_path, extra, word):
+    text = CAPACITOR.format(extra=extra)
+    if "\nmodel = " in extra:
+        text = text.replace('model = "cap_mim_m3_2"\n', "", 1)
+    path = tmp_path / "cap.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=rf"capacitor(?:s\.\d+)?\.{word}|{word}"):
+        load(path)
+
+
+def test_the_smallest_plate_loads(tmp_path):
+    path = tmp_path / "cap.toml"
+    path.write_text(CAPACITOR.format(extra='w = 1\nl = 1\nnets = {top = "G", bottom = "D"}'))
+    assert load(path).capacitor("CC").w == 1
+
+
+def test_variant_b_compensates_with_the_mim_at_ns():
+    cell = load(VARIANTS["B"])
+    capacitor = cell.capacitor("CC")
+    assert capacitor.nets == {"top": "NS", "bottom": "NC"}
+    assert "MCC" not in {device.name for device in cell.devices}
+    # the tail's gates sit behind MR, the replica and the limit on the diode
+    assert cell.device("MT").nets["g"] == "MTG"
+    assert cell.device("MR").nets == {"d": "MTG", "g": "IB", "s": "NB", "b": "VSS"}
+    assert cell.device("MBH").nets["g"] == cell.device("MLB").nets["g"] == "NB"
+    assert cell.device("MBD").nets["d"] == "NB" and cell.device("MBC").nets["s"] == "NB"
+
+
+def test_a_capacitor_can_be_dropped_from_the_base(tmp_path):
+    (tmp_path / "variant_b.toml").write_text(VARIANTS["B"].read_text())
+    (tmp_path / "variant_a.toml").write_text(VARIANTS["A"].read_text())
+    path = tmp_path / "edited.toml"
+    path.write_text('cell = "edited"\nvariant = "B"\nbase = "variant_b.toml"\ndrop = ["CC"]\n')
+    assert load(path).capacitors == []
+    path.write_text('cell = "edited"\nvariant = "B"\nbase = "variant_b.toml"\ndrop = ["CX"]\n')
+    with pytest.raises(SizingError, match="lacks"):
+        load(path)

@@ -14,7 +14,7 @@ T {IX input} 940 -330 0 0 0.5 0.5 {}
 T {correlator} -60 20 0 0 0.5 0.5 {}
 T {Ix/2 into NS} 740 -1030 0 0 0.5 0.5 {}
 T {sense copies and the loop device} 1440 -680 0 0 0.5 0.5 {}
-T {loop compensation, gate capacitor at NS} 1440 -330 0 0 0.5 0.5 {}
+T {loop compensation, MIM capacitor at NS} 1440 -330 0 0 0.5 0.5 {}
 N 20 -950 20 -930 {lab=VDD}
 N 20 -870 20 -850 {lab=PREF}
 N 20 -900 50 -900 {lab=VDD}
@@ -45,20 +45,20 @@ N 940 -600 940 -580 {lab=DB}
 N 940 -520 940 -500 {lab=NR}
 N 940 -550 970 -550 {lab=VDD}
 N 880 -550 900 -550 {lab=TAIL}
-N 20 -250 20 -230 {lab=IB}
+N 20 -250 20 -230 {lab=NB}
 N 20 -170 20 -150 {lab=VSS}
 N 20 -200 50 -200 {lab=VSS}
-N -40 -200 -20 -200 {lab=IB}
-N -40 -250 -40 -200 {lab=IB}
-N -40 -250 20 -250 {lab=IB}
+N -40 -200 -20 -200 {lab=NB}
+N -40 -250 -40 -200 {lab=NB}
+N -40 -250 20 -250 {lab=NB}
 N 240 -250 240 -230 {lab=TAIL}
 N 240 -170 240 -150 {lab=VSS}
 N 240 -200 270 -200 {lab=VSS}
-N 180 -200 200 -200 {lab=IB}
+N 180 -200 200 -200 {lab=MTG}
 N 460 -250 460 -230 {lab=NBH}
 N 460 -170 460 -150 {lab=VSS}
 N 460 -200 490 -200 {lab=VSS}
-N 400 -200 420 -200 {lab=IB}
+N 400 -200 420 -200 {lab=NB}
 N 680 -250 680 -230 {lab=PREF}
 N 680 -170 680 -150 {lab=NBH}
 N 680 -200 710 -200 {lab=VSS}
@@ -157,15 +157,21 @@ N 1960 -480 2180 -480 {lab=NLL}
 N 2180 -480 2180 -440 {lab=NLL}
 N 2180 -380 2180 -360 {lab=VSS}
 N 2180 -410 2210 -410 {lab=VSS}
-N 2120 -410 2140 -410 {lab=IB}
+N 2120 -410 2140 -410 {lab=NB}
 N 1760 -250 1760 -230 {lab=VDD}
 N 1760 -170 1760 -150 {lab=NC}
 N 1760 -200 1790 -200 {lab=VDD}
 N 1700 -200 1720 -200 {lab=PX}
-N 1520 -250 1520 -230 {lab=NC}
-N 1520 -170 1520 -150 {lab=NC}
-N 1520 -200 1550 -200 {lab=VDD}
-N 1460 -200 1480 -200 {lab=NS}
+N 1500 -250 1500 -230 {lab=NS}
+N 1500 -170 1500 -150 {lab=NC}
+N 240 -110 240 -90 {lab=IB}
+N 240 -30 240 -10 {lab=NB}
+N 240 -60 270 -60 {lab=VSS}
+N 180 -60 200 -60 {lab=IB}
+N 460 -110 460 -90 {lab=MTG}
+N 460 -30 460 -10 {lab=NB}
+N 460 -60 490 -60 {lab=VSS}
+N 400 -60 420 -60 {lab=IB}
 C {devices/iopin.sym} -500 -900 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -500 -860 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -480 -820 0 0 {name=p3 lab=INP}
@@ -312,7 +318,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l28 lab=IB}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l28 lab=NB}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 50 -200 0 1 {name=l30 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -200 0 0 {name=MT[2:1]
@@ -332,7 +338,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 240 -250 0 1 {name=l31 lab=TAIL}
 C {devices/lab_pin.sym} 240 -150 0 1 {name=l32 lab=VSS}
 C {devices/lab_pin.sym} 270 -200 0 1 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l34 lab=IB}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l34 lab=MTG}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -200 0 0 {name=MBH
 W=2
 L=8
@@ -350,7 +356,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 460 -250 0 1 {name=l35 lab=NBH}
 C {devices/lab_pin.sym} 460 -150 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 490 -200 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 400 -200 0 0 {name=l38 lab=IB}
+C {devices/lab_pin.sym} 400 -200 0 0 {name=l38 lab=NB}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -200 0 0 {name=MIR[4:1]
 W=2
 L=4
@@ -713,25 +719,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2180 -360 0 1 {name=l105 lab=VSS}
 C {devices/lab_pin.sym} 2210 -410 0 1 {name=l106 lab=VSS}
-C {devices/lab_pin.sym} 2120 -410 0 0 {name=l107 lab=IB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -200 0 0 {name=MCC[4:1]
-W=2
-L=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1520 -250 0 1 {name=l108 lab=NC}
-C {devices/lab_pin.sym} 1520 -150 0 1 {name=l109 lab=NC}
-C {devices/lab_pin.sym} 1550 -200 0 1 {name=l110 lab=VDD}
-C {devices/lab_pin.sym} 1460 -200 0 0 {name=l111 lab=NS}
+C {devices/lab_pin.sym} 2120 -410 0 0 {name=l107 lab=NB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -200 0 0 {name=MRZ
 W=1
 L=9
@@ -750,3 +738,48 @@ C {devices/lab_pin.sym} 1760 -250 0 1 {name=l900 lab=VDD}
 C {devices/lab_pin.sym} 1760 -150 0 1 {name=l901 lab=NC}
 C {devices/lab_pin.sym} 1790 -200 0 1 {name=l902 lab=VDD}
 C {devices/lab_pin.sym} 1700 -200 0 0 {name=l903 lab=PX}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 -200 0 0 {name=CC
+W=23
+L=23
+MF=1
+model=cap_mim_m3_2
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 -250 0 1 {name=l108 lab=NS}
+C {devices/lab_pin.sym} 1500 -150 0 1 {name=l109 lab=NC}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -60 0 0 {name=MBC
+W=2
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 -110 0 1 {name=l9501 lab=IB}
+C {devices/lab_pin.sym} 240 -10 0 1 {name=l9502 lab=NB}
+C {devices/lab_pin.sym} 270 -60 0 1 {name=l9503 lab=VSS}
+C {devices/lab_pin.sym} 180 -60 0 0 {name=l9504 lab=IB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -60 0 0 {name=MR
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 -110 0 1 {name=l9601 lab=MTG}
+C {devices/lab_pin.sym} 460 -10 0 1 {name=l9602 lab=NB}
+C {devices/lab_pin.sym} 490 -60 0 1 {name=l9603 lab=VSS}
+C {devices/lab_pin.sym} 400 -60 0 0 {name=l9604 lab=IB}

@@ -44,6 +44,7 @@ GROUPS = {
     "loop sink": ("ML", "MLX", "MLB"),
     "IX diode": ("MXD", "MXC"),
     "loop zero": ("MRZ",),
+    "tail delay": ("MBC", "MR"),
 }
 INSTANCE = re.compile(r"^X([A-Z][A-Z0-9]*)_(\d+)(?:_s(\d+))?\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
                       r"(sky130_fd_pr__[np]fet_\w+)\s+W=(\S+)\s+L=(\S+)\s*$", re.IGNORECASE)

@@ -16,7 +16,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from hohgrid import export
-from hohgrid.primitives import block, cascode_mirror, mirror, pair, quad, ring
+from hohgrid.primitives import block, cascode_mirror, mimcap, mirror, pair, quad, ring
 from hohgrid.primitives.base import DeviceParams, Drawn
 from hohgrid.sizing.netlist import CELL, CHOSEN, VARIANTS, load
 from hohgrid.tech.sky130 import PITCH, RULES
@@ -43,6 +43,7 @@ BUSES = ("IB", "IX", "IOUT")
 TOP = ("INP", "INN")
 # inner nets labelled for the benches' probes
 PROBES = ("NS",)
+VIA3 = RULES["via3"]
 
 
 class CellError(Exception):
@@ -112,13 +113,12 @@ def floorplan(cell):
                  + [units.dummy(net, like, length)])
         return block.Row(device=like, slots=slots, body=body, rail=rail)
 
-    # PMOS: the Ix/2 diode and source with the zero device, the top sources about
-    # their diode, then the folding devices and the compensation units, whose sources
-    # land on the tracks of the row below
+    # PMOS: the top sources about their diode on the VDD rail, then one row whose
+    # sources land on the row below, VDD on its rail and the folding devices on DA
+    # and DB: the Ix/2 diode and source, the folding devices and the zero device
     pmos = [
-        row(["MPX", "MPS", "MRZ"], "VDD", rail="VDD"),
         row(["MPA", "MPD", "MPB"], "VDD", rail="VDD"),
-        row(["MFA", "MFB"] + ["MCC"] * 4, "VDD", dummy_net="VDD", like=params("MCC")),
+        row(["MPX", "MPS", "MFA", "MFB", "MRZ"], "VDD", dummy_net="VDD", like=params("MPX")),
     ]
 
     # correlator quad with the sense copies at the row ends
@@ -152,7 +152,10 @@ def floorplan(cell):
         like = params("MXD")
         ends = [units.dummy(ix_row.rail or "VSS", like, DUMMY_L) for _ in range(2)]
         if ix_row is upper:
-            inner = [units.take("MCO")] + inner + [units.take("MCO")]
+            # the upper diode of the IB input and the tail's delay device take the
+            # room at the right end
+            inner = ([units.take("MCO")] + inner + [units.take("MCO")]
+                     + [units.take("MBC"), units.take("MR")])
         ix_row.slots = [ends[0]] + inner + [ends[1]]
     nmos += [lower, upper]
 
@@ -187,6 +190,58 @@ def _pin(design, layer, net, box):
     design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net, name=net))
 
 
+def _via2(design, x, y):
+    """A via2 on an exit's via1, with the met2 and met3 pads around it."""
+    side = VIA2 // 2 + RULES["met2_enc_via2"]
+    pad = VIA2 // 2 + RULES["met2_enc_via2_adjacent"]
+    _rect(design, "met2", x - side, y - pad, x + side, y + pad)
+    _rect(design, "via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+
+
+def place_capacitor(design, plate, exits, size, buses):
+    """A MIM over the rows, centred across the cell and over its two exits. Each plate
+    is reached by a met3 run at its exit's height, which ends in a via3 on the bottom
+    plate's strip or on a met4 pad under the top plate's met5 tab, with a via4 above."""
+    width, height = size
+    (x_top, y_top), (x_bottom, y_bottom) = exits[plate.top], exits[plate.bottom]
+    _, probe = mimcap.shapes(plate)
+    extent_x, extent_y = probe.boundary[2], probe.boundary[3]
+    if extent_x > width or extent_y > height:
+        raise CellError(f"a {plate.w} x {plate.l} um MIM does not fit the cell")
+
+    # across: the middle of the cell; up: centred on the two exits, inside the cell
+    x0 = (width - extent_x) // 2 // PITCH * PITCH
+    middle = (y_top + y_bottom) // 2
+    y0 = min(max(middle - extent_y // 2, 0), height - extent_y) // PITCH * PITCH
+    plates = mimcap.add_to(design, plate, origin=(x0, y0))
+
+    margin = VIA3 // 2 + RULES["met4_enc_via3"]
+    for net, (x, y), landing in ((plate.bottom, (x_bottom, y_bottom), plates.bottom),
+                                 (plate.top, (x_top, y_top), plates.top)):
+        lx0, ly0, lx1, ly1 = landing
+        if not ly0 + margin <= y <= ly1 - margin:
+            raise CellError(f"the exit of {net} at y = {y} misses its plate's landing "
+                            f"({ly0} to {ly1})")
+        if any(abs(y - bus) < BUS_WIDTH + RULES["met3_space"] for bus in buses):
+            raise CellError(f"the met3 run of {net} at y = {y} comes too close to a bus")
+        _via2(design, x, y)
+
+        # met3 run to the landing, as wide as a bus, a via3 at its end
+        via_x = (lx0 + lx1) // 2
+        half = BUS_WIDTH // 2
+        reach = VIA3 // 2 + RULES["met3_enc_via3_adjacent"]
+        _rect(design, "met3", min(x, via_x) - reach, y - half, max(x, via_x) + reach, y + half)
+        _rect(design, "via3", via_x - VIA3 // 2, y - VIA3 // 2, via_x + VIA3 // 2, y + VIA3 // 2)
+        if net == plate.top:
+            # a met4 pad under the met5 tab, and a via4 up to it
+            via4 = RULES["via4"]
+            pad = via4 // 2 + RULES["met4_enc_via4"]
+            _rect(design, "met4", via_x - pad, y - pad, via_x + pad, y + pad)
+            _rect(design, "via4", via_x - via4 // 2, y - via4 // 2, via_x + via4 // 2,
+                  y + via4 // 2)
+    return plates
+
+
 def generate(cell, cellname=CELL):
     design = Design(name=cellname, libname="hohgrid")
     pmos, gap, nmos = floorplan(cell)
@@ -197,7 +252,10 @@ def generate(cell, cellname=CELL):
     pmos_height = probe.row_spans[len(pmos) - 1][1] - BAND
     top_edge = BAND + probe.height + BAND
 
+    plates = [mimcap.MimcapParams(w=part.w, l=part.l, top=part.nets["top"],
+                                  bottom=part.nets["bottom"]) for part in cell.capacitors]
     exits = {net: None for net in BUSES}
+    exits.update({net: None for plate in plates for net in (plate.top, plate.bottom)})
     exits.update({net: top_edge for net in TOP})
     drawn = block.compose(design, rows, origin=(BAND, BAND), exits=exits)
     width = drawn.width + 2 * BAND
@@ -232,15 +290,18 @@ def generate(cell, cellname=CELL):
     # buses on met3 through a via2 over each exit's via1
     for net in BUSES:
         x, y = drawn.exits[net]
-        side = VIA2 // 2 + RULES["met2_enc_via2"]
-        pad = VIA2 // 2 + RULES["met2_enc_via2_adjacent"]
-        _rect(design, "met2", x - side, y - pad, x + side, y + pad)
-        _rect(design, "via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+        _via2(design, x, y)
         _pin(design, "met3", net, (0, y - BUS_WIDTH // 2, width, y + BUS_WIDTH // 2))
     buses = sorted(drawn.exits[net][1] for net in BUSES)
     for low, high in zip(buses, buses[1:]):
         if high - low < BUS_WIDTH + RULES["met3_space"]:
             raise CellError(f"met3 buses at y = {low} and {high} are closer than the spacing")
+
+    # capacitors over the rows
+    spice = drawn.spice
+    for index, plate in enumerate(plates):
+        spice += mimcap.spice_line(plate, name=f"X{cell.capacitors[index].name}_1")
+        place_capacitor(design, plate, drawn.exits, (width, top_edge), buses)
 
     # inputs on met2 at the top edge
     for net in TOP:
@@ -251,7 +312,7 @@ def generate(cell, cellname=CELL):
 
     ports = list(cell.ports)
     return Drawn(cellname=cellname, design=design, boundary=(0, 0, width, top_edge),
-                 ports=ports, spice=drawn.spice, gates=drawn.gates)
+                 ports=ports, spice=spice, gates=drawn.gates)
 
 
 def write(out):

@@ -25,8 +25,10 @@ VARIANTS = {
 
 PDK_SETUP = Path("sky130A/libs.tech/netgen/sky130A_setup.tcl")
 PDK_SYMBOLS = Path("sky130A/libs.tech/xschem/sky130_fd_pr")
-MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
-PARAMETERS = {"w", "l", "nf", "m"}
+# model: number of terminals
+MODELS = {"sky130_fd_pr__nfet_01v8_lvt": 4, "sky130_fd_pr__pfet_01v8_lvt": 4,
+          "sky130_fd_pr__cap_mim_m3_2": 2}
+PARAMETERS = {"w", "l", "nf", "m", "mf"}
 TIMEOUT = 120
 
 # lines every xschem start prints, from its own rc and the PDK's
@@ -155,11 +157,12 @@ def read_unit(words, where):
     assignments = [word for word in words[1:] if "=" in word]
     if words[1:len(positional) + 1] != positional:
         raise CheckError(f"{where}: parameters before the model: {' '.join(words)}")
-    if len(positional) != 5:
-        raise CheckError(f"{where}: expected four nets and a model: {' '.join(words)}")
-    *nets, model = positional
+    model = positional[-1] if positional else ""
     if model not in MODELS:
-        raise CheckError(f"{where}: unknown model {model}")
+        raise CheckError(f"{where}: unknown model {model or 'missing'}: {' '.join(words)}")
+    nets = positional[:-1]
+    if len(nets) != MODELS[model]:
+        raise CheckError(f"{where}: expected {MODELS[model]} nets and a model: {' '.join(words)}")
 
     params = {}
     for assignment in assignments:
@@ -178,7 +181,7 @@ def read_unit(words, where):
             raise CheckError(f"{where}: {words[0]} has {key.upper()}={params[key]:g}")
 
     # one instance per unit, as the sizing netlist writes them
-    for key in ("nf", "m"):
+    for key in ("nf", "m", "mf"):
         if params.get(key, 1) != 1:
             raise CheckError(f"{where}: {words[0]} has {key}={params[key]:g}, "
                              "but every unit must be an instance of its own")
@@ -361,7 +364,8 @@ def check(schematic, netlist, run, symbol=SYMBOL):
     # netgen runs in the run folder on a copy, so no path goes into its Tcl lists. The
     # layout's dummies (drain, gate and source on one net) stay out of the copy, since a
     # schematic does not draw them.
-    dummies = {unit.name for unit in sizing.units if len(set(unit.nets[:3])) == 1}
+    dummies = {unit.name for unit in sizing.units
+               if len(unit.nets) == 4 and len(set(unit.nets[:3])) == 1}
     copy = run / "netlist.spice"
     kept = [line for line in sizing.path.read_text().splitlines(keepends=True)
             if not line.split() or line.split()[0] not in dummies]

@@ -86,7 +86,7 @@ def logical_lines(text):
 
 def read_netlist(text, cell=CELL):
     """Devices, ports and wiring of one subcircuit. Every line inside it must be a
-    subcircuit instance of a fet, a resistor or a capacitor."""
+    subcircuit instance of a fet or of the kit's MIM, a resistor or a capacitor."""
     ports, devices, parent = None, [], {}
     inside = False
     for number, line in logical_lines(text):
@@ -120,8 +120,12 @@ def read_netlist(text, cell=CELL):
             raise NetlistError(f"line {number}: element {fields[0]} is not a fet instance, "
                                "a resistor or a capacitor")
 
-        # a fet: four nodes, then its model, then parameters
+        # the kit's MIM carries no DC current, like a wiring capacitor
         plain = [field for field in fields[1:] if "=" not in field]
+        if len(plain) == 3 and plain[2].startswith("sky130_fd_pr__cap_mim"):
+            continue
+
+        # a fet: four nodes, then its model, then parameters
         if len(plain) != 5 or "fet" not in plain[4]:
             raise NetlistError(f"line {number}: instance {fields[0]} is not a fet with "
                                "drain, gate, source and body")

@@ -19,6 +19,10 @@ CHOSEN = "B"
 CELL = "similarity"
 GENERATOR = "hohgrid.sizing.netlist"
 TERMINALS = ("d", "g", "s", "b")
+PLATES = ("top", "bottom")
+# capacitance of the kit's MIM per um2 and the growth dw of W and L, typical
+MIM_FF_PER_UM2 = 2.00
+MIM_DW_UM = 0.15
 
 
 class SizingError(Exception):
@@ -60,6 +64,38 @@ class Device(BaseModel):
         return FLAVOURS[self.model]["polarity"]
 
 
+class Capacitor(BaseModel):
+    """A MIM capacitor of the kit, one plate of W by L um."""
+
+    model_config = ConfigDict(extra="forbid", frozen=True)
+
+    name: str
+    role: str
+    model: Literal["cap_mim_m3_2"]
+    w: float
+    l: float
+    nets: Dict[str, str]
+
+    @field_validator("w", "l")
+    @classmethod
+    def _size(cls, value, info):
+        if value < 1:
+            raise ValueError(f"{info.field_name} must be at least 1 um, got {value}")
+        return value
+
+    @field_validator("nets")
+    @classmethod
+    def _plates(cls, value):
+        if sorted(value) != sorted(PLATES) or not all(value.values()):
+            raise ValueError(f"nets must name top and bottom, got {value}")
+        if value["top"] == value["bottom"]:
+            raise ValueError(f"nets: both plates on {value['top']}")
+        return value
+
+    def typical_pf(self):
+        return MIM_FF_PER_UM2 * (self.w + MIM_DW_UM) * (self.l + MIM_DW_UM) / 1000
+
+
 class Cell(BaseModel):
     model_config = ConfigDict(extra="forbid", frozen=True)
 
@@ -68,6 +104,7 @@ class Cell(BaseModel):
     ports: List[str]
     a: int
     devices: List[Device]
+    capacitors: List[Capacitor] = []
     source: str
 
     def device(self, name):
@@ -75,6 +112,12 @@ class Cell(BaseModel):
             if device.name == name:
                 return device
         raise SizingError(f"{self.cell}: no device {name}")
+
+    def capacitor(self, name):
+        for capacitor in self.capacitors:
+            if capacitor.name == name:
+                return capacitor
+        raise SizingError(f"{self.cell}: no capacitor {name}")
 
 
 def load(path):
@@ -85,25 +128,28 @@ def load(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from error
     devices = data.pop("device", [])
+    capacitors = data.pop("capacitor", [])
     base = data.pop("base", None)
     drop = data.pop("drop", [])
     if base:
         parent = load(path.parent / base)
-        missing = [name for name in drop if name not in {d.name for d in parent.devices}]
+        known = {part.name for part in parent.devices + parent.capacitors}
+        missing = [name for name in drop if name not in known]
         if missing:
             raise SizingError(f"{path}: drop names devices the base lacks: {missing}")
-        kept = [d.model_dump() for d in parent.devices if d.name not in drop]
+        devices = [d.model_dump() for d in parent.devices if d.name not in drop] + devices
+        capacitors = ([c.model_dump() for c in parent.capacitors if c.name not in drop]
+                      + capacitors)
         data = {"ports": parent.ports, "a": parent.a, **data}
-        devices = kept + devices
     elif drop:
         raise SizingError(f"{path}: drop without a base")
     try:
-        cell = Cell(**data, devices=devices, source=path.name)
+        cell = Cell(**data, devices=devices, capacitors=capacitors, source=path.name)
         for device in cell.devices:
             device.sized()
     except ValidationError as error:
         raise SizingError(f"{path}: {error}") from error
-    names = [device.name for device in cell.devices]
+    names = [part.name for part in cell.devices + cell.capacitors]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise SizingError(f"{path}: devices named twice: {twice}")
@@ -130,6 +176,10 @@ def subckt(cell, name=None):
                 suffix = f"_s{segment}" if device.segments > 1 else ""
                 lines.append(f"{instance}{suffix} {chain[segment + 1]} {nets['g']} {chain[segment]} "
                              f"{nets['b']} {model} W={device.w:g} L={length:g}")
+    for capacitor in cell.capacitors:
+        lines.append(f"* {capacitor.name}: {capacitor.role}")
+        lines.append(f"X{capacitor.name}_1 {capacitor.nets['top']} {capacitor.nets['bottom']} "
+                     f"sky130_fd_pr__{capacitor.model} W={capacitor.w:g} L={capacitor.l:g}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -149,7 +199,8 @@ def main(argv=None):
         name = args.name or cell.cell
         target = args.out / f"{name}.spice"
         target.write_text(subckt(cell, name))
-        print(f"wrote {target} ({sum(d.units * d.segments for d in cell.devices)} devices)")
+        count = sum(d.units * d.segments for d in cell.devices) + len(cell.capacitors)
+        print(f"wrote {target} ({count} devices)")
     return 0
 
 

@@ -96,6 +96,8 @@ RULES = {
     "met3_enc_via2": 65,
     "via3": 200,
     "via3_space": 200,
+    "met3_enc_via3": 60,
+    "met3_enc_via3_adjacent": 90,
     "met4_width": 300,
     "met4_space": 300,
     "met4_enc_via3": 65,
