@@ -73,19 +73,20 @@ mc500: layouts
 	  || exit 1; \
 	cat build/mc500/summary.txt; exit $$status
 
-# The dc and headroom benches on the extracted cell at every corner crossing, and the
-# mirror ratios of the schematic when cold at 1.08 V. Run it under taskset with JOBS cores.
+# The dc, headroom and step benches on the extracted cell at every corner crossing, and
+# the mirror ratios of the schematic when cold at 1.08 V. Run it under taskset with JOBS
+# cores.
 JOBS ?= 2
 CROSSINGS := benches/study/crossings/crossings.toml
 CROSSING_CORNERS := tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high
 CROSSING_TEMPS := -40,85
 CROSSING_SUPPLIES := 1.08,1.32
-CROSSING_ROWS := peak_error,width_ratio,peak_change,supply,tail,vds_mi1,input_headroom,vsd_mpa,top_headroom
+CROSSING_ROWS := peak_error,width_ratio,peak_change,supply,tail,vds_mi1,input_headroom,vsd_mpa,top_headroom,overshoot,settling,glitch
 
 # each step runs even when one before it failed, so that every figure is printed
 crossings: layouts
 	@status=0; \
-	signoff sim $(CROSSINGS) dc headroom --corner $(CROSSING_CORNERS) --at temp=$(CROSSING_TEMPS) \
+	signoff sim $(CROSSINGS) dc headroom step --corner $(CROSSING_CORNERS) --at temp=$(CROSSING_TEMPS) \
 	  --at vdd=$(CROSSING_SUPPLIES) -j $(JOBS) --out build/signoff/crossings || status=1; \
 	$(PY) benches/study/crossings/crossings.py build/signoff/crossings/spec/values.csv \
 	  --config $(CROSSINGS) --corners $(CROSSING_CORNERS) --temp=$(CROSSING_TEMPS) \
