@@ -199,8 +199,7 @@ def peak(x, y):
     return x_peak, y_peak
 
 
-def half_max_crossings(x, y):
-    """x where y falls to half of its peak, (left, right), interpolated linearly."""
+def _half_max(x, y, sides):
     x, y = _curve(x, y)
     index, x_peak, y_peak = _top(x, y)
     if y_peak <= 0:
@@ -212,7 +211,8 @@ def half_max_crossings(x, y):
 
     # walk out from the peak to the first sample at or below half
     crossings = {}
-    for side, step, end in (("left", -1, -1), ("right", 1, len(y))):
+    for side in sides:
+        step, end = (-1, -1) if side == "left" else (1, len(y))
         inner = index
         for outer in range(index + step, end, step):
             if y[outer] <= half:
@@ -224,7 +224,20 @@ def half_max_crossings(x, y):
             edge = x[0] if side == "left" else x[-1]
             raise MeasureError(f"no half-maximum crossing on the {side} of the peak, y stays "
                                f"above {half:g} from x = {x_peak:g} to {edge:g}")
+    return crossings
+
+
+def half_max_crossings(x, y):
+    """x where y falls to half of its peak, (left, right), interpolated linearly."""
+    crossings = _half_max(x, y, ("left", "right"))
     return crossings["left"], crossings["right"]
+
+
+def half_max_crossing(x, y, side):
+    """x where y falls to half of its peak on one side ("left" or "right") only."""
+    if side not in ("left", "right"):
+        raise MeasureError(f"side {side!r} is neither 'left' nor 'right'")
+    return _half_max(x, y, (side,))[side]
 
 
 def centre(x, y):
@@ -300,6 +313,9 @@ class Curve:
 
     def fwhm(self):
         return self._measure(fwhm)
+
+    def half_max(self, side):
+        return self._measure(half_max_crossing, side)
 
     def tail(self, span=0.2):
         return self._measure(tail, span)
@@ -399,25 +415,40 @@ DRIVES = ("ib", "ix", "vin")
 SETTLED = 0.01
 SMALLEST_STEP = 0.05
 SHORTEST_WINDOW = 1.5e-3
+ZERO_VIN = 1e-6
+
+# The deck and the post script interpolate the same dc table and differ only in the
+# parabola through the peak, which moves the point by about 10 uV. On the ideal curve at
+# m = 4, 0.1 mV moves Io by 0.7 % of the peak.
+HALF_MAX_TOLERANCE = 0.1e-3
+
+# Times are read back from text, so a window of exactly the shortest length can come out
+# a few ulps short of it.
+TIME_ROUNDING = 1e-12
 
 
 @dataclass(frozen=True)
 class Edge:
     start: int
     drive: str
-    hold: bool
+    vin: float
+
+    @property
+    def hold(self):
+        """An Ib step at Vin = 0 should leave Io at the peak."""
+        return self.drive == "ib" and abs(self.vin) < ZERO_VIN
 
 
 def drive_edges(sweep):
-    """Where the drives step. A run of samples over which one drive changes is one edge.
-    An Ib step at Vin = 0 is a hold: it should leave Io at the peak."""
+    """Where the drives step. A run of samples over which one drive changes is one edge."""
     time = sweep.column(sweep.scale)
     columns = {name: sweep.column(name) for name in DRIVES}
+    resolution = {name: 1e-4 * max(abs(value) for value in values)
+                  for name, values in columns.items()}
     moving = []
     for index in range(1, len(time)):
         changed = [name for name, values in columns.items()
-                   if abs(values[index] - values[index - 1])
-                   > 1e-4 * max(abs(value) for value in values)]
+                   if abs(values[index] - values[index - 1]) > resolution[name]]
         if len(changed) > 1:
             raise MeasureError(f"{sweep.path}:{index + 2}: {' and '.join(changed)} step "
                                "together, so the response cannot be told apart")
@@ -427,18 +458,40 @@ def drive_edges(sweep):
     for index, drive in enumerate(moving):
         if drive is None or (index and moving[index - 1] == drive):
             continue
-        vin = columns["vin"][index]
-        edges.append(Edge(index, drive, hold=drive == "ib" and abs(vin) < 1e-6))
+        edges.append(Edge(index, drive, columns["vin"][index]))
     if not any(edge.drive in ("ib", "ix") for edge in edges):
         raise MeasureError(f"{sweep.path}: neither Ib nor Ix steps")
     return edges
 
 
-def step_figures(sweep, shortest=SHORTEST_WINDOW):
+def check_half_max(sweep, edges, half, tolerance=HALF_MAX_TOLERANCE):
+    """Every step of Ib or Ix runs at Vin = 0 or within tolerance of half, and at least
+    one runs at half."""
+    time = sweep.column(sweep.scale)
+    at_half = 0
+    for edge in edges:
+        if edge.drive == "vin" or abs(edge.vin) < ZERO_VIN:
+            continue
+        if abs(edge.vin - half) > tolerance:
+            raise MeasureError(f"{sweep.path}: {edge.drive} step at "
+                               f"{1e3 * time[edge.start]:.3f} ms runs at Vin = "
+                               f"{1e3 * edge.vin:.4f} mV, {1e3 * abs(edge.vin - half):.4f} mV "
+                               f"from the half-maximum point {1e3 * half:.4f} mV, more than "
+                               f"{1e3 * tolerance:g} mV")
+        at_half += 1
+    if not at_half:
+        raise MeasureError(f"{sweep.path}: no step of Ib or Ix runs at the half-maximum "
+                           f"point {1e3 * half:.4f} mV")
+
+
+def step_figures(sweep, shortest=SHORTEST_WINDOW, half=None, tolerance=HALF_MAX_TOLERANCE):
     """Overshoot, settling and, for a hold, the largest excursion, after each step of
-    Ib or Ix. A step runs until the next edge of any drive or the end of the run."""
+    Ib or Ix. A step runs until the next edge of any drive or the end of the run. With
+    half given, every step runs at Vin = 0 or at that half-maximum point."""
     time, io = sweep.column(sweep.scale), sweep.column("io")
     edges = drive_edges(sweep)
+    if half is not None:
+        check_half_max(sweep, edges, half, tolerance)
     ends = [edge.start for edge in edges[1:]] + [len(time) - 1]
     figures = Figures()
     for edge, end in zip(edges, ends):
@@ -446,7 +499,7 @@ def step_figures(sweep, shortest=SHORTEST_WINDOW):
             continue
         start = edge.start
         where = f"{sweep.path}: {edge.drive} step at {1e3 * time[start]:.3f} ms"
-        if time[end] - time[start] < shortest:
+        if time[end] - time[start] < shortest - TIME_ROUNDING:
             raise MeasureError(f"{where} is followed by only {1e3 * (time[end] - time[start]):.3f}"
                                f" ms, shorter than {1e3 * shortest:g} ms")
         before, final = io[start], io[end]
@@ -468,9 +521,12 @@ def step_figures(sweep, shortest=SHORTEST_WINDOW):
         if abs(change) < SMALLEST_STEP * final:
             raise MeasureError(f"{where}: Io moves by {change:g} A, less than "
                                f"{100 * SMALLEST_STEP:g} % of its final {final:g} A")
-        beyond = max(value - final for value in window) if change > 0 else \
-            max(final - value for value in window)
-        figures.add("overshoot_pct", lambda: 100 * max(beyond, 0.0) / abs(change))
+
+        # past the final value along the step, or past the start against it
+        direction = 1 if change > 0 else -1
+        beyond = max(direction * (value - final) for value in window)
+        against = max(direction * (before - value) for value in window)
+        figures.add("overshoot_pct", lambda: 100 * max(beyond, against, 0.0) / abs(change))
     return figures
 
 
@@ -574,7 +630,12 @@ def run_step(args):
     sweep = read_wrdata(run_folder(args.file))
     if sweep.scale != "time":
         raise MeasureError(f"{sweep.path}:1: the scale is {sweep.scale!r}, expected 'time'")
-    figures = step_figures(sweep, args.shortest * 1e-3)
+    half = None
+    if args.half_max:
+        half = read_curve(run_folder(args.half_max)).half_max("right")
+    figures = step_figures(sweep, args.shortest * 1e-3, half)
+    if half is not None:
+        figures.add("half_max_mv", lambda: 1e3 * half)
     return report([figures])
 
 
@@ -639,6 +700,11 @@ def main(argv=None):
     command.add_argument("--shortest", default=SHORTEST_WINDOW * 1e3, type=float,
                          help="shortest time after a step in ms, so that lasting ringing "
                               f"shows (default {SHORTEST_WINDOW * 1e3:g})")
+    command.add_argument("--half-max", metavar="FILE",
+                         help="wrdata table of vin and io from the dc sweep that found the "
+                              "half-maximum point; every step must then run at Vin = 0 or "
+                              f"within {HALF_MAX_TOLERANCE * 1e3:g} mV of the point above "
+                              "the peak")
 
     # argparse has printed its message by the time it exits
     try:

@@ -205,3 +205,171 @@ def test_command_fails_on_a_table_with_another_scale(tmp_path, capsys):
     write(tmp_path / "dc.txt", rows, names=("v-sweep",) + NAMES[1:])
     assert main(["step", str(tmp_path / "dc.txt")]) == 1
     assert "expected 'time'" in capsys.readouterr().err
+
+
+# the larger of the excursion past the final value and the one past the start
+
+def dip_and_bump(dip, bump):
+    """Io first goes the wrong way by dip, then rises at 0.3 ms and passes its final
+    value by bump at 0.6 ms, each as a fraction of the step."""
+    def response(t):
+        if t <= 0:
+            return 0.0
+        value = -dip * math.exp(-((t - 50e-6) / 10e-6) ** 2)
+        if t > 300e-6:
+            value += 1 - math.exp(-(t - 300e-6) / 20e-6)
+        value += bump * math.exp(-((t - 600e-6) / 10e-6) ** 2)
+        return value
+    return response
+
+
+@pytest.mark.parametrize("before, after", [(FINAL, 1.2 * FINAL), (1.2 * FINAL, FINAL)])
+def test_wrong_way_excursion_counts_as_overshoot(tmp_path, before, after):
+    found = figures(ix_step(tmp_path, dip_and_bump(0.25, 0.0), before=before, after=after))
+    assert found["overshoot_pct"][0] == pytest.approx(25, abs=0.01)
+
+
+@pytest.mark.parametrize("before, after", [(FINAL, 1.2 * FINAL), (1.2 * FINAL, FINAL)])
+@pytest.mark.parametrize("dip, bump", [(0.3, 0.1), (0.1, 0.3)])
+def test_overshoot_takes_the_larger_of_wrong_way_and_past_final(tmp_path, before, after,
+                                                                 dip, bump):
+    found = figures(ix_step(tmp_path, dip_and_bump(dip, bump), before=before, after=after))
+    assert found["overshoot_pct"][0] == pytest.approx(30, abs=0.01)
+
+
+@pytest.mark.parametrize("spacing, fails", [(750, False), (749, True)])
+def test_windows_of_exactly_the_shortest_length_pass(tmp_path, spacing, fails):
+    # twelve Ix steps every 1.5 ms (750 samples), where text rounding leaves some windows
+    # a few ulps short of 1.5 ms; the changes fall half a sample after the edges
+    edges = [(250 + spacing * index - 0.5) * DT for index in range(12)]
+    levels = [(0, 10e-9)] + [(edge, 12e-9 if index % 2 == 0 else 10e-9)
+                             for index, edge in enumerate(edges)]
+
+    def io(t):
+        value = levels[0][1]
+        for start, level in levels[1:]:
+            if t >= start:
+                value = level
+        return value
+
+    drives = {"ib": [(0, 40e-9)], "ix": levels, "vin": [(0, 13e-3)]}
+    sweep = read_wrdata(write(tmp_path / "step.txt", run(io, drives, edges[-1] + spacing * DT)))
+    if fails:
+        with pytest.raises(MeasureError, match="shorter than 1.5 ms"):
+            step_figures(sweep)
+    else:
+        assert step_figures(sweep)["overshoot_pct"] == [0.0] * 12
+
+
+# the half-maximum point from the deck's dc sweep at m = 4
+
+KAPPA = 0.7
+VT = 0.02585
+VIN = [index * 1e-3 for index in range(-24, 25)]
+
+
+def ideal(vin, ib=40e-9, ix=FINAL):
+    # the correlator cuts off where m tanh reaches one
+    return max(ix * (1 - (ib / ix * math.tanh(KAPPA * vin / (2 * VT))) ** 2), 0.0)
+
+
+# the right crossing of the ideal curve, 13.195 mV, by bisection
+def _ideal_point():
+    low, high = 0.0, 0.024
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ideal(middle) > ideal(0) / 2 else (low, middle)
+    return low
+
+
+POINT = _ideal_point()
+
+
+def write_half(path, io=None):
+    io = io or [ideal(vin) for vin in VIN]
+    return write(path, [[vin, vin, value] for vin, value in zip(VIN, io)],
+                 names=("v-sweep", "vin", "io"))
+
+
+def sequence(tmp_path, point):
+    """An Ib hold at Vin = 0, Vin to point at 2.5 ms, then an Ix step at 3.5 ms."""
+    def io(t):
+        return FINAL if t < 3.5e-3 else FINAL * (1.2 - 0.2 * math.exp(-(t - 3.5e-3) / 20e-6))
+
+    drives = {"ib": [(0, 12.5e-9), (0.5e-3, 40e-9)], "ix": [(0, 10e-9), (3.5e-3, 12e-9)],
+              "vin": [(0, 0.0), (2.5e-3, point)]}
+    return write(tmp_path / "step.txt", run(io, drives, 5.5e-3))
+
+
+def test_ideal_point_matches_the_deck_grid():
+    # linear interpolation on the 1 mV grid lands within 10 uV of the exact point
+    from hohgrid.measure import half_max_crossing
+    assert half_max_crossing(VIN, [ideal(vin) for vin in VIN], "right") == \
+        pytest.approx(POINT, abs=10e-6)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.099e-3, False), (0.101e-3, True),
+                                           (-0.099e-3, False), (-0.101e-3, True)])
+def test_vin_must_sit_within_tolerance_of_the_point(tmp_path, capsys, offset, fails):
+    # the table's own crossing, not the exact one, is the reference
+    from hohgrid.measure import half_max_crossing
+    found = half_max_crossing(VIN, [ideal(vin) for vin in VIN], "right")
+    sequence(tmp_path, found + offset)
+    write_half(tmp_path / "half.txt")
+    code = main(["step", str(tmp_path / "step.txt"), "--half-max", str(tmp_path / "half.txt")])
+    captured = capsys.readouterr()
+    if fails:
+        assert code == 1 and "more than 0.1 mV" in captured.err
+    else:
+        assert code == 0
+        assert f"half_max_mv = {1e3 * found:.4f}" in captured.out.splitlines()
+
+
+def test_a_run_that_never_reaches_the_point_fails(tmp_path, capsys):
+    # a deck that lost the point leaves Vin at 0 throughout
+    sequence(tmp_path, 0.0)
+    write_half(tmp_path / "half.txt")
+    assert main(["step", str(tmp_path / "step.txt"), "--half-max",
+                 str(tmp_path / "half.txt")]) == 1
+    assert "no step of Ib or Ix runs at the half-maximum point" in capsys.readouterr().err
+
+
+def test_a_sweep_without_a_crossing_above_the_peak_fails(tmp_path, capsys):
+    # Io never falls below half on the right, as if the sweep stopped short
+    io = [ideal(vin) if vin <= 0 else ideal(0) for vin in VIN]
+    sequence(tmp_path, POINT)
+    write_half(tmp_path / "half.txt", io)
+    assert main(["step", str(tmp_path / "step.txt"), "--half-max",
+                 str(tmp_path / "half.txt")]) == 1
+    assert "no half-maximum crossing on the right" in capsys.readouterr().err
+
+
+def test_a_sweep_without_the_left_crossing_still_gives_the_point(tmp_path, capsys):
+    io = [ideal(vin) if vin >= 0 else ideal(0) for vin in VIN]
+    sequence(tmp_path, POINT)
+    write_half(tmp_path / "half.txt", io)
+    assert main(["step", str(tmp_path / "step.txt"), "--half-max",
+                 str(tmp_path / "half.txt")]) == 0
+
+
+def test_a_missing_or_garbled_half_table_fails(tmp_path, capsys):
+    sequence(tmp_path, POINT)
+    step = str(tmp_path / "step.txt")
+    assert main(["step", step, "--half-max", str(tmp_path / "missing.txt")]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+    half = write_half(tmp_path / "half.txt")
+    lines = half.read_text().splitlines()
+    lines[10] = lines[10].replace("e-", "x-", 1)
+    half.write_text("\n".join(lines) + "\n")
+    assert main(["step", step, "--half-max", str(half)]) == 1
+    assert "is not a number" in capsys.readouterr().err
+
+    write(half, [[vin, value] for vin, value in zip(VIN, map(ideal, VIN))],
+          names=("v-sweep", "io"))
+    assert main(["step", step, "--half-max", str(half)]) == 1
+    assert "no column 'vin'" in capsys.readouterr().err
+
+    half.write_text(half.read_text()[:-40])
+    assert main(["step", step, "--half-max", str(half)]) == 1
+    assert "incomplete" in capsys.readouterr().err
