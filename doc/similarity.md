@@ -6,22 +6,23 @@ The cell `similarity` is variant B of the sizing study, the held sum (Sizing of 
 
 ![Layout of the similarity cell](pictures/similarity_floorplan.png)
 
-The picture was made from the built GDS with `python -m hohgrid.views.picture build/gds/similarity.gds doc/pictures/similarity_floorplan.png --width 1200 --labels`. The cell is 69.12 um by 36.00 um (2488 um2 against the 2500 um2 of the area row). The PMOS devices sit in one n-well ring at the bottom and the NMOS devices in one p-substrate ring above it. Both rings belong to one composed block, so the met2 straps of the nets that cross between them run over the two ring bands. Rows, from the bottom:
+The picture was made from the built GDS with `python -m hohgrid.views.picture build/gds/similarity.gds doc/pictures/similarity_floorplan.png --width 1200 --labels`. The cell is 69.12 um by 35.52 um (2455.1 um2 against the 2500 um2 of the area row). The PMOS devices sit in one n-well ring at the bottom and the NMOS devices in one p-substrate ring above it. Both rings belong to one composed block, so the met2 straps of the nets that cross between them run over the two ring bands. Rows, from the bottom:
 
 | row | devices | drawn with |
 |---|---|---|
-| 1 | MPX, MPS (2/20) and MRZ (1/9) | rows of the MOS unit, VDD rail |
-| 2 | MPA, MPD, MPB (2/20), the top sources about their diode | VDD rail |
-| 3 | MFA, MFB (1.5/4) and four MCC units (2/12) | sources on the tracks of row 2; MCC units are MOS capacitors with drain and source on NC |
-| 4, 5 | correlator quad with M3 and M4, and the sense copies MS3 (row 4) and MS4 (row 5) at the row ends | the quad primitive's two rows, common centroid |
-| 6 | MXD, MXH, MLX, MXD | lower row of the stacked-diode cascoded mirror, VSS rail |
-| 7 | MCO, MXC, MXHC, ML, MXC, MCO | upper row of that mirror; ML takes the place over MLX, which has no cascode |
-| 8 | MBD, MT, MBH, MT, MBD and MLB | the simple mirror's common-centroid order, VSS rail |
-| 9 | MIR x2, MI1 and MI2 in ABBA, MIR x2 | the pair primitive's order, with the replica leg split over its ends |
+| 1 | MPA, MPD, MPB (2/20), the top sources about their diode | rows of the MOS unit, VDD rail |
+| 2 | MPX, MPS (2/20), MFA, MFB (1.5/4) and MRZ (1/9) | units of the row's 2/20 height; the sources of MFA and MFB land on DA and DB of row 1 |
+| 3, 4 | correlator quad with M3 and M4, and the sense copies MS3 (row 3) and MS4 (row 4) at the row ends | the quad primitive's two rows, common centroid |
+| 5 | MXD, MXH, MLX, MXD | lower row of the stacked-diode cascoded mirror, VSS rail |
+| 6 | MCO, MXC, MXHC, ML, MXC, MCO, then MBC (2/2) and MR (1/4) | upper row of that mirror; ML takes the place over MLX, which has no cascode, and the upper diode of the IB input and the tail's delay device take the right end |
+| 7 | MBD, MT, MBH, MT, MBD and MLB | the simple mirror's common-centroid order, VSS rail |
+| 8 | MIR x2, MI1 and MI2 in ABBA, MIR x2 | the pair primitive's order, with the replica leg split over its ends |
+
+CC, the loop's compensation capacitor, is a 23 um by 23 um MIM of the kit (`sky130_fd_pr__cap_mim_m3_2`, met4 under a capm2 plate with met5 above), drawn by the library's MIM primitive (Primitives, section MIM capacitor). It lies over rows 1 to 5, from x = 21.7 um to 44.7 um and y = 0.1 um to 23.1 um, where the rows below use nothing above met3. Its two plates reach NS and NC through met3 runs at the heights of those nets' exits, which end in a via3 on the bottom plate's met4 strip or on a met4 pad under the top plate's met5 tab. A MIM takes no room in the rows, so the row that held the MOS capacitor of the cell before went, and the three PMOS rows of that cell became two.
 
 Every row ends in a dummy at each side. The input pair row has dummies of the pair's own size. Every other row has dummies of the row's W and an L of 0.5 um, because each unit is a diffusion island of its own, so a dummy only has to repeat the poly and diffusion edges that the end unit sees. Dummies of full length would make the row of the three 2/20 devices 106 um wide instead of 66 um. The tracks of each row's nets lie over its diffusion, which keeps a 2/8 row 2.88 um tall.
 
-The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rings, carried to both side edges at the bottom and the top. IB, IX and IOUT are met3 buses across the whole width, each over a via to one of its tracks. Four cells placed side by side tie these five ports by abutment, and the n-well of the PMOS ring reaches both side edges so that the wells of neighbours merge. INP and INN leave on met2 at the top edge, so that each cell keeps its own inputs. NS, the loop's control node, carries a met1 label in the top cell for the mc testbench's probe. A one-off check placed four cells side by side with klayout.db: the sign-off's drc (KLayout and Magic rules) passes on the row of four, and IB, IX, IOUT, VDD and VSS each form one net while INP, INN and NS stay four apart. That script is not in the repository yet, and the row of four is the next release's block.
+The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rings, carried to both side edges at the bottom and the top. IB, IX and IOUT are met3 buses across the whole width, at y = 27.1 um, 24.7 um and 23.8 um, each over a via to one of its tracks, and they pass above the capacitor. Four cells placed side by side tie these five ports by abutment, and the n-well of the PMOS ring reaches both side edges so that the wells of neighbours merge. INP and INN leave on met2 at the top edge, so that each cell keeps its own inputs. NS, the loop's control node, carries a met1 label in the top cell for the mc testbench's probe. A one-off check on the cell before the MIM placed four cells side by side with klayout.db: the sign-off's drc (KLayout and Magic rules) passes on the row of four, and IB, IX, IOUT, VDD and VSS each form one net while INP, INN and NS stay four apart. That script is not in the repository yet and was not run on the present cell, whose buses lie at other heights; the row of four is the next release's block.
 
 ## Ports
 
@@ -31,9 +32,11 @@ The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rin
 | VSS | ground | 0 V, also the substrate tie | 0 V |
 | INP | voltage input | INN - 200 mV to INN + 200 mV | swept over INN +-230 mV at m = 1.25 and 2 and INN +-236 mV at m = 4 |
 | INN | voltage input, sets the centre | 0.46 V to 0.70 V | 0.65 V, and 0.46 V and 0.70 V for the ends of the range |
-| IB | current input, sunk by an NMOS diode | 12.5 nA to 40 nA (m = 1.25 to 4) | 12.5, 20 and 40 nA, fed from VDD |
-| IX | current input, sunk by an NMOS diode | 10 nA | 10 nA, fed from VDD |
+| IB | current input, sunk by a stacked NMOS diode (MBC over MBD), so it sits at two VGS | 12.5 nA to 40 nA (m = 1.25 to 4) | 12.5, 20 and 40 nA, fed from VDD |
+| IX | current input, sunk by the stacked diode of the Ix mirror | 10 nA | 10 nA, fed from VDD |
 | IOUT | current output, sinks Io | 0.35 V to VDD | held at 0.6 V, and at 0.35 V and VDD for the compliance row |
+
+V(IB) lies between 0.59 V (ff, 85 C, 1.32 V at 12.5 nA) and 1.00 V (ss, -40 C, 1.08 V at 40 nA), and V(IX) between 0.59 V and 0.91 V at the same two points, with Vin = 0 and INN at 0.65 V (an operating point of ngspice on `netlist/similarity.spice` with the kit's process models at those two points, outside the sign-off). A source that feeds IB from a 1.08 V supply therefore keeps only about 80 mV when slow and cold. The benches feed both inputs from ideal sources, so no row judges the headroom of the driver; the Ib source of the PTAT stretch row will be the first to meet it.
 
 The INN range comes from the dc testbench on the schematic. `benches/study/inn_range.sh` ran it with other ends of the range at the 15 points of 1.08 V, and the committed bench then ran 0.46 V and 0.70 V at all 45 points (`make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b`), where every binding row and the tail row hold. At the bottom the tail device leaves saturation when INP is 200 mV below INN. At 0.45 V the width ratio falls to 2.97 at fs, -40 C, 1.08 V, and at 0.40 V the tail at m = 1.25 reaches 36 % of the peak at ss, -40 C. At the top the top sources run out of headroom when INP is 200 mV above INN, since the tail node and with it their drains follow INP. The width ratio at sf, -40 C, 1.08 V is 3.0035 at 0.70 V, 3.0001 at 0.71 V and 2.98 at 0.72 V, so the top end has almost no margin on the schematic. Sizing of the similarity cell, section INN range, gives the runs.
 
