@@ -81,6 +81,8 @@ CROSSINGS := benches/study/crossings/crossings.toml
 CROSSING_CORNERS := tt_low,tt_high,ss_low,ss_high,ff_low,ff_high,sf_low,sf_high,fs_low,fs_high
 CROSSING_TEMPS := -40,85
 CROSSING_SUPPLIES := 1.08,1.32
+# the mirror-ratio study takes at most three workers
+RATIO_JOBS = $(shell if [ $(JOBS) -gt 3 ]; then echo 3; else echo $(JOBS); fi)
 CROSSING_ROWS := peak_error,width_ratio,peak_change,supply,tail,vds_mi1,input_headroom,vsd_mpa,top_headroom,overshoot,settling,glitch
 
 # each step runs even when one before it failed, so that every figure is printed
@@ -91,7 +93,7 @@ crossings: layouts
 	$(PY) benches/study/crossings/crossings.py build/signoff/crossings/spec/values.csv \
 	  --config $(CROSSINGS) --corners $(CROSSING_CORNERS) --temp=$(CROSSING_TEMPS) \
 	  --vdd $(CROSSING_SUPPLIES) --rows $(CROSSING_ROWS) || status=1; \
-	$(PY) benches/study/mirror_ratios.py B --temp -40 --vdd 1.08 --workers $(JOBS) || status=1; \
+	$(PY) benches/study/mirror_ratios.py B --temp -40 --vdd 1.08 --workers $(RATIO_JOBS) || status=1; \
 	exit $$status
 
 datasheet:

@@ -1,5 +1,11 @@
 * similarity cell over mismatch, dc transfer at m = 1.25 and 4, and the loop control voltage
 Vdd vdd 0 {vdd}
+
+* Sparse instead of the configuration's KLU: on the extracted cell with the input device
+* MI1 widened (fault pair_double_w), KLU failed gmin stepping at every point and a sample
+* took about 10 minutes, or gave points far off the curve where the transient op took
+* over; Sparse solved the same sample in 5 s (tt, seed 2)
+.option sparse
 Iib vdd ib 12.5n
 Iix vdd ix 10n
 Vinn inn 0 0.65

@@ -7,7 +7,11 @@ fix that was made and the test or run that covers each. Their fixes are already
 part of the architecture, mostly in the sections Two variants of the sum,
 Baseline circuit, Budgets and Verification. A second review of the plan read
 the plan and the specification and raised three more cases, entered here as
-S1 to S3. A review of the sized design raised four more, T1 to T4.
+S1 to S3. A review of the sized design raised four more, T1 to T4. A review
+of the plan for the next steps, after the cell met its binding rows, raised
+five more, U1 to U5. U1 and U2 belong to the loop's stability and are entered
+below. U3 to U5 belong to the behavioural model, the square bench and the PTAT
+bench, and are entered with those parts.
 
 Some of the tests and runs named here belong to parts that are not built yet.
 For those, the state gives the row of the sign-off pending list
@@ -46,17 +50,18 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        variants in the sizing study.
      - The mc bench (``benches/mc.sp``) prints the three figures for every
        sample, and the stretch rows run in CI on the extracted cell over 40
-       samples at tt: peak change 3 sigma -0.09 % to +0.63 % is met, peak
-       error -20.5 % to +24.0 % and width ratio 2.968 are missed
-       (``hohgrid:stretch:mismatch_peak``). These draws changed twice this
-       landing, with the simulator mode and with MRZ. On the schematic the same rows
+       samples at tt: peak change 3 sigma -0.17 % to +0.68 % is met, peak
+       error -20.8 % to +22.7 % and width ratio 2.951 are missed
+       (``hohgrid:stretch:mismatch_peak``). These draws changed with the
+       simulator mode, with MRZ, and again when the MIM capacitor, MBC and MR
+       replaced MCC, since every device draws its own mismatch. On the schematic the same rows
        gave -0.04 % to +0.57 %, -17.8 % to +21.7 % and 3.005 before the
        layout's dummies entered the netlist, which changes the draws of the
        40 samples; the schematic with the dummies gives 2.993. Both variants ran both benches,
        with 100 more samples as a score, and variant B was chosen on them
        (Sizing of the similarity cell, section Choice of the sum). ``make mc500``
        (``benches/study/mc500.py``, ``tests/test_mc500.py``) ran the extracted
-       cell over 500 samples at tt: the peak sigma at m = 4 is 6.0 % of Ix,
+       cell before the MIM capacitor over 500 samples at tt: the peak sigma at m = 4 is 6.0 % of Ix,
        peak error -15.8 % to +20.3 % with 56 samples past +-10 %, peak change
        -0.43 % to +1.00 % with none past +-5 %, and width ratio 2.985 with no
        sample below 3 (Similarity cell, section Mismatch over 500 samples).
@@ -130,8 +135,9 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
      - The unit test is built (``tests/test_relation.py``, 1.49 at
        m = 1.25 against the factor 1.47, with the change of IL + IR that the
        imbalance brings). ``make mc500`` at m = 1.25 gives ``offset_wide``
-       at -11.45 mV to +10.98 mV over 500 samples of the extracted cell, with
-       none past +-15 mV (worst -11.00 mV). The widest setting has not been
+       at -11.45 mV to +10.98 mV over 500 samples of the extracted cell
+       before the MIM capacitor, with none past +-15 mV (worst -11.00 mV).
+       On the present cell the 40 samples of CI give -11.47 mV to +11.09 mV. The widest setting has not been
        run at m = 1.1, so the fallback stays open.
    * - R7
      - high
@@ -314,19 +320,21 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
      - That transient testbench.
      - Confirmed on the schematic of variant B: without compensation the
        output of the planned circuit swings between 3 nA and 69 nA at tt,
-       27 C. Fixed in the parameter set with MCC at NS, now four 2/12 pfet
-       gates whose channel goes to VDD through MRZ, a 1/9 pfet in triode
-       gated by PX that adds a zero following the loop's gm. The stability
-       bench (``benches/step.sp``, ``tests/test_step_measure.py``) runs in CI
-       on the extracted cell at the 45 points of the other rows. Every step
-       settles within 0.104 ms, so the row
-       ``settling`` is met and no ringing lasts. The row ``overshoot`` misses:
-       Ix steps overshoot by up to 32 % at -40 C and 1.08 V, where MCC's
-       channel is barely inverted, and Ib falling at the half-maximum point
-       by up to 37 % at 85 C through the tail's fast path. The causes and the
-       diagnosis runs are in Similarity cell, section Loop stability,
-       and both rows stay pending (``similarity:spec:overshoot``,
-       ``hohgrid:study:stability``).
+       27 C. Fixed in the cell with CC at NS, a MIM capacitor of the kit
+       (cap_mim_m3_2, 23 um by 23 um over the transistor rows, 1.07 pF
+       typical and 0.95 pF at the low capacitor corner), whose other plate
+       goes to VDD through MRZ, a 1/9 pfet in triode gated by PX that adds a
+       zero following the loop's gm, and with MR, a 1/4 nfet in triode on IB,
+       which delays the tail's gates as PREF follows Ib. The stability bench
+       (``benches/step.sp``, ``tests/test_step_measure.py``) runs in CI on
+       the extracted cell at the 45 points of the other rows, with Vin at
+       each corner's own half-maximum point and the Ix steps at both Ib
+       settings. Both rows are met there: the worst overshoot is 3.50 % (ff,
+       85 C, 1.08 V) and every step settles within 0.110 ms. Before, with
+       MCC, a pfet MOS capacitor, and without MR, Ix steps overshot by up to
+       32 % at -40 C and 1.08 V and Ib falling at the half-maximum point by up
+       to 37 % at 85 C. The runs and the variants tried are in Similarity
+       cell, section Loop stability.
    * - S2
      - not rated
      - Nothing limits Io far from the centre. In planning, variant B left 6 %
@@ -379,11 +387,12 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        of 4.8 um or more (``quad_n`` went from 1168 um2 to 821 um2). Rows of
        the cell carry units of their own size, dummies of the row's W and a
        short L, and one ring per well region. The cell is 2488.3 um2 against
-       2500 um2, which meets the row but misses the 1500 um2 aim. The next
-       step would be units turned by 90 degrees for the long devices, whose
-       overhead then lies along L, and a MIM capacitor over the transistors
-       for MCC (four 2/12 units now, most of a 190 um2 row), which the loop's
-       overshoot at -40 C also asks for.
+       2500 um2 before the MIM capacitor. The MIM capacitor over the
+       transistor rows replaced the MOS capacitor MCC, and the PMOS rows
+       merged into two, so the cell is now 2455.1 um2 (69.12 um by 35.52 um),
+       which meets the row but misses the 1500 um2 aim. The next step would
+       be units turned by 90 degrees for the long devices, whose overhead then
+       lies along L.
    * - T2
      - high
      - The held-sum loop could steer only about +-2 nA around its nominal
@@ -440,6 +449,41 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        ``benches/mc.sp`` also reads V(xdut.ns), an inner net that the layout
        must label in the top cell. The layout labels NS on met1, and both
        benches run on the extracted netlist in CI.
+   * - U1
+     - high
+     - The loop is weakest at sf, -40 C, 1.08 V, but the locked corners put
+       the capacitors low only at ff, so a MIM capacitor is never stepped at
+       its low corner where the loop is weakest. The kit's MIM capacitance
+       falls by about 11 % at its low corner.
+     - The plate is sized for its value at the low corner, and the step
+       bench runs in the crossings study at sf and fs with both passives
+       corners, at -40 C and 85 C.
+     - The step bench in ``make crossings`` at the passives crossings.
+     - Built. The plate was chosen from the step bench on the schematic at
+       sf and fs with the passives low (sides of 17, 20, 23 and 26 um, worst
+       overshoot 10.74 %, 5.24 %, 3.18 % and 1.82 %), and ``make crossings``
+       runs the step bench on the extracted cell at the 40 crossings of
+       process, passives, temperature and supply. The results are in
+       Similarity cell, section Corner crossings.
+   * - U2
+     - high
+     - The overshoot counted only the excursion past the final value in the
+       step's direction. A tail delayed more than PREF first moves Io the
+       other way, and no row with a limit would see it.
+     - ``overshoot_pct`` takes the larger of the excursion past the final
+       value and the excursion past the start against the step, under the
+       same 10 % row.
+     - Tests of the step measure with a wrong-way excursion in both
+       directions.
+     - Built. ``python -m hohgrid.measure step`` takes the larger of the two,
+       and ``tests/test_step_measure.py`` holds a wrong-way excursion on a
+       rising and a falling step, and beside a larger and a smaller one past
+       the final value, in both orders. In the tail delay study the variants
+       that delay the tail too much (MR with its gate on IX, MR 0.5/4, an
+       ideal 10 MOhm resistor) miss the row when cold, and at the worst
+       point of each the excursion against the step is the larger term
+       (199.7 %, 31.8 % and 47.1 % against 25.1 %, 5.3 % and 3.1 % past the
+       final value), so the old figure would have missed only the first.
 
 The second review gave no severities. Cases S1 to S3 have since been
 simulated on the schematic of variant B. What is still open stands in the

@@ -72,7 +72,7 @@ The drawn cell measures 69.12 um by 36.00 um, or 2488 um2, under the 2500 um2 of
 
 `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each in netgen with its netlist in `netlist/`, once with the kit's setup and once unit by unit with no tolerance on W and L. A schematic does not draw the layout's dummies, so the check leaves out of `netlist/similarity.spice` every device whose drain, gate and source sit on one net. The note *Similarity cell* describes the cell and its ports, and *Sizing of the similarity cell* the sizing, the choice of the variant and the area.
 
-The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt) and `benches/step.sp` (steps of Ib and Ix at the 45 corner crossings). Their post scripts are `python -m hohgrid.measure dc`, `mc` and `step`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. For the cell `signoff/pending` holds the project's overshoot row, which the loop misses at -40 C and 1.08 V and on Ib steps at 85 C, and the three faults of the behavioural model, which is not written.
+The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt) and `benches/step.sp` (steps of Ib and Ix at Vin = 0 and at each corner's own half-maximum point, at the 45 corner crossings). Their post scripts are `python -m hohgrid.measure dc`, `mc` and `step`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. The project's own rows for the loop, overshoot and settling, are met there as well. For the cell `signoff/pending` holds the three faults of the behavioural model, which is not written.
 
 These studies run outside CI:
 
@@ -84,7 +84,8 @@ These studies run outside CI:
 | `make variants`, then `signoff sim benches/study/loop_range/loop.toml loop --schematic --samples 140` and `benches/study/loop_range/limit.sh` | current of the loop device over mismatch, and the capacity of its limit, on `build/variants/b/similarity.spice` |
 | `benches/study/loop_step.sh NETLIST PROCESS TEMP` | step response of the held-sum loop |
 | `make mc500` | the mc bench over 500 samples on the extracted cell, with the worst samples and the counts past each limit (`build/mc500/summary.txt`) |
-| `make crossings` | the dc and headroom benches on the extracted cell at 40 crossings of process, temperature, supply and passives, then the mirror ratios on the schematic |
+| `make crossings` | the dc, headroom and step benches on the extracted cell at 40 crossings of process, temperature, supply and passives, then the mirror ratios on the schematic |
+| `.venv/bin/python benches/study/tail_delay/variants.py`, then `signoff sim benches/study/tail_delay/tail_delay.toml step --schematic -D variant=cell --corner tt,ss,ff,sf_low,fs_low --at temp=-40,85 --at vdd=1.08,1.32` | the step bench on variants of the compensation capacitor and of the tail's delay |
 | `.venv/bin/python benches/study/native_tail.py` | the tail mirror drawn as native devices against the lvt ones, cold, at the low end of the INN range |
 | `.venv/bin/python benches/study/sensitivity.py NETLIST SUBCKT` | peak, peak change and centre for one sigma at the gate of each device |
 | `.venv/bin/python benches/study/mirror_ratios.py A B` | the mirror ratios of design review R8 over the 45 points |

@@ -44,12 +44,12 @@ The INN range comes from the dc testbench on the schematic. `benches/study/inn_r
 
 The decks instantiate the cell by name and read only its ports, apart from V(NS) in the mc deck, so they run unchanged on the extracted netlist as long as the layout labels NS in its top cell. Vin follows an index through a piecewise-linear source, so that one dc sweep takes coarse steps where Io is flat and fine steps over the peak and the half-maximum crossings. In the dc deck the fine windows are 2 mV over +-8 mV and +-28 mV to +-58 mV at m = 1.25, 2 mV over +-6 mV and +-14 mV to +-40 mV at m = 2, and 1 mV over +-22 mV at m = 4. They hold every crossing of the 45 corner points at all three INN values with 5 mV to spare (on the schematic the crossings lie at +-33.2 mV to +-51.7 mV, +-20.4 mV to +-30.8 mV and +-10.8 mV to +-15.9 mV). The mc deck, whose centre moves with mismatch, steps 2 mV over +-64 mV at m = 1.25 and 1 mV over +-32 mV at m = 4. On an ideal curve a 1 mV step at m = 4 puts the width 0.12 % off, well inside the 0.5 % that the rows need to resolve. The INN ends run m = 1.25 and m = 4 only, which the rows compare, and the compliance sweeps only span the peak. These grids replaced denser ones (2 mV over +-110 mV at m = 1.25, 2 mV over +-70 mV at m = 2 and 1 mV over +-36 mV at m = 4, 1153 points a run against 469 now), because on the extracted cell every dc point then cost an operating point of its own. Both grids of each deck ran on the schematic (`signoff sim signoff/similarity.toml dc --schematic`, and `mc`). At all 45 points peak_error and width_ratio agree to the printed digit, peak_change within 0.0001 %, supply within 0.0024 nA and the tail within 0.0011 %. The five 3-sigma figures of the mc deck agree to the printed digit over the 40 samples.
 
-The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets and which starts each point of a dc sweep afresh. The configuration now drops the hs part of the mode (`init = ["set ngbehavior=a"]`), and a dc sweep continues from its last point. The two modes gave the same dc figures at all 45 points of the extracted cell (1460 values, supply within 0.004 nA, compliance within 0.06 %), and a whole spec run went from 10 min 53 s on 6 cores to 2 min 42 s on 2. Both modes give every device its own mismatch draw, but not the same draws, so the 40 samples of the mc rows changed with it.
+The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets and which starts each point of a dc sweep afresh. The configuration now drops the hs part of the mode (`init = ["set ngbehavior=a"]`), and a dc sweep continues from its last point. The two modes gave the same dc figures at all 45 points of the extracted cell (1460 values, supply within 0.004 nA, compliance within 0.06 %), and a whole spec run went from 10 min 53 s on 6 cores to 2 min 42 s on 2. Both modes give every device its own mismatch draw, but not the same draws, so the 40 samples of the mc rows changed with it. The configuration solves with KLU, but the step and mc decks set Sparse. In the step deck KLU took about 15 times the time points of Sparse on the extracted cell. In the mc deck, on the extracted cell of the fault pair_double_w, KLU failed gmin stepping at every point, so that one sample took about 10 minutes and some points fell far off the curve, where Sparse solved the same sample in 5 s.
 
 | bench | runs | prints |
 |---|---|---|
 | `benches/dc.sp` | 45 corners, with INN at 0.65, 0.46 and 0.70 V in one run | `peak_error_pct` at m = 1.25, 2 and 4, `width_ratio` (m = 1.25 against 4), `peak_change_pct` at m = 2 and 4 against 1.25, `tail_pct` at each setting, `supply_na` at m = 4, for each INN; `compliance_error_pct` at IOUT = 0.35 V and VDD, m = 1.25 and 4 |
-| `benches/step.sp` | 45 corners | `overshoot_pct`, `settling_ms` and `glitch_pct` after each step of Ib and Ix (section Loop stability) |
+| `benches/step.sp` | 45 corners, Vin at 0 and at each corner's own half-maximum point of m = 4 | `overshoot_pct`, `settling_ms` and `glitch_pct` after each step of Ib and Ix, `half_max_mv` (section Loop stability) |
 | `benches/mc.sp` | 40 mismatch samples at tt | `centre_offset_wide_mv`, `centre_offset_narrow_mv`, `peak_error_pct` (m = 4), `peak_change_pct` (m = 4 against 1.25), `width_ratio`, and `loop_wide_v`, `loop_narrow_v`, the loop's control voltage V(NS) at Vin = 0 |
 
 `python -m hohgrid.measure dc` and `mc` turn the written sweeps into these figures. The peak is the largest sample refined by a parabola, the half-maximum crossings are interpolated linearly, the centre is their midpoint, and the tail is the larger of Io at the centre -200 mV and +200 mV over the peak. A sweep that never falls to half on one side prints no width, centre or tail for it, and the post script then fails the run, so that a row cannot lose the point unseen. A missing or garbled table prints nothing and fails.
@@ -58,67 +58,105 @@ The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets 
 
 ## Results on the extracted cell
 
-`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs the three testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run on the present cell (8 min 48 s under `taskset -c 0-4`, of which 284 s were the rows and 243 s the faults), and CI runs the same configuration on every landing. That run held the step rows at 20 points. They now run at all 45, and their three lines below come from `signoff sim signoff/similarity.toml step` at those 45 points.
+`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs the three testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run on the present cell (11 min 11 s under `taskset -c 0-5`, of which 442 s were the rows and 228 s the faults; all five faults of the cell were caught), and CI runs the same configuration on every landing.
 
 | row | limit | extracted cell | worst at |
 |---|---|---|---|
 | peak_error | -10 % to +10 % | -1.59 % to +5.08 % | fs, 85 C, 1.32 V |
-| width_ratio | at least 3 | 3.003 to 3.232 | sf, -40 C, 1.08 V |
+| width_ratio | at least 3 | 3.0038 to 3.233 | sf, -40 C, 1.08 V |
 | peak_change | -5 % to +5 % | -0.02 % to +0.37 % | sf, -40 C, 1.08 V |
 | supply | at most 150 nA | 124.5 nA to 135.5 nA | sf, 85 C, 1.08 V |
-| offset_wide (3 sigma, 40 samples) | -15 mV to +15 mV | -10.40 mV to +9.92 mV | tt |
-| offset_narrow (3 sigma, 40 samples) | -15 mV to +15 mV | -4.77 mV to +4.88 mV | tt |
-| area | at most 2500 um2 | 2488.3 um2 | |
+| offset_wide (3 sigma, 40 samples) | -15 mV to +15 mV | -11.47 mV to +11.09 mV | tt |
+| offset_narrow (3 sigma, 40 samples) | -15 mV to +15 mV | -6.77 mV to +7.31 mV | tt |
+| area | at most 2500 um2 | 2455.1 um2 | |
 | tail (the project's row) | at most 2 % | 0.08 % to 1.82 % | fs, 85 C, 1.08 V |
-| overshoot (the project's row) | at most 10 % | 0.16 % to 36.7 %, missed | fs, 85 C, 1.32 V |
-| settling (the project's row) | at most 1 ms | 0.018 ms to 0.104 ms | fs, -40 C, 1.2 V |
+| overshoot (the project's row) | at most 10 % | 0.62 % to 3.50 % | ff, 85 C, 1.08 V |
+| settling (the project's row) | at most 1 ms | 0.024 ms to 0.110 ms | ss, -40 C, 1.08 V |
 | compliance (stretch) | -10 % to +10 % | -2.23 % to +5.13 % | fs, 85 C, 1.32 V |
-| peak_error_mc (stretch) | -10 % to +10 % | -20.5 % to +24.0 %, missed | tt |
-| peak_change_mc (stretch) | -5 % to +5 % | -0.09 % to +0.63 % | tt |
-| width_ratio_mc (stretch) | at least 3 | 2.968, missed | tt |
-| glitch (the project's stretch row) | none | 27.6 % to 44.5 % | fs, 27 C, 1.08 V |
+| peak_error_mc (stretch) | -10 % to +10 % | -20.8 % to +22.7 %, missed | tt |
+| peak_change_mc (stretch) | -5 % to +5 % | -0.17 % to +0.68 % | tt |
+| width_ratio_mc (stretch) | at least 3 | 2.951, missed | tt |
+| glitch (the project's stretch row) | none | 7.9 % to 26.5 % | fs, 85 C, 1.2 V |
 
-Against the schematic the extraction moves the dc figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The 40 mismatch samples are other draws than those of earlier runs, because the simulator mode changed and MRZ joined the netlist (section Testbenches).
+Against the schematic the extraction moves the dc figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The worst values of the dc rows are those of the cell before the MIM capacitor (width ratio 3.0038, peak change 0.368 %, supply 135.48 nA, tail 1.82 %, compliance 5.13 %), as they should be, since neither CC nor MR carries a direct current. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The 40 mismatch samples are other draws than those of the cell before (offset_wide was -10.40 mV to +9.92 mV there, peak_error_mc -20.5 % to +24.0 % and width_ratio_mc 2.968), because every device of the netlist draws its own mismatch and CC, MBC and MR joined it while MCC left. A run just before the mc deck moved from KLU to Sparse gave the same five mc figures to the printed digit.
 
 ## Loop stability
 
-The held-sum loop closes from NS through the loop device ML, the PREF sink and the top sources to the folded currents, and back through the sense copies MS3 and MS4 to NS. MCC, four 2/12 pfet gates (about 0.8 pF), makes NS the dominant pole. Its channel (node NC) does not go straight to VDD but through MRZ, a 1/9 pfet in triode whose gate sits on PX. MRZ's conductance is that of a device biased like MPX, so it follows the Ix/2 current and the temperature in the same way as the loop's transconductance, and the zero it puts in series with MCC stays near the loop's crossover. With MCC straight to VDD (five 2/10 units) an Ix step overshot by 14.6 % at tt, 27 C, 1.2 V on the schematic, a damping ratio of about 0.5. With MRZ it overshoots by 4.0 % there, and by 2.6 % on the step back (`benches/step.sp` in ngspice with the tt, 27 C, 1.2 V models on `netlist/similarity.spice`, outside the sign-off).
+The held-sum loop closes from NS through the loop device ML, the PREF sink and the top sources to the folded currents, and back through the sense copies MS3 and MS4 to NS. The compensation capacitor CC makes NS the dominant pole. It is a MIM capacitor of the kit (sky130_fd_pr__cap_mim_m3_2, 23 um by 23 um) drawn over rows 1 to 5 (section Floorplan), 1.07 pF at the typical corner and 0.95 pF at the kit's low capacitor corner. Its other plate (node NC) does not go straight to VDD but through MRZ, a 1/9 pfet in triode whose gate sits on PX. MRZ's conductance is that of a device biased like MPX, so it follows the Ix/2 current and the temperature in the same way as the loop's transconductance, and the zero it puts in series with CC stays near the loop's crossover.
 
-`benches/step.sp` is the stability testbench. It steps Ib and Ix with ideal current sources and holds IOUT at 0.6 V. Each step is followed by 2 ms, twenty times the settling time seen so far, so that a ringing that lasts shows as a settling time of the whole window.
+CC replaced MCC, four 2/12 pfet gates at NS with their channel on NC (about 0.8 pF). MCC's gate sat at V(NS), about 0.36 V, and its channel near VDD, so at 1.08 V only about 0.7 V of VSG was left, which barely inverts a slow pfet when cold, and Ix steps overshot by up to 32 % at sf, -40 C, 1.08 V. A MIM capacitor has no such bias dependence, and the kit's model gives it no temperature coefficient. Its value falls by about 11 % at the low capacitor corner, which the locked corners give only to ff, so the plate was sized at sf and fs with the capacitors low, where the loop is weakest (design review U1). On the schematic, under the step bench at tt, ss, ff, sf and fs with the passives low at sf and fs, at -40 C and 85 C and 1.08 V and 1.32 V (20 points, the study below), plates of 17, 20, 23 and 26 um gave a worst overshoot of 10.74 %, 5.24 %, 3.18 % and 1.82 %, We took 23 um, which keeps the worst overshoot on the schematic under a third of the row and leaves room for what extraction adds at NS. 26 um gave less overshoot but settled more slowly (0.1315 ms against 0.1075 ms).
+
+### The tail's delay
+
+When Ib falls at a half-maximum point, the tail takes the new current at once, while the top sources follow through PREF and the large gates of the PMOS diode, so for a few microseconds the folded currents carry the difference. On the cell before this change Io jumped by up to 36.7 % of its step (fs, 85 C, 1.32 V), and the same path gave a glitch of 28 % to 44 % after each Ib step at Vin = 0. MR now lies between NB and the gates of MT (node MTG): an nfet of 1/4 whose gate sits on IB, one VGS of the stacked diode MBC above NB. With no DC current through it, MR runs in triode at zero VDS, where its conductance in weak inversion is its forward current over VT. MBC (2/2) and MR (1/4) share their source NB and their gate voltage, so that current is Ib/4, and MR's conductance by hand about Ib/(4 VT), 0.122 uS at 12.5 nA and 0.389 uS at 40 nA at 27 C. The operating point in ngspice gives 0.121 uS and 0.344 uS (gds of MR at tt, 27 C, 1.2 V, Vin = 0, on `netlist/similarity.spice`, outside the sign-off); at 40 nA MR is less deep in weak inversion than the hand relation assumes. The gate capacitance of MT then gives a time constant that scales with VT over Ib, as PREF's does with VT over its own current, so the delay follows PREF over temperature and Ib. A resistor of fixed value cannot: an ideal 5 MOhm resistor in MR's place held the overshoot, but 10 MOhm already delayed the tail too much when cold.
+
+### The stability testbench
+
+`benches/step.sp` steps Ib and Ix with ideal current sources and holds IOUT at 0.6 V. Each step is followed by 1.5 ms, more than ten times the settling time seen on any run, so that a ringing that lasts shows as a settling time of the whole window. Before the transient the deck sweeps Vin at m = 4 and finds, at the corner and supply of the run, the half-maximum point above the peak by linear interpolation. The post script (`--half-max half.txt`) finds the point again in the same sweep, and fails the run when the sweep has no crossing above the peak, or when no step of Ib or Ix runs within 0.1 mV of the point, as happens when the deck lost the point and left Vin at 0.
 
 | time | step | Vin |
 |---|---|---|
-| 0.5 ms | Ib 12.5 nA to 40 nA | 0 |
-| 2.5 ms, 4.5 ms | Ix 10 nA to 12 nA and back | 0 |
-| 6.5 ms | Ib back to 12.5 nA | 0 |
-| 8.5 ms | Vin to 13 mV, the half-maximum point of m = 4 at tt | |
-| 9.5 ms, 15.5 ms | Ib 12.5 nA to 40 nA and back | 13 mV |
-| 11.5 ms, 13.5 ms | Ix 10 nA to 12 nA and back | 13 mV |
+| 0.2 ms | Ib 12.5 nA to 40 nA | 0 |
+| 1.7 ms, 3.2 ms | Ix 10 nA to 12 nA and back, Ib 40 nA | 0 |
+| 4.7 ms | Ib back to 12.5 nA | 0 |
+| 6.2 ms, 7.7 ms | Ix 10 nA to 12 nA and back, Ib 12.5 nA | 0 |
+| 9.2 ms | Vin to the half-maximum point of m = 4 at the run's corner | |
+| 9.7 ms, 14.2 ms | Ib 12.5 nA to 40 nA and back | half |
+| 11.2 ms, 12.7 ms | Ix 10 nA to 12 nA and back, Ib 40 nA | half |
+| 15.7 ms, 17.2 ms | Ix 10 nA to 12 nA and back, Ib 12.5 nA | half |
 
-`python -m hohgrid.measure step` finds the steps in the written drive currents. For each step of Ib or Ix it prints `settling_ms`, the time until Io stays within 1 % of its value at the end of the window. A step that moves Io prints `overshoot_pct`, the largest excursion past the final value in the direction of the step, over the step of Io. At Vin = 0 an Ib step should leave Io at the peak, so an overshoot over its step of a few picoamperes means nothing. Those two steps print `glitch_pct` instead, the largest distance from the final value over the final value, which the project's stretch row `glitch` shows without a limit. A step that moves Io by less than 5 %, a window shorter than 1.5 ms, two drives that step together, or a table without a step fails the run. `tests/test_step_measure.py` holds the overshoot of a second-order step against the textbook exp(-pi zeta / sqrt(1 - zeta^2)) within 0.05 % at three dampings.
+`python -m hohgrid.measure step` finds the steps in the written drive currents. For each step of Ib or Ix it prints `settling_ms`, the time until Io stays within 1 % of its value at the end of the window. A step that moves Io prints `overshoot_pct` over the step of Io, the larger of two excursions: past the final value in the direction of the step, and past the start against it (design review U2). A tail that lags PREF first moves Io the wrong way, and the second term is what sees it. At Vin = 0 an Ib step should leave Io at the peak, so an overshoot over its step of a few picoamperes means nothing. Those two steps print `glitch_pct` instead, the largest distance from the final value over the final value, which the project's stretch row `glitch` shows without a limit. A step that moves Io by less than 5 %, a window shorter than 1.5 ms, two drives that step together, or a table without a step fails the run. `tests/test_step_measure.py` holds the overshoot of a second-order step against the textbook exp(-pi zeta / sqrt(1 - zeta^2)) within 0.05 % at three dampings. It also holds a wrong-way excursion of 25 % on a rising and on a falling step, and a wrong-way excursion beside a larger and a smaller one past the final value in both orders, each against the value the test puts in, and a half-maximum sweep without a crossing above the peak, a step 0.101 mV off the point and a missing half table, which fail.
 
-The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the 45 points of the other rows. On the extracted cell (`signoff sim signoff/similarity.toml step`, 5 min 40 s on 8 cores) every step settles within 0.104 ms (fs, -40 C, 1.2 V), so the loop is stable everywhere, but the overshoot misses at 37 of the 270 values. At tt, 27 C, 1.2 V the six overshoots are 0.8 % to 6.3 %.
+The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the 45 points of the other rows. On the extracted cell (the sign-off run of section Results on the extracted cell) both are met at all 45 points. The worst overshoot is 3.50 %, on the Ix step up at the half-maximum point with Ib at 40 nA, at ff, 85 C, 1.08 V, and every step settles within 0.110 ms (ss, -40 C, 1.08 V). At tt, 27 C, 1.2 V the ten overshoots are 0.92 % to 2.33 % and the half-maximum point lies at 12.85 mV. Over the 45 points it lies between 10.93 mV (sf, -40 C, 1.32 V) and 15.14 mV (fs, 85 C, 1.32 V).
 
 | step | worst overshoot | at |
 |---|---|---|
-| Ix up, Vin = 0 | 32.3 % | sf, -40 C, 1.08 V |
-| Ix down, Vin = 0 | 27.5 % | sf, -40 C, 1.08 V |
-| Ib up, Vin = 13 mV | 5.0 % | sf, -40 C, 1.08 V |
-| Ix up, Vin = 13 mV | 15.7 % | sf, -40 C, 1.08 V |
-| Ix down, Vin = 13 mV | 6.0 % | sf, 27 C, 1.08 V |
-| Ib down, Vin = 13 mV | 36.7 % | fs, 85 C, 1.32 V |
-| glitch of the Ib steps at Vin = 0 | 27.6 % to 44.5 % | 44.5 % at fs, 27 C, 1.08 V |
+| Ix up, Ib 40 nA, Vin = 0 | 1.71 % | fs, 85 C, 1.08 V |
+| Ix down, Ib 40 nA, Vin = 0 | 1.35 % | ss, 85 C, 1.08 V |
+| Ix up, Ib 12.5 nA, Vin = 0 | 1.59 % | ss, 85 C, 1.08 V |
+| Ix down, Ib 12.5 nA, Vin = 0 | 1.36 % | ss, 85 C, 1.08 V |
+| Ib up, half | 2.41 % | ff, 27 C, 1.08 V |
+| Ix up, Ib 40 nA, half | 3.50 % | ff, 85 C, 1.08 V |
+| Ix down, Ib 40 nA, half | 2.22 % | ff, 85 C, 1.08 V |
+| Ib down, half | 1.19 % | ff, 85 C, 1.2 V |
+| Ix up, Ib 12.5 nA, half | 1.60 % | ss, 85 C, 1.08 V |
+| Ix down, Ib 12.5 nA, half | 1.34 % | ss, 85 C, 1.08 V |
+| glitch, Ib up at Vin = 0 | 17.6 % to 26.5 % | 26.5 % at fs, 85 C, 1.2 V |
+| glitch, Ib down at Vin = 0 | 7.9 % to 11.3 % | 11.3 % at ff, 85 C, 1.32 V |
 
-The two misses have different causes.
+On the cell before this change, with MCC and without MR, the same rows gave an overshoot of up to 36.7 % (Ib down at the tt half-maximum point, fs, 85 C, 1.32 V) and 32.3 % (Ix up at Vin = 0, sf, -40 C, 1.08 V), on the earlier bench that ran the Ix steps at 40 nA only, put Vin at 13 mV at every corner and counted only the excursion past the final value. The glitch of the Ib steps at Vin = 0 was 27.6 % to 44.5 % then. It is 7.9 % to 26.5 % now, the largest still after Ib rises, when the tail's new current waits for MR while PREF follows at once. The glitch row has no limit, and the figure that signoff prints beside "measured" is not the largest of its range (19.27 % at tt, -40 C, 1.08 V against a range up to 26.52 %), which is how the command shows a row without a limit.
 
-- At -40 C and 1.08 V the loop rings because MCC loses most of its capacitance. Its gate sits at V(NS), about 0.36 V, and its channel at VDD, so only about 0.7 V of VSG is left, which barely inverts a slow pfet when cold. On the schematic at sf, -40 C, 1.08 V, an ideal 0.8 pF capacitor in place of MCC (a diagnosis only) overshoots by 6.8 % without MRZ, where MCC gives 34 %. Four 2/12 nfet gates with their channel on NS and their gate on NC, which see the same 0.7 V but a lower threshold, give at most 7.5 % with MRZ at the eight corners tried. The NMOS rows have no room for them, and a MIM capacitor over the PMOS rows would remove the problem and the MCC row. That is the next step.
-- When Ib falls at the half-maximum point at 85 C, Io jumps past its final value within 10 us. The tail takes the new current at once, while the top sources follow through PREF and the large gates of the PMOS diode, so for a few microseconds the folded currents carry the difference. It is the same disturbance that the glitch row shows at Vin = 0. An ideal 5 MOhm resistor in series with the gates of MT (a diagnosis only) cuts this overshoot at fs, 85 C, 1.08 V from 37 % to 0.4 % and the glitch from 46 % to 25 %, but at -40 C the same resistor delays the tail too much. An nfet in its place, 2/8 or 0.5/8 with its gate on IX, made the glitch larger (55 % to 160 %) and also slowed the loop, so a resistor that follows the time constant of PREF is still to be found.
+### Variants that were tried
 
-The overshoot row stays in the pending list with these figures (`similarity:spec:overshoot`).
+The study runs the step bench on the schematic with one device changed at a time, at tt, ss and ff and at sf and fs with the passives low, at -40 C and 85 C and at 1.08 V and 1.32 V (20 points, 200 overshoot values):
+
+    .venv/bin/python benches/study/tail_delay/variants.py
+    signoff sim benches/study/tail_delay/tail_delay.toml step --schematic -D variant=NAME \
+      --corner tt,ss,ff,sf_low,fs_low --at temp=-40,85 --at vdd=1.08,1.32 -j 3 \
+      --out build/study/tail_delay/run_NAME
+
+`tests/test_tail_delay_variants.py` checks that each variant changes only its own device. The figures are from one run of each variant; the step bench of those runs found the half-maximum point in its own deck, as now, but its post script did not check the point again.
+
+| variant | what changes | worst overshoot | at | settling | glitch |
+|---|---|---|---|---|---|
+| cell | as drawn: CC 23 um, MR 1/4 on IB | 3.18 % | sf low, 85 C, 1.08 V | 0.1075 ms | 7.9 % to 28.3 % |
+| no_delay | MT's gates straight on NB, no MR | 4.35 % | ff, 85 C, 1.08 V | 1.4994 ms, missed at 2 values (fs low, 85 C, 1.08 V) | 27.6 % to 47.2 % |
+| ideal_5meg | an ideal 5 MOhm resistor for MR (diagnosis only) | 3.18 % | not kept | 0.1095 ms | 9.7 % to 25.8 % |
+| ideal_10meg | an ideal 10 MOhm resistor (diagnosis only) | 47.0 %, missed at 10 values | sf low, -40 C, 1.32 V | 0.1035 ms | 6.9 % to 28.0 % |
+| mr_gate_ix | MR 1/4 with its gate on IX | 199.7 %, missed at 36 values | ss, -40 C, 1.32 V | 0.1355 ms | 11.4 % to 93.0 % |
+| mr_0.5_4 | MR 0.5/4 | 31.8 %, missed at 17 values | ss, -40 C, 1.32 V | 0.1115 ms | 10.3 % to 36.1 % |
+| mr_2_4 | MR 2/4 | 3.17 % | not kept | 0.1135 ms | 18.8 % to 33.2 % |
+| mr_1_8 | MR 1/8 | 3.18 % | not kept | 0.1035 ms | 9.5 % to 21.6 % |
+| mim_17 | CC 17 um | 10.74 %, missed at 4 values | ff, 85 C, 1.08 V | 0.0995 ms | 7.7 % to 28.2 % |
+| mim_20 | CC 20 um | 5.24 % | ff, -40 C, 1.08 V | 0.1014 ms | not kept |
+| mim_26 | CC 26 um | 1.82 % | ff, 85 C, 1.08 V | 0.1315 ms | not kept |
+| mos_capacitor | MCC, four 2/12 pfet gates, in CC's place | 33.4 %, missed at 23 values | sf low, -40 C, 1.08 V | 0.0995 ms | 7.9 % to 28.5 % |
+
+Without MR the overshoot holds, but the glitch grows to 47 %, and at fs, 85 C, 1.08 V Io does not stay within 1 % of its final value before the end of the 1.5 ms window, which misses the settling row, so the delay is kept. A gate on IX, which follows Ix and not Ib, a narrower MR, or an ideal 10 MOhm resistor delays the tail too much when cold, and Io first runs the wrong way, which is what the overshoot now counts (design review U2). At the worst point of each, the excursion against the step is the larger term: 199.7 % against 25.1 % past the final value for the gate on IX (Ib up at the half-maximum point, ss, -40 C, 1.32 V), 31.8 % against 5.3 % for MR 0.5/4 (Ib down, same point) and 47.1 % against 3.1 % for 10 MOhm (Ib up, sf with the passives low, -40 C, 1.32 V), each from a rerun of that one point. The old figure would have missed only the first of the three. A wider MR (2/4) makes the glitch larger, and a longer one (1/8) gave the smallest glitch with the same overshoot. It was run only on the schematic and has not been drawn, and its gain lies in the glitch, which has no limit, so the cell keeps 1/4 for now. The pfet MOS capacitor in CC's place misses again at -40 C and 1.08 V, as on the cell before, so the MIM is what holds the cold corner.
 
 ## Mismatch over 500 samples
 
-`make mc500` runs the mc testbench on the extracted cell with 500 mismatch samples at tt, 27 C, 1.2 V (`signoff sim signoff/similarity.toml mc --samples 500`), outside CI. Sample k runs with seed k, so samples 1 to 40 are the 40 samples of the CI rows. `benches/study/mc500.py` then reads every run folder and prints, for each mc row of the configuration, the mean, the sigma over n - 1 and the mean plus and minus 3 sigma against the row's limit, the worst samples at each bounded end, the samples past each limit, and the spread of V(NS). A sample whose run failed, or whose `post.log` or `run.log` lacks a figure or holds a line it cannot read, fails the summary and is named, as does a missing or extra sample folder. The summary is written to `build/mc500/summary.txt`. On the present cell, with MRZ, the run took 6 min 28 s of wall time under `taskset -c 5,6,7`, about 2.2 core-seconds a sample.
+This section ran on the cell before the MIM capacitor, with MCC and MRZ, and has not been rerun on the present cell, whose draws differ (section Results on the extracted cell). `make mc500` runs the mc testbench on the extracted cell with 500 mismatch samples at tt, 27 C, 1.2 V (`signoff sim signoff/similarity.toml mc --samples 500`), outside CI. Sample k runs with seed k, so samples 1 to 40 are the 40 samples of the CI rows. `benches/study/mc500.py` then reads every run folder and prints, for each mc row of the configuration, the mean, the sigma over n - 1 and the mean plus and minus 3 sigma against the row's limit, the worst samples at each bounded end, the samples past each limit, and the spread of V(NS). A sample whose run failed, or whose `post.log` or `run.log` lacks a figure or holds a line it cannot read, fails the summary and is named, as does a missing or extra sample folder. The summary is written to `build/mc500/summary.txt`. On that cell, with MRZ, the run took 6 min 28 s of wall time under `taskset -c 5,6,7`, about 2.2 core-seconds a sample.
 
 | row | limit | mean | sigma | mean - 3 sigma | mean + 3 sigma | 3 sigma | samples below, above | worst samples (sample) |
 |---|---|---|---|---|---|---|---|---|
@@ -135,7 +173,7 @@ The overshoot row stays in the pending list with these figures (`similarity:spec
 
 The sigma of the last column is taken from the median absolute deviation, so that a few outlying samples do not widen it. The summary lists the 56 peak_error_mc samples past the limit by number.
 
-The summary was checked against a second computation. Over samples 1 to 40 of this run, numpy gives offset_wide a mean of -0.238 mV and a sigma over n - 1 of 3.386 mV, so -10.397 mV to +9.921 mV, which is what the sign-off run of the present cell prints for the row (section Results on the extracted cell), and the `post.log` files of the two runs agree. On the cell before MRZ, whose draws differ, the same check and a numpy count of the samples past the peak_error_mc limit agreed with the summary as well.
+The summary was checked against a second computation. Over samples 1 to 40 of this run, numpy gives offset_wide a mean of -0.238 mV and a sigma over n - 1 of 3.386 mV, so -10.397 mV to +9.921 mV, which is what the sign-off run of that cell printed for the row, and the `post.log` files of the two runs agreed. On the cell before MRZ, whose draws differ, the same check and a numpy count of the samples past the peak_error_mc limit agreed with the summary as well.
 
 ### What the run shows
 
@@ -147,7 +185,7 @@ The loop's control voltage (T2) has a tail on the high side at m = 1.25. Eight s
 
 ## Corner crossings
 
-The locked corners pair the slow process with high resistors and capacitors and the fast process with low ones. `make crossings` adds every other pairing. Its study configuration (`benches/study/crossings/crossings.toml`) includes the sign-off configuration, with its simulator settings, and adds ten corners, each process with the kit's resistors and capacitors both low or both high. `signoff sim` then runs the dc bench and the headroom bench on the extracted cell at -40 C and 85 C and at 1.08 V and 1.32 V, which makes 40 crossings. `benches/study/crossings/crossings.py` prints the rows at each crossing and names every row that misses its limit and every crossing without figures, which is where the cell stopped working. The target ends with the mirror ratios on the schematic (section Mirror ratios when cold). The whole target took 3 min 24 s and 3 min 48 s in two runs under `taskset -c 5,6 make crossings` (2 cores, `JOBS=2` by default), of which 46 s and 56 s were the mirror ratios. It ran a third time on the present cell, with MRZ, in 4 min 14 s under `taskset -c 0,1`, and gave the figures below to the printed digit.
+The locked corners pair the slow process with high resistors and capacitors and the fast process with low ones, so CC is stepped at its low value only at ff (design review U1). `make crossings` adds every other pairing. Its study configuration (`benches/study/crossings/crossings.toml`) includes the sign-off configuration, with its simulator settings, and adds ten corners, each process with the kit's resistors and capacitors both low or both high. `signoff sim` then runs the dc, headroom and step benches on the extracted cell at -40 C and 85 C and at 1.08 V and 1.32 V, which makes 40 crossings. `benches/study/crossings/crossings.py` prints the rows at each crossing and names every row that misses its limit and every crossing without figures, which is where the cell stopped working. The target ends with the mirror ratios on the schematic (section Mirror ratios when cold). On the present cell the whole target took 9 min 7 s under `taskset -c 4-7 make crossings JOBS=4`, of which 49 s were the mirror ratios (three workers, the most that script takes, whatever JOBS says). Before the step bench joined it, the target took 3 min 24 s to 4 min 14 s on 2 cores.
 
 We chose the dc bench over the mc bench at zero samples. One run of each at sf, -40 C, 1.08 V on one core took 6.4 s of ngspice for the dc deck and 2.1 s for the mc deck. The mc deck prints neither the supply nor the tail, reads the peak at m = 4 only and runs INN at 0.65 V only, while the width ratio is tightest with INN at 0.70 V. So only the dc deck judges every binding dc row.
 
@@ -155,13 +193,16 @@ Every row holds at all 40 crossings, and every crossing gave figures:
 
 | row | limit | 40 crossings | worst at |
 |---|---|---|---|
-| peak_error | -10 % to +10 % | -1.59 % to +5.08 % | fs, 85 C, 1.32 V |
-| width_ratio | at least 3 | 3.003 to 3.232 | sf, -40 C, 1.08 V |
-| peak_change | -5 % to +5 % | -0.02 % to +0.37 % | sf, -40 C, 1.08 V |
-| supply | at most 150 nA | 124.5 nA to 135.5 nA | sf, 85 C, 1.08 V |
-| tail | at most 2 % | 0.08 % to 1.82 % | fs, 85 C, 1.08 V |
+| peak_error | -10 % to +10 % | -1.59 % to +5.08 % | fs, 85 C, 1.32 V, both passives |
+| width_ratio | at least 3 | 3.0038 to 3.2332 | sf, -40 C, 1.08 V, both passives |
+| peak_change | -5 % to +5 % | -0.02 % to +0.37 % | sf, -40 C, 1.08 V, both passives |
+| supply | at most 150 nA | 124.5 nA to 135.5 nA | sf, 85 C, 1.08 V, both passives |
+| tail | at most 2 % | 0.08 % to 1.82 % | fs, 85 C, 1.08 V, both passives |
+| overshoot | at most 10 % | 0.62 % to 3.50 % | ff, low, 85 C, 1.08 V |
+| settling | at most 1 ms | 0.024 ms to 0.110 ms | ss, high, -40 C, 1.08 V |
+| glitch (no limit) | none | 7.9 % to 26.5 % | fs, 85 C, both passives |
 
-The low and high passives gave the same value for every row at every process, temperature and supply (200 groups of figures compared). That is expected, because the cell holds no resistor or capacitor of the kit (MCC is a MOS capacitor) and the wiring R and C of the extraction do not follow the corner. The temperatures and supplies are those of the sign-off sweep, so the worst cases are the ones that the sign-off run finds. The crossings add no new worst case.
+The low and high passives gave the same value for every dc and headroom row at every process, temperature and supply (200 groups of figures compared), since CC, the one device of the kit whose value follows the passives corner, carries no direct current, and the wiring R and C of the extraction do not follow the corner. The step rows differ, as they should now. With the capacitors low the worst overshoot of each process is 3.20 % to 3.50 %, with them high 2.01 % to 2.34 %. At sf, -40 C, 1.08 V, where the review expected the loop to be weakest, the overshoot is 2.55 % with the capacitors low. With a MIM capacitor, whose value does not move with bias or temperature, the weakest point of the loop has moved to 85 C: the largest overshoot at -40 C is 3.42 % (ff, low, 1.08 V), and every process is worst at 85 C with the capacitors low. That worst case, ff with the passives low at 85 C and 1.08 V, is a locked corner, so the sign-off run finds it as well (3.50 %, section Loop stability), and the crossings add no new worst case for any row.
 
 Note that `build/signoff/crossings/spec/values.csv`, which the figures are read from, lists a value only once when a run prints it twice, so the study checks that each row has figures at each crossing but cannot count them. A run that fails leaves no figures, and `signoff sim` then exits non-zero as well.
 
@@ -193,7 +234,7 @@ A native tail device (nfet_03v3_nvt) would only be used if it bought headroom at
 | nfet_03v3_nvt, 2/0.9 | sf | 4 | 0.002 V | 51.9 mV | -27.2 mV | 11.2 |
 | nfet_03v3_nvt, 2/0.9 | fs | 4 | 0.039 V | 39.8 mV | 0.8 mV | 1.02 |
 
-In weak inversion a device saturates a few VT above its source whatever its threshold, so the native device's lower threshold does not lower the VDS that the tail needs. Its VDsat comes out at 39 mV to 52 mV against 31 mV to 36 mV for the lvt device, over the five processes and both settings. Worse, the native diode sinks its current at a gate voltage of 1 mV to 39 mV, so the diode itself runs in triode, and the mirror ratio ranges from 0.52 to 35 over the five processes, both settings and both inputs. The tail stays nfet_01v8_lvt at 2/8. A native MT under the lvt diode was not run, since a gate at 0.38 V to 0.47 V would drive a device with a threshold near zero far out of weak inversion.
+In weak inversion a device saturates a few VT above its source whatever its threshold, so the native device's lower threshold does not lower the VDS that the tail needs. Its VDsat comes out at 39 mV to 52 mV against 31 mV to 36 mV for the lvt device, over the five processes and both settings. Worse, the native diode sinks its current at a gate voltage of 1 mV to 39 mV, so the diode itself runs in triode, and the mirror ratio ranges from 0.52 to 35 over the five processes, both settings and both inputs. The tail stays nfet_01v8_lvt at 2/8. This study ran before MBC and MR joined the tail mirror and has not been rerun. MR carries no direct current, so the gates of MT still sit at V(NB) in a dc run, and MBC lies above NB. A native MT under the lvt diode was not run, since a gate at 0.38 V to 0.47 V would drive a device with a threshold near zero far out of weak inversion.
 
 The same run shows that with INN at 0.46 V the lvt tail sinks only 81 % to 92 % of Ib at Vin = 0 when cold, and 41 % to 46 % at m = 4 when INP is 200 mV under INN. The rows still hold there (the width ratio at that end is 3.051 at its worst, at fs, -40 C, 1.08 V on the schematic, as Sizing of the similarity cell, section INN range, gives), but the tail's VDS is what sets the bottom of the INN range.
 
@@ -207,6 +248,6 @@ Design review R8 asks for I(MPA)/I(MPD) and I(MT)/(2 I(MBH)) at sf, -40 C, 1.08 
 | ss | 0.9711 | 0.9755 | 1.0011 | 1.0011 | -2.99 % | -2.55 % | 5.40 nA |
 | ff | 0.9900 | 0.9910 | 1.0004 | 1.0005 | -1.04 % | -0.94 % | 5.07 nA |
 | sf | 0.9482 | 0.9556 | 1.0016 | 1.0019 | -5.34 % | -4.62 % | 5.90 nA |
-| fs | 0.9978 | 0.9973 | 1.0001 | 1.0002 | -0.23 % | -0.29 % | 4.94 nA |
+| fs | 0.9978 | 0.9973 | 1.0000 | 1.0001 | -0.22 % | -0.28 % | 4.94 nA |
 
-The top-source gain error at sf, -40 C, 1.08 V is the largest of the five and of all 45 points (the full run of `mirror_ratios.py B` gives the same worst figures). The loop device takes it back, so the peak change of the Io sweep at these points lies between 0.29 % and 0.34 %.
+A rerun on the present set, with MBC and MR (`.venv/bin/python benches/study/mirror_ratios.py B --temp -40 --vdd 1.08 --workers 3`, 36 s), gave the figures of the table. The run before them differed only at fs, where it gave I(MT)/(2 I(MBH)) of 1.0001 and 1.0002 and a term of -0.23 % and -0.29 %. The sweep peak change of the rerun lies between 0.286 % and 0.341 %. The top-source gain error at sf, -40 C, 1.08 V is the largest of the five and of all 45 points (the full run of `mirror_ratios.py B` gives the same worst figures). The loop device takes it back, so the peak change of the Io sweep at these points lies between 0.29 % and 0.34 %.

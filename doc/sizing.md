@@ -36,8 +36,10 @@ Both parameter sets start from the baseline circuit of the architecture. The fir
 | MS3, MS4 (B) | 4/16 as two 4/8 in series, 1 | half the diode current at the diode's own width |
 | ML (B) | 2/8, 1 | the loop device, which carries the whole Ix/2 part of the PREF sink |
 | MLX, MLB (B) | 2.2/8 on NXD and 0.5/8 on IB, 1 each | the limit under ML, 0.55 Ix + Ib/8 (section The held sum and its loop range) |
-| MCC (B) | 2/12 pfet gate, 4 | compensation of the sum loop, about 0.8 pF at NS, with its channel on NC, in units that fill the row of the folding devices |
-| MRZ (B) | 1/9 pfet, 1 | NC to VDD in triode with its gate on PX, the zero in series with MCC (Similarity cell, section Loop stability) |
+| CC (B) | cap_mim_m3_2, 23 x 23 um | compensation of the sum loop between NS and NC, 1.07 pF typical and 0.95 pF at the kit's low capacitor corner, drawn over the transistor rows |
+| MRZ (B) | 1/9 pfet, 1 | NC to VDD in triode with its gate on PX, the zero in series with CC (Similarity cell, section Loop stability) |
+| MBC (B) | 2/2, 1 | a diode stacked on MBD, so that IB sits above NB |
+| MR (B) | 1/4, 1 | between NB and the gates of MT (node MTG) with its gate on IB, in triode, the tail's delay (Similarity cell, section Loop stability) |
 
 The headroom asserts hold in both variants, see the table under Budgets. Before the folding devices were widened from 1/4 to 1.5/4, VSD(MPA) at sf, -40 C, 1.08 V and m = 4 was 149.7 mV in variant B against at least 150.7 mV (`python -m hohgrid.sizing.report` at commit efbc996). With the present sizes it is 166.6 mV against at least 119.8 mV, and the smallest margin of all is VDS(MI1) at fs, 85 C, 1.08 V and m = 1.25, 149.8 mV against at least 123.5 mV.
 
@@ -60,7 +62,7 @@ Without mismatch, the mirror-ratio study (section Mirror ratios) reads I(ML) at 
 
 The limit cannot simply be made larger. It also bounds what the loop does when a top source runs out of headroom. With INN high and INP 200 mV above it, the tail follows INP, the drain of MPB rises with it, and MPB enters triode, so IL + IR falls and the loop pushes the sink up. A sink well past Ib/2 + Ix/2 then drives the other top source past the tail current and lifts Io far from the centre. We went through four intermediate parameter sets on the way (their runs were not kept). A fixed sink of 0.6 of Ix/2 with ML steering up to 0.8 of Ix/2 more was the set of design review T2, and clipped on about 10 % of the samples. Without the fixed sink and with the limit at 0.7 Ix + Ib/8, no sample clipped, but at INN = 0.66 V the tail at Vin = +200 mV rose to 12.5 % of the peak at sf, -40 C, 1.08 V. With the limit at Ib/2 the tails were clean, but the loop was starved at m = 1.25 and the width ratio fell to 2.98 at sf, -40 C, 1.08 V. The limit of 0.55 Ix + Ib/8 lies between the two, and the dc bench holds both the tails and the width ratio with it (section Choice of the sum).
 
-The loop keeps its compensation MCC. `benches/study/loop_step.sh netlist/similarity_b.spice P T` steps Ib from 12.5 nA to 40 nA and back with Vin = 0 at 1.2 V. On the present set Io stayed within 0.01 nA of its final value from 0.5 ms after each step at tt, 27 C and at ss, sf, fs and ff at -40 C and at 85 C, with final values between 9.97 nA (ss, -40 C) and 10.43 nA (fs, 85 C). Without MCC the earlier set swung between 8.5 nA and 11.9 nA at tt, 27 C and never settled. That run was made with MCC as five 2/10 units straight to VDD, and a ringing that dies out within 0.5 ms would not show in it. The stability testbench on the extracted cell, the zero device MRZ that came with it, and the overshoot that is still missed are described in Similarity cell, section Loop stability.
+The loop keeps its compensation, then MCC, a pfet MOS capacitor, and now the MIM capacitor CC. `benches/study/loop_step.sh netlist/similarity_b.spice P T` steps Ib from 12.5 nA to 40 nA and back with Vin = 0 at 1.2 V. On the set of that time Io stayed within 0.01 nA of its final value from 0.5 ms after each step at tt, 27 C and at ss, sf, fs and ff at -40 C and at 85 C, with final values between 9.97 nA (ss, -40 C) and 10.43 nA (fs, 85 C). Without MCC the earlier set swung between 8.5 nA and 11.9 nA at tt, 27 C and never settled. That run was made with MCC as five 2/10 units straight to VDD, and a ringing that dies out within 0.5 ms would not show in it. The stability testbench on the extracted cell, the zero device MRZ that came with it, the MIM capacitor that replaced MCC and the tail's delay MR are described in Similarity cell, section Loop stability.
 
 ## Peak spread by device group
 
@@ -80,7 +82,7 @@ The loop keeps its compensation MCC. `benches/study/loop_step.sh netlist/similar
 
 The sum of single offsets accounts for the Monte Carlo spread within 5 % for the peak, so the groups are a fair split. The loop does what it was built for. In variant A the Ib/2 replica and the top-source mirror, weighted by Ib, make a peak sigma of 22 % of Ix at m = 4 and a peak change sigma of 12 %. In variant B both groups fall below 0.2 %, and the peak change sigma is 0.10 %.
 
-What is left in variant B is the reference of the loop itself. The loop holds IL + IR at twice the current of MPS, so every error in the chain MXD, MXH, MPX, MPS and in the sense copies goes straight to the peak at every m. The single largest terms are MXH (3.58 % per sigma), MPS and MPX (2.86 % and 2.85 %) and MXD (2.55 %). The stretch row `peak_error_mc` wants the mean plus and minus three sigma within 10 %, which with a mean of 2 % asks for a sigma of about 2.7 % of Ix. That is 2.3 times less than now, so the chain would need about 5 times the gate area of MXH, MPX, MPS, MXD and the sense copies. Those devices take 340 um2 at rule pitches today, so the change would add about 1400 um2 of devices, while the drawn cell already takes 2488 um2 of the 2500 um2 that the area row allows (section Area). The row stays missed, and a shorter reference chain is the better place to look (`hohgrid:stretch:mismatch_peak`). The centre at m = 1.25 is set by the top-source mirror (3.0 mV), the input pair (1.5 mV) and the correlator (1.4 mV).
+What is left in variant B is the reference of the loop itself. The loop holds IL + IR at twice the current of MPS, so every error in the chain MXD, MXH, MPX, MPS and in the sense copies goes straight to the peak at every m. The single largest terms are MXH (3.58 % per sigma), MPS and MPX (2.86 % and 2.85 %) and MXD (2.55 %). The stretch row `peak_error_mc` wants the mean plus and minus three sigma within 10 %, which with a mean of 2 % asks for a sigma of about 2.7 % of Ix. That is 2.3 times less than now, so the chain would need about 5 times the gate area of MXH, MPX, MPS, MXD and the sense copies. Those devices take 340 um2 at rule pitches today, so the change would add about 1400 um2 of devices, while the drawn cell already takes 2455 um2 of the 2500 um2 that the area row allows (section Area). The row stays missed, and a shorter reference chain is the better place to look (`hohgrid:stretch:mismatch_peak`). The centre at m = 1.25 is set by the top-source mirror (3.0 mV), the input pair (1.5 mV) and the correlator (1.4 mV).
 
 ## Choice of the sum
 
@@ -138,8 +140,8 @@ The table is the output of `python -m hohgrid.sizing.report` on the present para
 | supply at m = 4, hand (nA) | 125.0 | 135.0 | budget |
 | centre offset at m = 1.25, mean + 3 sigma, hand (mV) | 20.4 | 20.4 | budget |
 | centre offset at m = 4, mean + 3 sigma, hand (mV) | 10.4 | 10.4 | budget |
-| device area at rule pitches (um2) | 1026 | 1509 | budget |
-| drawn area of the cell (um2) | no layout | 2488 (69.12 x 36.00 um) | layout |
+| device area at rule pitches (um2) | 1026 | 1386 | budget |
+| drawn area of the cell (um2) | no layout | 2455 (69.12 x 35.52 um) | layout |
 | kappa of MI1, operating point | 0.761 | 0.761 | tt 27 C |
 | kappa of MI1, log-slope | 0.761 | 0.761 | tt 27 C |
 | V(NBH) - V(TAIL) at m = 1.25 (mV) | -0.24 | -0.22 | tt 27 C |
@@ -170,26 +172,25 @@ The sizing report and the dc bench are two simulations of the same point with th
 
 The cell is drawn by `python -m hohgrid.cells.similarity`, and only variant B is drawn, so variant A has no drawn area. The drawn area is the boundary of that cell, guard rings included, which is what the row `area` limits to 2500 um2. The device area at rule pitches stays as a budget. It counts every unit at (L + 0.28) um by (W + 0.78) um and leaves out dummies, guard rings, taps and routing.
 
-A run of `python -m hohgrid.sizing.report --area` on the present parameter sets gives the area rows of the table above. The drawn cell of variant B measures 69.12 um by 36.00 um, or 2488 um2, against a device budget of 1509 um2. The same run prints where the area goes:
+A run of `python -m hohgrid.sizing.report --area` on the present parameter sets gives the area rows of the table above (the two area rows come from its run on the cell with the MIM capacitor, the simulated rows from its run before, which the capacitor and MR do not move at DC). The drawn cell of variant B measures 69.12 um by 35.52 um, or 2455 um2, against a device budget of 1386 um2. The compensation capacitor CC, a MIM plate of the kit, lies over rows 1 to 5 and takes no row of its own, and the budget counts transistors only. The same run prints where the area goes:
 
 | variant B, drawn | devices | units | size (um) | unit box (um2) | empty end (um2) | area (um2) | gate area (um2) | share (%) |
 |---|---|---|---|---|---|---|---|---|
-| row 1 | MPX MPS MRZ | 5 | 55.20 x 2.88 | 159.0 | 34.6 | 193.5 | 89.0 | 7.8 |
-| row 2 | MPA MPD MPB | 5 | 66.24 x 2.88 | 190.8 | 2.8 | 193.5 | 120.0 | 7.8 |
-| row 3 | MFA MFB MCC | 8 | 65.28 x 2.88 | 188.0 | 5.5 | 193.5 | 108.0 | 7.8 |
-| row 4 | MS3 MC4 MC2 M4 MC3 MC1 | 8 | 65.76 x 5.28 | 347.2 | 7.6 | 354.8 | 224.0 | 14.3 |
-| row 5 | MC1 MC3 M3 MC2 MC4 MS4 | 8 | 65.76 x 5.28 | 347.2 | 7.6 | 354.8 | 224.0 | 14.3 |
-| row 6 | MXD MXH MLX | 6 | 39.36 x 3.36 | 132.2 | 93.5 | 225.8 | 65.6 | 9.1 |
-| row 7 | MCO MXC MXHC ML | 8 | 57.60 x 3.36 | 193.5 | 32.3 | 225.8 | 96.0 | 9.1 |
-| row 8 | MBD MT MBH MLB | 8 | 57.60 x 2.88 | 165.9 | 27.6 | 193.5 | 84.0 | 7.8 |
-| row 9 | MIR MI1 MI2 | 14 | 67.20 x 3.36 | 225.8 | 0.0 | 225.8 | 96.0 | 9.1 |
-| gap between the rings | | | | | | 129.0 | | 5.2 |
-| outer ring bands | | | | | | 198.1 | | 8.0 |
-| cell | | | 69.12 x 36.00 | | | 2488.3 | 1106.6 | 100.0 |
+| row 1 | MPA MPD MPB | 5 | 66.24 x 2.88 | 190.8 | 2.8 | 193.5 | 120.0 | 7.9 |
+| row 2 | MPX MPS MFA MFB MRZ | 7 | 65.76 x 3.84 | 252.5 | 5.5 | 258.0 | 101.0 | 10.5 |
+| row 3 | MS3 MC4 MC2 M4 MC3 MC1 | 8 | 65.76 x 5.28 | 347.2 | 7.6 | 354.8 | 224.0 | 14.5 |
+| row 4 | MC1 MC3 M3 MC2 MC4 MS4 | 8 | 65.76 x 5.28 | 347.2 | 7.6 | 354.8 | 224.0 | 14.5 |
+| row 5 | MXD MXH MLX | 6 | 39.36 x 3.36 | 132.2 | 93.5 | 225.8 | 65.6 | 9.2 |
+| row 6 | MCO MXC MXHC ML MBC MR | 10 | 65.28 x 4.32 | 282.0 | 8.3 | 290.3 | 104.0 | 11.8 |
+| row 7 | MBD MT MBH MLB | 8 | 57.60 x 3.36 | 193.5 | 32.3 | 225.8 | 84.0 | 9.2 |
+| row 8 | MIR MI1 MI2 | 14 | 67.20 x 3.36 | 225.8 | 0.0 | 225.8 | 96.0 | 9.2 |
+| gap between the rings | | | | | | 129.0 | | 5.3 |
+| outer ring bands | | | | | | 197.2 | | 8.0 |
+| cell | | | 69.12 x 35.52 | | | 2455.1 | 1018.6 | 100.0 |
 
-Rows are counted from the bottom. Rows 1 to 3 are the PMOS rows in the n-well ring and rows 4 to 9 the NMOS rows in the p-substrate ring. A row's unit box is the sum of its unit widths from `hohgrid.tech.mos.plan` times the row height, dummies included. The empty end is the part of the block width that a shorter row leaves, so each row's area is one full-width stripe of the block. The gap holds the two ring bands between the PMOS and NMOS rows, and the outer ring bands are the 0.96 um band around the block. Gate area is W x L of the sized units.
+Rows are counted from the bottom. Rows 1 and 2 are the PMOS rows in the n-well ring and rows 3 to 8 the NMOS rows in the p-substrate ring. A row's unit box is the sum of its unit widths from `hohgrid.tech.mos.plan` times the row height, dummies included. The empty end is the part of the block width that a shorter row leaves, so each row's area is one full-width stripe of the block. The gap holds the two ring bands between the PMOS and NMOS rows, and the outer ring bands are the 0.96 um band around the block. Gate area is W x L of the sized units.
 
-So the gates take 44 % of the cell. The correlator rows 4 and 5 are the largest at 29 %, the empty ends of the shorter rows add up to 212 um2, and the rings with the gap take 327 um2. The cell fits the area row with 12 um2 to spare, which is 0.5 % of the row. `tests/test_budgets.py` checks that the rows, the gap and the ring bands add up to the boundary, and `tests/test_area.py` draws the cell and compares the drawn figure with the bounding box read back from its GDS with klayout.db, within 0.1 %. Sign-off's own area figure, from `signoff run signoff/similarity.toml --only drawn`, is 2488.3 um2, the same.
+So the gates take 41 % of the cell. The correlator rows 3 and 4 are the largest at 29 %, the empty ends of the shorter rows add up to 158 um2, and the rings with the gap take 326 um2. The cell fits the area row with 45 um2 to spare, which is 1.8 % of the row. `tests/test_budgets.py` checks that the rows, the gap and the ring bands add up to the boundary, and `tests/test_area.py` draws the cell and compares the drawn figure with the bounding box read back from its GDS with klayout.db, within 0.1 %. Sign-off's own area figure, from `signoff run signoff/similarity.toml --only drawn`, was 2488.3 um2 on the cell before the MIM capacitor, the same as the drawn figure then. On the present cell the sign-off run gives the figure of Similarity cell, section Results on the extracted cell.
 
 ## Mirror ratios (design review R8)
 
@@ -208,4 +209,4 @@ So the gain error of the PMOS mirror when cold dominates, as review R8 expected,
 - The hand budget of the centre offset is 20.4 mV at m = 1.25 and 10.4 mV at m = 4 (mean + 3 sigma) for both variants, while the mc bench gives -9.79 mV to 9.32 mV and -5.88 mV to 6.18 mV for variant B over the 40 samples of the sign-off (section Choice of the sum). The top sources dominate the hand budget with 6.45 mV of sigma at m = 1.25. The sensitivity study gives the top-source mirror 3.0 mV of centre sigma at m = 1.25 and 1.39 mV at m = 4, against 3.14 mV in the hand budget at m = 4, so the hand budget overstates that term by about 2.3 times. The budget takes the gm of a top source equal to that of an input device at the same current, which would hold in weak inversion. We have not checked how far from weak inversion the 2/20 pfets run at 11 nA. The sum of single offsets, 3.73 mV at m = 1.25, agrees with the Monte Carlo sigma of 3.19 mV within 17 %.
 - The width ratio of variant B keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, and 1.2 % at INN 0.65 V (3.0373). `benches/study/width_ratio.py` showed on the earlier sizes that the input pair and the fold lose most of the ratio against the ideal 3.59 and the correlator almost none. At that corner the top-source output conductance sets the loss, and the loop does not. The architecture's fallback, if extraction takes the ratio under 3, is a widest setting of m = 1.1, which must then pass the offset row again.
 - The peak spread of variant B misses the stretch row `peak_error_mc`, and closing it would cost more area than the area row leaves (section Peak spread by device group).
-- The drawn cell of variant B takes 2488 um2 against the 2500 um2 of the area row, which is 1.6 times its device budget of 1509 um2 at rule pitches (section Area). That leaves 12 um2, far short of the about 1400 um2 of devices that closing the peak spread would add (section Peak spread by device group).
+- The drawn cell of variant B takes 2455 um2 against the 2500 um2 of the area row, which is 1.8 times its device budget of 1386 um2 at rule pitches (section Area). That leaves 45 um2, far short of the about 1400 um2 of devices that closing the peak spread would add (section Peak spread by device group).
