@@ -84,7 +84,7 @@ Against the schematic the extraction moves the dc figures very little, since the
 
 The held-sum loop closes from NS through the loop device ML, the PREF sink and the top sources to the folded currents, and back through the sense copies MS3 and MS4 to NS. The compensation capacitor CC makes NS the dominant pole. It is a MIM capacitor of the kit (sky130_fd_pr__cap_mim_m3_2, 23 um by 23 um) drawn over rows 1 to 5 (section Floorplan), 1.07 pF at the typical corner and 0.95 pF at the kit's low capacitor corner. Its other plate (node NC) does not go straight to VDD but through MRZ, a 1/9 pfet in triode whose gate sits on PX. MRZ's conductance is that of a device biased like MPX, so it follows the Ix/2 current and the temperature in the same way as the loop's transconductance, and the zero it puts in series with CC stays near the loop's crossover.
 
-CC replaced MCC, four 2/12 pfet gates at NS with their channel on NC (about 0.8 pF). MCC's gate sat at V(NS), about 0.36 V, and its channel near VDD, so at 1.08 V only about 0.7 V of VSG was left, which barely inverts a slow pfet when cold, and Ix steps overshot by up to 32 % at sf, -40 C, 1.08 V. A MIM capacitor has no such bias dependence, and the kit's model gives it no temperature coefficient. Its value falls by about 11 % at the low capacitor corner, which the locked corners give only to ff, so the plate was sized at sf and fs with the capacitors low, where the loop is weakest (design review U1). On the schematic, under the step bench at tt, ss, ff, sf and fs with the passives low at sf and fs, at -40 C and 85 C and 1.08 V and 1.32 V (20 points, the study below), plates of 17, 20, 23 and 26 um gave a worst overshoot of 10.74 %, 5.24 %, 3.18 % and 1.82 %, We took 23 um, which keeps the worst overshoot on the schematic under a third of the row and leaves room for what extraction adds at NS. 26 um gave less overshoot but settled more slowly (0.1315 ms against 0.1075 ms).
+CC replaced MCC, four 2/12 pfet gates at NS with their channel on NC (about 0.8 pF). MCC's gate sat at V(NS), about 0.36 V, and its channel near VDD, so at 1.08 V only about 0.7 V of VSG was left, which barely inverts a slow pfet when cold, and Ix steps overshot by up to 32 % at sf, -40 C, 1.08 V. A MIM capacitor has no such bias dependence, and the kit's model gives it no temperature coefficient. Its value falls by about 11 % at the low capacitor corner, which the locked corners give only to ff, so the plate was sized with the capacitors low at sf and fs as well, where the review expected the loop to be weakest (design review U1). On the schematic, under the step bench at tt, ss, ff, sf and fs with the passives low at sf and fs, at -40 C and 85 C and 1.08 V and 1.32 V (20 points, the study below), plates of 17, 20, 23 and 26 um gave a worst overshoot of 10.74 %, 5.24 %, 3.18 % and 1.82 %. We took 23 um, which keeps the worst overshoot on the schematic under a third of the row and leaves room for what extraction adds at NS. 26 um gave less overshoot but settled more slowly (0.1315 ms against 0.1075 ms).
 
 ### The tail's delay
 
@@ -92,7 +92,7 @@ When Ib falls at a half-maximum point, the tail takes the new current at once, w
 
 ### The stability testbench
 
-`benches/step.sp` steps Ib and Ix with ideal current sources and holds IOUT at 0.6 V. Each step is followed by 1.5 ms, more than ten times the settling time seen on any run, so that a ringing that lasts shows as a settling time of the whole window. Before the transient the deck sweeps Vin at m = 4 and finds, at the corner and supply of the run, the half-maximum point above the peak by linear interpolation. The post script (`--half-max half.txt`) finds the point again in the same sweep, and fails the run when the sweep has no crossing above the peak, or when no step of Ib or Ix runs within 0.1 mV of the point, as happens when the deck lost the point and left Vin at 0.
+`benches/step.sp` steps Ib and Ix with ideal current sources and holds IOUT at 0.6 V. Each step is followed by 1.5 ms, more than ten times the longest settling time of the cell on any run, so that a ringing that lasts shows as a settling time of the whole window. Before the transient the deck sweeps Vin at m = 4 and finds, at the corner and supply of the run, the half-maximum point above the peak by linear interpolation. The post script (`--half-max half.txt`) finds the point again in the same sweep, and fails the run when the sweep has no crossing above the peak, or when no step of Ib or Ix runs within 0.1 mV of the point, as happens when the deck lost the point and left Vin at 0.
 
 | time | step | Vin |
 |---|---|---|
@@ -135,21 +135,21 @@ The study runs the step bench on the schematic with one device changed at a time
       --corner tt,ss,ff,sf_low,fs_low --at temp=-40,85 --at vdd=1.08,1.32 -j 3 \
       --out build/study/tail_delay/run_NAME
 
-`tests/test_tail_delay_variants.py` checks that each variant changes only its own device. The figures are from one run of each variant; the step bench of those runs found the half-maximum point in its own deck, as now, but its post script did not check the point again.
+`tests/test_tail_delay_variants.py` checks that each variant changes only its own device. The figures come from a run of all twelve variants with the present bench and post script (220 s under `taskset -c 2-5`), which gave the figures of an earlier run whose post script did not yet check the half-maximum point to the printed digit.
 
 | variant | what changes | worst overshoot | at | settling | glitch |
 |---|---|---|---|---|---|
 | cell | as drawn: CC 23 um, MR 1/4 on IB | 3.18 % | sf low, 85 C, 1.08 V | 0.1075 ms | 7.9 % to 28.3 % |
 | no_delay | MT's gates straight on NB, no MR | 4.35 % | ff, 85 C, 1.08 V | 1.4994 ms, missed at 2 values (fs low, 85 C, 1.08 V) | 27.6 % to 47.2 % |
-| ideal_5meg | an ideal 5 MOhm resistor for MR (diagnosis only) | 3.18 % | not kept | 0.1095 ms | 9.7 % to 25.8 % |
+| ideal_5meg | an ideal 5 MOhm resistor for MR (diagnosis only) | 3.18 % | sf low, 85 C, 1.08 V | 0.1095 ms | 9.7 % to 25.8 % |
 | ideal_10meg | an ideal 10 MOhm resistor (diagnosis only) | 47.0 %, missed at 10 values | sf low, -40 C, 1.32 V | 0.1035 ms | 6.9 % to 28.0 % |
 | mr_gate_ix | MR 1/4 with its gate on IX | 199.7 %, missed at 36 values | ss, -40 C, 1.32 V | 0.1355 ms | 11.4 % to 93.0 % |
 | mr_0.5_4 | MR 0.5/4 | 31.8 %, missed at 17 values | ss, -40 C, 1.32 V | 0.1115 ms | 10.3 % to 36.1 % |
-| mr_2_4 | MR 2/4 | 3.17 % | not kept | 0.1135 ms | 18.8 % to 33.2 % |
-| mr_1_8 | MR 1/8 | 3.18 % | not kept | 0.1035 ms | 9.5 % to 21.6 % |
+| mr_2_4 | MR 2/4 | 3.17 % | sf low, 85 C, 1.08 V | 0.1135 ms | 18.8 % to 33.2 % |
+| mr_1_8 | MR 1/8 | 3.18 % | sf low, 85 C, 1.08 V | 0.1035 ms | 9.5 % to 21.6 % |
 | mim_17 | CC 17 um | 10.74 %, missed at 4 values | ff, 85 C, 1.08 V | 0.0995 ms | 7.7 % to 28.2 % |
-| mim_20 | CC 20 um | 5.24 % | ff, -40 C, 1.08 V | 0.1014 ms | not kept |
-| mim_26 | CC 26 um | 1.82 % | ff, 85 C, 1.08 V | 0.1315 ms | not kept |
+| mim_20 | CC 20 um | 5.24 % | ff, -40 C, 1.08 V | 0.1014 ms | 7.9 % to 28.2 % |
+| mim_26 | CC 26 um | 1.82 % | ff, 85 C, 1.08 V | 0.1315 ms | 7.9 % to 28.3 % |
 | mos_capacitor | MCC, four 2/12 pfet gates, in CC's place | 33.4 %, missed at 23 values | sf low, -40 C, 1.08 V | 0.0995 ms | 7.9 % to 28.5 % |
 
 Without MR the overshoot holds, but the glitch grows to 47 %, and at fs, 85 C, 1.08 V Io does not stay within 1 % of its final value before the end of the 1.5 ms window, which misses the settling row, so the delay is kept. A gate on IX, which follows Ix and not Ib, a narrower MR, or an ideal 10 MOhm resistor delays the tail too much when cold, and Io first runs the wrong way, which is what the overshoot now counts (design review U2). At the worst point of each, the excursion against the step is the larger term: 199.7 % against 25.1 % past the final value for the gate on IX (Ib up at the half-maximum point, ss, -40 C, 1.32 V), 31.8 % against 5.3 % for MR 0.5/4 (Ib down, same point) and 47.1 % against 3.1 % for 10 MOhm (Ib up, sf with the passives low, -40 C, 1.32 V), each from a rerun of that one point. The old figure would have missed only the first of the three. A wider MR (2/4) makes the glitch larger, and a longer one (1/8) gave the smallest glitch with the same overshoot. It was run only on the schematic and has not been drawn, and its gain lies in the glitch, which has no limit, so the cell keeps 1/4 for now. The pfet MOS capacitor in CC's place misses again at -40 C and 1.08 V, as on the cell before, so the MIM is what holds the cold corner.
