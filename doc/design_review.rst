@@ -18,10 +18,10 @@ For those, the state gives the row of the sign-off pending list
 (``signoff/pending``) that carries the part until it lands. A state of "built"
 means the test exists in the repository. So far that is every primitive of
 the library (simple and cascoded mirror, common-centroid pair, correlator quad,
-well tap and guard rings), the GDS exporter, the schema tests, the test on the
+well tap, guard rings and MIM capacitor), the GDS exporter, the schema tests, the test on the
 layout of ``tests/``, the GDS read-back test, the guard-ring and dummy check,
-signoff drc, lvs, pex and the three primitive rows on the primitives that
-are drawn, the similarity cell's layout (``hohgrid/cells/similarity.py``), its
+signoff drc, lvs, pex and the primitive rows of the locked specification and
+the project (among them the MIM capacitance) on the primitives that are drawn, the similarity cell's layout (``hohgrid/cells/similarity.py``), its
 dc, mc and stability benches and its five fault patches, which ``signoff run
 signoff/similarity.toml`` runs in CI on the cell's R and C extraction, and the
 studies ``make mc500`` and ``make crossings``, which run outside CI.
