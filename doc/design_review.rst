@@ -60,11 +60,13 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        40 samples; the schematic with the dummies gives 2.993. Both variants ran both benches,
        with 100 more samples as a score, and variant B was chosen on them
        (Sizing of the similarity cell, section Choice of the sum). ``make mc500``
-       (``benches/study/mc500.py``, ``tests/test_mc500.py``) ran the extracted
-       cell before the MIM capacitor over 500 samples at tt: the peak sigma at m = 4 is 6.0 % of Ix,
-       peak error -15.8 % to +20.3 % with 56 samples past +-10 %, peak change
-       -0.43 % to +1.00 % with none past +-5 %, and width ratio 2.985 with no
-       sample below 3 (Similarity cell, section Mismatch over 500 samples).
+       (``benches/study/mc500.py``, ``tests/test_mc500.py``) ran the present
+       extracted cell over 500 samples at tt: the peak sigma at m = 4 is
+       6.3 % of Ix (6.0 % on the cell before the MIM capacitor, other
+       draws), peak error -17.2 % to +20.8 % with 59 samples past +-10 %,
+       peak change -0.29 % to +0.85 % with none past +-5 %, and width ratio
+       2.971 with no sample below 3 (Similarity cell, section Mismatch over
+       500 samples).
    * - R2
      - medium
      - MIR was drawn with two units while it carries the current of a
@@ -137,8 +139,17 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        imbalance brings). ``make mc500`` at m = 1.25 gives ``offset_wide``
        at -11.45 mV to +10.98 mV over 500 samples of the extracted cell
        before the MIM capacitor, with none past +-15 mV (worst -11.00 mV).
-       On the present cell the 40 samples of CI give -11.47 mV to +11.09 mV. The widest setting has not been
-       run at m = 1.1, so the fallback stays open.
+       On the present cell the 40 samples of CI give -11.47 mV to +11.09 mV,
+       and ``make mc500`` gives -10.58 mV to +10.10 mV over 500 samples
+       (worst -12.31 mV). The widest setting was run on the extracted cell
+       at m = 1.2 and m = 1.1 (``benches/study/widest/``, dc and mc, 40
+       samples): offset_wide grows to -12.03 mV to +11.53 mV and -13.56 mV
+       to +12.73 mV, and the worst width ratio to 3.16 and 3.56. At m = 1.1
+       the tail row fails (14.9 % at sf, 27 C, 1.08 V), so that fallback is
+       closed. m = 1.2 holds every binding row and the tail on dc and mc, but
+       the cell still runs at m = 1.25, and the step bench, the crossings and
+       ``make mc500`` have not run at m = 1.2 (Similarity cell, section
+       Widest setting).
    * - R7
      - high
      - The CI budget had no run count, and its own table came to more than
@@ -390,9 +401,14 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        2500 um2 before the MIM capacitor. The MIM capacitor over the
        transistor rows replaced the MOS capacitor MCC, and the PMOS rows
        merged into two, so the cell is now 2455.1 um2 (69.12 um by 35.52 um),
-       which meets the row but misses the 1500 um2 aim. The next step would
-       be units turned by 90 degrees for the long devices, whose overhead then
-       lies along L.
+       which meets the row by 44.9 um2 but misses the 1500 um2 aim and the
+       2375 um2 that the margin work aims at. Rows 5 and 7 leave 93.5 um2 and
+       32.3 um2 of empty ends, and row 6 grew from 3.36 um to 4.32 um when MBC
+       and MR joined it. Moving MBC and MR into the empty end of row 5 would
+       give back at most that 66 um2 if row 6 returns to 3.36 um, which is
+       still about 14 um2 short of 2375 um2, so the aim would also need units
+       turned by 90 degrees for the long devices, whose overhead then lies
+       along L. Neither has been drawn.
    * - T2
      - high
      - The held-sum loop could steer only about +-2 nA around its nominal
@@ -408,15 +424,17 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        limit lies 4.8 and 4.9 sigma above the mean current of ML at m = 1.25
        and 4 (``benches/study/loop_range/``), V(NS) stays within 0.317 V to
        0.423 V, and ``peak_change_mc`` is -0.12 % to +0.70 % over the 40
-       samples of CI on the extracted cell (before MRZ; now -0.09 % to
-       +0.63 %). ``benches/study/sensitivity.py`` splits the peak spread
+       samples of CI on the extracted cell (before MRZ; now -0.17 % to
+       +0.68 %). ``benches/study/sensitivity.py`` splits the peak spread
        (``tests/test_sensitivity.py``). ``peak_error_mc`` is still missed,
        set by the Ix/2 reference of the loop (``hohgrid:stretch:mismatch_peak``).
-       Over the 500 samples of ``make mc500`` on the extracted cell, V(NS)
-       at m = 1.25 has a tail on the high side. Its worst sample sits at
-       0.670 V against a mean of 0.373 V and carries the largest peak change,
-       3.95 %, which we read as ML at the top of its range on about one die
-       in a hundred. No sample passes the +-5 % of ``peak_change_mc``, but
+       Over the 500 samples of ``make mc500`` on the present extracted cell,
+       V(NS) at m = 1.25 has a tail on the high side. Ten samples lie more
+       than 4 sigma from the median, the worst at 0.556 V against a mean of
+       0.373 V, and the two largest peak changes (2.00 % and 1.96 %) are
+       among them, which we read as ML at the top of its range on about one
+       die in fifty. The cell before the MIM capacitor, with other draws,
+       gave a worst peak change of 3.95 %. No sample passes the +-5 % of ``peak_change_mc``, but
        the loop's range is still the tightest part of the held sum. I(ML) is
        not printed, so the limit current itself was not measured.
    * - T3

@@ -85,6 +85,8 @@ These studies run outside CI:
 | `benches/study/loop_step.sh NETLIST PROCESS TEMP` | step response of the held-sum loop |
 | `make mc500` | the mc bench over 500 samples on the extracted cell, with the worst samples and the counts past each limit (`build/mc500/summary.txt`) |
 | `make crossings` | the dc, headroom and step benches on the extracted cell at 40 crossings of process, temperature, supply and passives, then the mirror ratios on the schematic |
+| `.venv/bin/python -m hohgrid.margins build/signoff/similarity/spec/values.csv signoff/similarity.toml` | the least margin of each bounded row of a sign-off run |
+| `.venv/bin/python benches/study/widest/decks.py 12`, then `signoff sim benches/study/widest/widest.toml dc mc -D ib=12` | the dc and mc benches on the extracted cell with another widest Ib setting |
 | `.venv/bin/python benches/study/tail_delay/variants.py`, then `signoff sim benches/study/tail_delay/tail_delay.toml step --schematic -D variant=cell --corner tt,ss,ff,sf_low,fs_low --at temp=-40,85 --at vdd=1.08,1.32` | the step bench on variants of the compensation capacitor and of the tail's delay |
 | `.venv/bin/python benches/study/native_tail.py` | the tail mirror drawn as native devices against the lvt ones, cold, at the low end of the INN range |
 | `.venv/bin/python benches/study/sensitivity.py NETLIST SUBCKT` | peak, peak change and centre for one sigma at the gate of each device |

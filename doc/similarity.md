@@ -38,7 +38,7 @@ The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rin
 
 V(IB) lies between 0.59 V (ff, 85 C, 1.32 V at 12.5 nA) and 1.00 V (ss, -40 C, 1.08 V at 40 nA), and V(IX) between 0.59 V and 0.91 V at the same two points, with Vin = 0 and INN at 0.65 V (an operating point of ngspice on `netlist/similarity.spice` with the kit's process models at those two points, outside the sign-off). A source that feeds IB from a 1.08 V supply therefore keeps only about 80 mV when slow and cold. The benches feed both inputs from ideal sources, so no row judges the headroom of the driver; the Ib source of the PTAT stretch row will be the first to meet it.
 
-The INN range comes from the dc testbench on the schematic. `benches/study/inn_range.sh` ran it with other ends of the range at the 15 points of 1.08 V, and the committed bench then ran 0.46 V and 0.70 V at all 45 points (`make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b`), where every binding row and the tail row hold. At the bottom the tail device leaves saturation when INP is 200 mV below INN. At 0.45 V the width ratio falls to 2.97 at fs, -40 C, 1.08 V, and at 0.40 V the tail at m = 1.25 reaches 36 % of the peak at ss, -40 C. At the top the top sources run out of headroom when INP is 200 mV above INN, since the tail node and with it their drains follow INP. The width ratio at sf, -40 C, 1.08 V is 3.0035 at 0.70 V, 3.0001 at 0.71 V and 2.98 at 0.72 V, so the top end has almost no margin on the schematic. Sizing of the similarity cell, section INN range, gives the runs.
+The INN range comes from the dc testbench on the schematic. `benches/study/inn_range.sh` ran it with other ends of the range at the 15 points of 1.08 V, and the committed bench then ran 0.46 V and 0.70 V at all 45 points (`make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b`), where every binding row and the tail row hold. At the bottom the tail device leaves saturation when INP is 200 mV below INN. At 0.45 V the width ratio falls to 2.97 at fs, -40 C, 1.08 V, and at 0.40 V the tail at m = 1.25 reaches 36 % of the peak at ss, -40 C. At the top the top sources run out of headroom when INP is 200 mV above INN, since the tail node and with it their drains follow INP. The width ratio at sf, -40 C, 1.08 V is 3.0035 at 0.70 V, 3.0001 at 0.71 V and 2.98 at 0.72 V, so the top end has almost no margin on the schematic. Sizing of the similarity cell, section INN range, gives the runs. A rerun on the present set, with MBC and MR (`benches/study/inn_range.sh 0.46 0.70` and `benches/study/inn_range.sh 0.45 0.71`, at 1.08 V, 29 s and 31 s under `taskset -c 2-7` after `make variants`), gives 3.0042 at 0.70 V and 3.0009 at 0.71 V at sf, -40 C, and 3.0519 at 0.46 V and 2.9716 at 0.45 V at fs, -40 C, where every other row holds at 0.46 V and 0.70 V. So the stated range of 0.46 V to 0.70 V keeps 0.14 % of width-ratio margin at its top end and 1.7 % at its bottom end, and the bottom end lies 10 mV from a miss.
 
 ## Testbenches
 
@@ -79,6 +79,48 @@ The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets 
 | glitch (the project's stretch row) | none | 7.9 % to 26.5 % | fs, 85 C, 1.2 V |
 
 Against the schematic the extraction moves the dc figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The worst values of the dc rows are those of the cell before the MIM capacitor (width ratio 3.0038, peak change 0.368 %, supply 135.48 nA, tail 1.82 %, compliance 5.13 %), as they should be, since neither CC nor MR carries a direct current. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The 40 mismatch samples are other draws than those of the cell before (offset_wide was -10.40 mV to +9.92 mV there, peak_error_mc -20.5 % to +24.0 % and width_ratio_mc 2.968), because every device of the netlist draws its own mismatch and CC, MBC and MR joined it while MCC left. A run just before the mc deck moved from KLU to Sparse gave the same five mc figures to the printed digit.
+
+## Least margins
+
+`python -m hohgrid.margins build/signoff/similarity/spec/values.csv signoff/similarity.toml` reads the values that a sign-off run leaves and gives, for every bounded row that is not a stretch row, the value nearest its limit, where it lies and the margin to the limit (`--stretch` adds the stretch rows). On a row with both bounds the end with the smaller margin counts. A bounded row without values, a missing or garbled table and a missing configuration fail. `tests/test_margins.py` holds values just past each kind of limit, both ends of a two-sided row in both orders, and the failures. The figures are from the sign-off run of section Results on the extracted cell.
+
+| row | limit | worst | at | margin | margin over the limit |
+|---|---|---|---|---|---|
+| peak_error | -10 % to 10 % | 5.0803 % | fs, 85 C, 1.32 V | 4.92 % | 49 % |
+| width_ratio | at least 3 | 3.0038 | sf, -40 C, 1.08 V | 0.0038 | 0.13 % |
+| peak_change | -5 % to 5 % | 0.368 % | sf, -40 C, 1.08 V | 4.63 % | 93 % |
+| supply | at most 150 nA | 135.48 nA | sf, 85 C, 1.08 V | 14.52 nA | 9.7 % |
+| offset_wide | -15 mV to 15 mV | -11.47 mV | tt, 3 sigma of 40 samples | 3.53 mV | 24 % |
+| offset_narrow | -15 mV to 15 mV | 7.31 mV | tt, 3 sigma of 40 samples | 7.69 mV | 51 % |
+| area | at most 2500 um2 | 2455.1 um2 | | 44.9 um2 | 1.8 % |
+| tail | at most 2 % | 1.82 % | fs, 85 C, 1.08 V | 0.18 % | 9.0 % |
+| overshoot | at most 10 % | 3.50 % | ff, 85 C, 1.08 V | 6.50 % | 65 % |
+| settling | at most 1 ms | 0.110 ms | ss, -40 C, 1.08 V | 0.89 ms | 89 % |
+
+The width ratio is the row with the least room, at sf, -40 C, 1.08 V with INN at 0.70 V, and the area and the tail come next. The cell has not changed since this run. Section Widest setting gives the margins that a widest setting of 12 nA would bring, and design review T1 what the area aim of 2375 um2 would take. The margins are those of one run, and the rows that come from 40 mismatch samples move with the draws (section Results on the extracted cell).
+
+## Widest setting
+
+The width ratio is the row with the least margin, and the widest setting is the lever that moves it most. At m = Ib/Ix the half-maximum point lies where m tanh(kappa Vin / 2VT) = 1/sqrt(2), so the ideal ratio against m = 4 is 3.59 at m = 1.25, 3.79 at m = 1.2 and 4.27 at m = 1.1. The centre offset at the widest setting grows with it, because the top-source and correlator terms of the offset carry the factor 1/(1 - 1/(2 m^2)), which is 1.47 at m = 1.25, 1.53 at m = 1.2 and 1.70 at m = 1.1 (design review R6).
+
+`benches/study/widest/decks.py` writes the dc and mc decks with another widest setting and fine grids that reach its wider crossings (2 mV out to +-70 mV in the dc deck and +-80 mV in the mc deck), and `benches/study/widest/widest.toml` runs them on the extracted cell under the sign-off's rows:
+
+    .venv/bin/python benches/study/widest/decks.py 12.5 12 11
+    signoff sim benches/study/widest/widest.toml dc mc -D ib=12 -j 6 --out build/study/widest/run_12
+
+Each run took about 55 s under `taskset -c 2-7`. At 12.5 nA the study decks give the sign-off's figures (the tail 1.818 % against 1.820 %, from the finer grid), which checks the decks.
+
+| row | limit | Ib 12.5 nA, m = 1.25 (the cell) | Ib 12 nA, m = 1.2 | Ib 11 nA, m = 1.1 |
+|---|---|---|---|---|
+| width_ratio, worst | at least 3 | 3.0038 | 3.1625 | 3.5573 |
+| offset_wide, 3 sigma of 40 samples | -15 mV to 15 mV | -11.47 mV to +11.09 mV | -12.03 mV to +11.53 mV | -13.56 mV to +12.73 mV |
+| tail, worst | at most 2 % | 1.82 % | 1.88 % | 14.9 %, missed at 8 values |
+| peak_change, worst | -5 % to 5 % | 0.368 % | 0.391 % | 0.443 % |
+| peak_error, range | -10 % to 10 % | -1.59 % to +5.08 % | -1.61 % to +5.08 % | -1.67 % to +5.08 % |
+| width_ratio_mc (stretch) | at least 3 | 2.951, missed | 3.072 | 3.343 |
+| peak_change_mc (stretch) | -5 % to 5 % | -0.17 % to +0.68 % | -0.18 % to +0.72 % | -0.21 % to +0.75 % |
+
+The worst width ratio lies at sf, -40 C, 1.08 V in all three runs. At 11 nA the tail fails, with 14.9 % at sf, 27 C, 1.08 V and up to 9.6 % at fs, -40 C, so m = 1.1 is out. At 12 nA every binding row and the tail hold on the extracted cell, and the width ratio reaches 3.16, past the aim of 3.09, at a cost of 0.6 mV of centre offset and 0.06 % of tail margin. The cell still runs at 12.5 nA. Moving the widest setting to 12 nA changes the stated Ib range to 12 nA to 40 nA and every bench, study and document that names m = 1.25, and the step bench, the crossings, `make mc500`, the INN range and the headroom asserts of the sizing code have not been run at 12 nA.
 
 ## Loop stability
 
@@ -156,32 +198,32 @@ Without MR the overshoot holds, but the glitch grows to 47 %, and at fs, 85 C, 1
 
 ## Mismatch over 500 samples
 
-This section ran on the cell before the MIM capacitor, with MCC and MRZ, and has not been rerun on the present cell, whose draws differ (section Results on the extracted cell). `make mc500` runs the mc testbench on the extracted cell with 500 mismatch samples at tt, 27 C, 1.2 V (`signoff sim signoff/similarity.toml mc --samples 500`), outside CI. Sample k runs with seed k, so samples 1 to 40 are the 40 samples of the CI rows. `benches/study/mc500.py` then reads every run folder and prints, for each mc row of the configuration, the mean, the sigma over n - 1 and the mean plus and minus 3 sigma against the row's limit, the worst samples at each bounded end, the samples past each limit, and the spread of V(NS). A sample whose run failed, or whose `post.log` or `run.log` lacks a figure or holds a line it cannot read, fails the summary and is named, as does a missing or extra sample folder. The summary is written to `build/mc500/summary.txt`. On that cell, with MRZ, the run took 6 min 28 s of wall time under `taskset -c 5,6,7`, about 2.2 core-seconds a sample.
+`make mc500` runs the mc testbench on the extracted cell with 500 mismatch samples at tt, 27 C, 1.2 V (`signoff sim signoff/similarity.toml mc --samples 500`), outside CI. Sample k runs with seed k, so samples 1 to 40 are the 40 samples of the CI rows. `benches/study/mc500.py` then reads every run folder and prints, for each mc row of the configuration, the mean, the sigma over n - 1 and the mean plus and minus 3 sigma against the row's limit, the worst samples at each bounded end, the samples past each limit, and the spread of V(NS). A sample whose run failed, or whose `post.log` or `run.log` lacks a figure or holds a line it cannot read, fails the summary and is named, as does a missing or extra sample folder. The summary is written to `build/mc500/summary.txt`. On the present cell the run took 5 min 2 s of wall time under `taskset -c 2-7`.
 
 | row | limit | mean | sigma | mean - 3 sigma | mean + 3 sigma | 3 sigma | samples below, above | worst samples (sample) |
 |---|---|---|---|---|---|---|---|---|
-| offset_wide (mV) | -15 to 15 | -0.24 | 3.737 | -11.45 | 10.98 | met | 0, 0 | -11.00 (123), -10.33 (445); 10.38 (476), 10.32 (49) |
-| offset_narrow (mV) | -15 to 15 | -0.04 | 1.994 | -6.02 | 5.95 | met | 0, 0 | -5.22 (260), -5.10 (123); 5.85 (49), 4.89 (308) |
-| peak_error_mc (%) | -10 to 10 | 2.22 | 6.017 | -15.83 | 20.27 | missed | 7, 49 | -14.94 (11), -11.27 (25); 18.34 (418), 17.88 (110) |
-| peak_change_mc (%) | -5 to 5 | 0.28 | 0.237 | -0.43 | 1.00 | met | 0, 0 | -0.11 (90), -0.05 (77); 3.95 (366), 2.85 (184) |
-| width_ratio_mc | at least 3 | 3.184 | 0.0664 | 2.985 | | missed | 0 | 3.0269 (11), 3.0454 (300) |
+| offset_wide (mV) | -15 to 15 | -0.24 | 3.446 | -10.58 | 10.10 | met | 0, 0 | -12.31 (306), -10.82 (163); 10.52 (487), 10.30 (450) |
+| offset_narrow (mV) | -15 to 15 | 0.05 | 1.930 | -5.74 | 5.84 | met | 0, 0 | -7.24 (306), -5.86 (163); 6.00 (31), 5.96 (450) |
+| peak_error_mc (%) | -10 to 10 | 1.82 | 6.340 | -17.20 | 20.84 | missed | 15, 44 | -17.90 (485), -17.65 (186); 19.06 (299), 18.97 (6) |
+| peak_change_mc (%) | -5 to 5 | 0.28 | 0.189 | -0.29 | 0.85 | met | 0, 0 | -0.11 (380), -0.07 (53); 2.00 (139), 1.96 (72) |
+| width_ratio_mc | at least 3 | 3.179 | 0.0693 | 2.971 | | missed | 0 | 3.0269 (80), 3.0346 (465) |
 
 | loop figure | mean (V) | sigma (V) | lowest (sample) | highest (sample) | more than 4 sigma from the median |
 |---|---|---|---|---|---|
-| V(NS) at m = 1.25 (`loop_wide_v`) | 0.373 | 0.0222 | 0.340 (224) | 0.670 (366) | 8 samples (79, 86, 147, 184, 351, 366, 408, 412) |
-| V(NS) at m = 4 (`loop_narrow_v`) | 0.356 | 0.0171 | 0.283 (224) | 0.433 (366) | 4 samples (184, 224, 366, 454) |
+| V(NS) at m = 1.25 (`loop_wide_v`) | 0.373 | 0.0209 | 0.338 (24) | 0.556 (66) | 10 samples (22, 30, 66, 72, 119, 139, 177, 294, 299, 441) |
+| V(NS) at m = 4 (`loop_narrow_v`) | 0.356 | 0.0176 | 0.307 (319) | 0.443 (66) | 2 samples (66, 139) |
 
-The sigma of the last column is taken from the median absolute deviation, so that a few outlying samples do not widen it. The summary lists the 56 peak_error_mc samples past the limit by number.
+The sigma of the last column is taken from the median absolute deviation, so that a few outlying samples do not widen it. The summary lists the 59 peak_error_mc samples past the limit by number.
 
-The summary was checked against a second computation. Over samples 1 to 40 of this run, numpy gives offset_wide a mean of -0.238 mV and a sigma over n - 1 of 3.386 mV, so -10.397 mV to +9.921 mV, which is what the sign-off run of that cell printed for the row, and the `post.log` files of the two runs agreed. On the cell before MRZ, whose draws differ, the same check and a numpy count of the samples past the peak_error_mc limit agreed with the summary as well.
+The summary was checked against a second computation. Over samples 1 to 40 of this run, numpy gives offset_wide a mean of -0.189 mV and a sigma over n - 1 of 3.761 mV, so -11.471 mV to +11.093 mV, which is what the sign-off run of the present cell prints for the row (section Results on the extracted cell). A numpy count over the 500 `post.log` files gives the same 15 and 44 samples past the peak_error_mc limit and the same mean and sigma.
 
 ### What the run shows
 
-The peak spread (design review R1) is what the sensitivity study predicted. The sigma of the peak at m = 4 is 6.0 % of Ix, against 6.58 % over 40 samples of the schematic, and 56 of the 500 samples (11 %) lie outside +-10 % of Ix, so peak_error_mc stays missed. The loop holds the peak against m on almost every sample. The sigma of the peak change is 0.24 %, and no sample passes +-5 %. The width ratio misses only as a statistic. Mean minus 3 sigma is 2.985, but no sample falls below 3 (the lowest is 3.027, sample 11).
+The peak spread (design review R1) is what the sensitivity study predicted. The sigma of the peak at m = 4 is 6.3 % of Ix, against 6.0 % over the 500 samples of the cell before the MIM capacitor (other draws) and 6.58 % over 40 samples of the schematic, and 59 of the 500 samples (12 %) lie outside +-10 % of Ix, so peak_error_mc stays missed. The loop holds the peak against m on every sample. The sigma of the peak change is 0.19 %, and no sample passes +-5 %. The width ratio misses only as a statistic. Mean minus 3 sigma is 2.971, but no sample falls below 3 (the lowest is 3.027, sample 80).
 
-The centre offset (R6) holds at m = 1.25. The 3 sigma band of offset_wide is -11.45 mV to +10.98 mV, 3.5 mV inside the row, and the worst of the 500 samples is -11.00 mV (sample 123). The widest setting has not been run at m = 1.1, so the fallback of R6 is still open.
+The centre offset (R6) holds at m = 1.25. The 3 sigma band of offset_wide over the 500 samples is -10.58 mV to +10.10 mV, 4.4 mV inside the row, and the worst sample is -12.31 mV (sample 306). The 40 samples of CI happen to give a wider band, -11.47 mV to +11.09 mV. At m = 1.1 the band grows past the row (section Widest setting).
 
-The loop's control voltage (T2) has a tail on the high side at m = 1.25. Eight samples lie more than 4 sigma from the median, and the worst, sample 366, sits at 0.670 V against a mean of 0.373 V. That sample has the largest peak change of the run, 3.95 %, and sample 184 the next, 2.85 %. We read this as ML reaching the top of its range at m = 1.25, where the limit is smallest (7.06 nA), so that the loop stops holding the sum on about one die in a hundred. The mc bench does not print I(ML), so the current at the limit was not measured. Both samples stay inside the +-5 % of peak_change_mc. The draws of this run differ from those of the run before MRZ joined the netlist, whose worst peak change was 1.55 %, so the tail of this figure is only known to within what 500 samples show.
+The loop's control voltage (T2) has a tail on the high side at m = 1.25. Ten samples lie more than 4 sigma from the median, and the worst, sample 66, sits at 0.556 V against a mean of 0.373 V. The samples with the largest peak change, 139 (2.00 %) and 72 (1.96 %), are among them. We read this as ML reaching the top of its range at m = 1.25, where the limit is smallest (7.06 nA), so that the loop stops holding the sum fully on about one die in fifty. The mc bench does not print I(ML), so the current at the limit was not measured. Every sample stays inside the +-5 % of peak_change_mc. On the cell before the MIM capacitor, with other draws, the worst peak change was 3.95 %, so the tail of this figure is only known to within what 500 samples show.
 
 ## Corner crossings
 
