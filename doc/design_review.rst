@@ -404,11 +404,12 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        which meets the row by 44.9 um2 but misses the 1500 um2 aim and the
        2375 um2 that the margin work aims at. Rows 5 and 7 leave 93.5 um2 and
        32.3 um2 of empty ends, and row 6 grew from 3.36 um to 4.32 um when MBC
-       and MR joined it. Moving MBC and MR into the empty end of row 5 would
-       give back at most that 66 um2 if row 6 returns to 3.36 um, which is
-       still about 14 um2 short of 2375 um2, so the aim would also need units
-       turned by 90 degrees for the long devices, whose overhead then lies
-       along L. Neither has been drawn.
+       and MR joined it. Both ends lie in rows on the VSS rail, where the
+       composer refuses a unit whose source is another net, so MBC and MR
+       (sources on NB) cannot simply move there. Even a row 6 back at
+       3.36 um would give back only 66 um2, about 14 um2 short of 2375 um2,
+       so the aim needs units turned by 90 degrees for the long devices,
+       whose overhead then lies along L. Neither has been drawn.
    * - T2
      - high
      - The held-sum loop could steer only about +-2 nA around its nominal

@@ -120,7 +120,7 @@ Each run took about 55 s under `taskset -c 2-7`. At 12.5 nA the study decks give
 | width_ratio_mc (stretch) | at least 3 | 2.951, missed | 3.072 | 3.343 |
 | peak_change_mc (stretch) | -5 % to 5 % | -0.17 % to +0.68 % | -0.18 % to +0.72 % | -0.21 % to +0.75 % |
 
-The worst width ratio lies at sf, -40 C, 1.08 V in all three runs. At 11 nA the tail fails, with 14.9 % at sf, 27 C, 1.08 V and up to 9.6 % at fs, -40 C, so m = 1.1 is out. At 12 nA every binding row and the tail hold on the extracted cell, and the width ratio reaches 3.16, past the aim of 3.09, at a cost of 0.6 mV of centre offset and 0.06 % of tail margin. The cell still runs at 12.5 nA. Moving the widest setting to 12 nA changes the stated Ib range to 12 nA to 40 nA and every bench, study and document that names m = 1.25, and the step bench, the crossings, `make mc500`, the INN range and the headroom asserts of the sizing code have not been run at 12 nA.
+The worst width ratio lies at sf, -40 C, 1.08 V in all three runs. At 11 nA the tail fails, with 14.9 % at sf, 27 C, 1.08 V and up to 9.6 % at fs, -40 C, so m = 1.1 is out. At 12 nA every binding row and the tail hold on the extracted cell, and the width ratio reaches 3.16, past the aim of 3.09, at a cost of 0.6 mV of centre offset and 0.06 % of tail margin. The cell still runs at 12.5 nA. Moving the widest setting to 12 nA changes the stated Ib range to 12 nA to 40 nA and every bench, study and document that names m = 1.25, and the step bench, the crossings, `make mc500`, the INN range and the headroom asserts of the sizing code have not been run at 12 nA. The locked row peak_change_mc also names m = 1.25 in its description, so the move asks the specification's owner as well.
 
 ## Loop stability
 
