@@ -151,24 +151,13 @@ def test_name_needs_exactly_one_variant(tmp_path):
 
 # the MIM capacitor of the parameter set
 
-CAPACITOR = """cell = "test"
-variant = "A"
-ports = ["D", "G", "VDD"]
-a = 2
-[[device]]
-name = "MP"
-role = "test device"
-model = "pfet_01v8_lvt"
-w = 1
+CAPACITOR = TEMPLATE.replace("{extra}", """w = 1
 l = 1
-units = 1
-nets = {{d = "D", g = "G", s = "VDD", b = "VDD"}}
 [[capacitor]]
 name = "CC"
 role = "test capacitor"
 model = "cap_mim_m3_2"
-{extra}
-"""
+{extra}""")
 
 
 def test_capacitor_line_puts_the_top_plate_first(tmp_path):
@@ -176,14 +165,15 @@ def test_capacitor_line_puts_the_top_plate_first(tmp_path):
     path.write_text(CAPACITOR.format(extra='w = 23\nl = 20\nnets = {top = "G", bottom = "D"}'))
     cell = load(path)
     assert "XCC_1 G D sky130_fd_pr__cap_mim_m3_2 W=23 L=20" in subckt(cell).splitlines()
-    # kit model at typical, 2.00 fF/um2 over W and L grown by 0.15 um each
-    assert cell.capacitor("CC").typical_pf() == pytest.approx(2.00 * 23.15 * 20.15 / 1000)
 
 
 @pytest.mark.parametrize("extra, word", [
     ('w = 0.99\nl = 20\nnets = {top = "G", bottom = "D"}', "w"),
     ('w = 20\nl = 0.99\nnets = {top = "G", bottom = "D"}', "l"),
-    ('w = 20\nl = 20\nnets = {top = "G", bottom = "G"}', "nets"),
+    ('w = 1.19\nl = 20\nnets = {top = "G", bottom = "D"}', "w"),
+    ('w = 20\nl = 30.01\nnets = {top = "G", bottom = "D"}', "l"),
+    ('w = 1.2\nl = 25\nnets = {top = "G", bottom = "D"}', "l"),
+    ('w = 20\nl = 20\nnets = {top = "G", bottom = "G"}', "top plate's net"),
     ('w = 20\nl = 20\nnets = {top = "G"}', "nets"),
     ('w = 20\nl = 20\nnets = {top = "G", bottom = "D", side = "VDD"}', "nets"),
     ('w = 20\nl = 20\nmodel = "cap_mim_m3_1"\nnets = {top = "G", bottom = "D"}', "model"),
@@ -200,8 +190,8 @@ def test_bad_capacitor_is_refused_by_field(tmp_path, extra, word):
 
 def test_the_smallest_plate_loads(tmp_path):
     path = tmp_path / "cap.toml"
-    path.write_text(CAPACITOR.format(extra='w = 1\nl = 1\nnets = {top = "G", bottom = "D"}'))
-    assert load(path).capacitor("CC").w == 1
+    path.write_text(CAPACITOR.format(extra='w = 1.2\nl = 1.2\nnets = {top = "G", bottom = "D"}'))
+    assert load(path).capacitor("CC").w == 1.2
 
 
 def test_variant_b_compensates_with_the_mim_at_ns():

@@ -66,19 +66,15 @@ def test_a_setting_outside_the_range_fails(tmp_path, value):
         decks.write(value, root=source_tree(tmp_path), out=tmp_path / "out")
 
 
-def test_a_deck_that_lost_its_setting_fails(tmp_path):
+@pytest.mark.parametrize("name, old, new, message", [
+    ("mc.sp", "12.5n", "12n", "mc deck: '12.5n' found 0 times"),
+    ("dc.sp", "55,0.07,", "55,0.072,", "dc deck"),
+])
+def test_a_deck_that_lost_its_setting_or_grid_fails(tmp_path, name, old, new, message):
     root = source_tree(tmp_path)
-    deck = root / "benches" / "mc.sp"
-    deck.write_text(deck.read_text().replace("12.5n", "12n"))
-    with pytest.raises(decks.DeckError, match="mc deck: '12.5n' found 0 times"):
-        decks.write("11", root=root, out=tmp_path / "out")
-
-
-def test_a_deck_with_another_grid_fails(tmp_path):
-    root = source_tree(tmp_path)
-    deck = root / "benches" / "dc.sp"
-    deck.write_text(deck.read_text().replace("55,0.07,", "55,0.072,"))
-    with pytest.raises(decks.DeckError, match="dc deck"):
+    deck = root / "benches" / name
+    deck.write_text(deck.read_text().replace(old, new))
+    with pytest.raises(decks.DeckError, match=message):
         decks.write("11", root=root, out=tmp_path / "out")
 
 

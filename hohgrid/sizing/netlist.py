@@ -9,6 +9,7 @@ from typing import Dict, List, Literal
 from pydantic import BaseModel, ConfigDict, ValidationError, field_validator
 
 from hohgrid.primitives.base import DeviceParams
+from hohgrid.primitives.mimcap import MimcapParams
 from hohgrid.tech.sky130 import FLAVOURS, um_to_nm
 
 HERE = Path(__file__).resolve().parent
@@ -20,9 +21,6 @@ CELL = "similarity"
 GENERATOR = "hohgrid.sizing.netlist"
 TERMINALS = ("d", "g", "s", "b")
 PLATES = ("top", "bottom")
-# capacitance of the kit's MIM per um2 and the growth dw of W and L, typical
-MIM_FF_PER_UM2 = 2.00
-MIM_DW_UM = 0.15
 
 
 class SizingError(Exception):
@@ -76,24 +74,16 @@ class Capacitor(BaseModel):
     l: float
     nets: Dict[str, str]
 
-    @field_validator("w", "l")
-    @classmethod
-    def _size(cls, value, info):
-        if value < 1:
-            raise ValueError(f"{info.field_name} must be at least 1 um, got {value}")
-        return value
-
     @field_validator("nets")
     @classmethod
     def _plates(cls, value):
         if sorted(value) != sorted(PLATES) or not all(value.values()):
             raise ValueError(f"nets must name top and bottom, got {value}")
-        if value["top"] == value["bottom"]:
-            raise ValueError(f"nets: both plates on {value['top']}")
         return value
 
-    def typical_pf(self):
-        return MIM_FF_PER_UM2 * (self.w + MIM_DW_UM) * (self.l + MIM_DW_UM) / 1000
+    def drawn(self):
+        # the primitive's own checks of the sides, the aspect and the two nets
+        return MimcapParams(w=self.w, l=self.l, top=self.nets["top"], bottom=self.nets["bottom"])
 
 
 class Cell(BaseModel):
@@ -147,6 +137,8 @@ def load(path):
         cell = Cell(**data, devices=devices, capacitors=capacitors, source=path.name)
         for device in cell.devices:
             device.sized()
+        for capacitor in cell.capacitors:
+            capacitor.drawn()
     except ValidationError as error:
         raise SizingError(f"{path}: {error}") from error
     names = [part.name for part in cell.devices + cell.capacitors]

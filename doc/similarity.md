@@ -101,7 +101,7 @@ The width ratio is the row with the least room, at sf, -40 C, 1.08 V with INN at
 
 ## Widest setting
 
-The width ratio is the row with the least margin, and the widest setting is the lever that moves it most. At m = Ib/Ix the half-maximum point lies where m tanh(kappa Vin / 2VT) = 1/sqrt(2), so the ideal ratio against m = 4 is 3.59 at m = 1.25, 3.79 at m = 1.2 and 4.27 at m = 1.1. The centre offset at the widest setting grows with it, because the top-source and correlator terms of the offset carry the factor 1/(1 - 1/(2 m^2)), which is 1.47 at m = 1.25, 1.53 at m = 1.2 and 1.70 at m = 1.1 (design review R6).
+The width ratio is the row with the least margin, and the widest setting is the lever that moves it most. At m = Ib/Ix the half-maximum point lies where m tanh(kappa Vin / 2VT) = 1/sqrt(2), so the ideal ratio against m = 4 is, by hand, 3.59 at m = 1.25, 3.79 at m = 1.2 and 4.27 at m = 1.1. The centre offset at the widest setting grows with it, because the top-source and correlator terms of the offset carry the factor 1/(1 - 1/(2 m^2)), which is 1.47 at m = 1.25, 1.53 at m = 1.2 and 1.70 at m = 1.1 (design review R6).
 
 `benches/study/widest/decks.py` writes the dc and mc decks with another widest setting and fine grids that reach its wider crossings (2 mV out to +-70 mV in the dc deck and +-80 mV in the mc deck), and `benches/study/widest/widest.toml` runs them on the extracted cell under the sign-off's rows:
 
@@ -124,7 +124,7 @@ The worst width ratio lies at sf, -40 C, 1.08 V in all three runs. At 11 nA the 
 
 ## Loop stability
 
-The held-sum loop closes from NS through the loop device ML, the PREF sink and the top sources to the folded currents, and back through the sense copies MS3 and MS4 to NS. The compensation capacitor CC makes NS the dominant pole. It is a MIM capacitor of the kit (sky130_fd_pr__cap_mim_m3_2, 23 um by 23 um) drawn over rows 1 to 5 (section Floorplan), 1.07 pF at the typical corner and 0.95 pF at the kit's low capacitor corner. Its other plate (node NC) does not go straight to VDD but through MRZ, a 1/9 pfet in triode whose gate sits on PX. MRZ's conductance is that of a device biased like MPX, so it follows the Ix/2 current and the temperature in the same way as the loop's transconductance, and the zero it puts in series with CC stays near the loop's crossover.
+The held-sum loop closes from NS through the loop device ML, the PREF sink and the top sources to the folded currents, and back through the sense copies MS3 and MS4 to NS. The compensation capacitor CC makes NS the dominant pole. It is a MIM capacitor of the kit (sky130_fd_pr__cap_mim_m3_2, 23 um by 23 um) drawn over rows 1 to 5 (section Floorplan), 1.07 pF at the typical corner and 0.95 pF at the kit's low capacitor corner, by hand from the kit model's C = ca (W + dw) (L + dw) (Primitives, section MIM capacitor, where `tests/test_mimcap.py` holds the bench within 0.5 % of it at 20 um). Its other plate (node NC) does not go straight to VDD but through MRZ, a 1/9 pfet in triode whose gate sits on PX. MRZ's conductance is that of a device biased like MPX, so it follows the Ix/2 current and the temperature in the same way as the loop's transconductance, and the zero it puts in series with CC stays near the loop's crossover.
 
 CC replaced MCC, four 2/12 pfet gates at NS with their channel on NC (about 0.8 pF). MCC's gate sat at V(NS), about 0.36 V, and its channel near VDD, so at 1.08 V only about 0.7 V of VSG was left, which barely inverts a slow pfet when cold, and Ix steps overshot by up to 32 % at sf, -40 C, 1.08 V. A MIM capacitor has no such bias dependence, and the kit's model gives it no temperature coefficient. Its value falls by about 11 % at the low capacitor corner, which the locked corners give only to ff, so the plate was sized with the capacitors low at sf and fs as well, where the review expected the loop to be weakest (design review U1). On the schematic, under the step bench at tt, ss, ff, sf and fs with the passives low at sf and fs, at -40 C and 85 C and 1.08 V and 1.32 V (20 points, the study below), plates of 17, 20, 23 and 26 um gave a worst overshoot of 10.74 %, 5.24 %, 3.18 % and 1.82 %. We took 23 um, which keeps the worst overshoot on the schematic under a third of the row and leaves room for what extraction adds at NS. 26 um gave less overshoot but settled more slowly (0.1315 ms against 0.1075 ms).
 
