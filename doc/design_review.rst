@@ -9,9 +9,9 @@ Baseline circuit, Budgets and Verification. A second review of the plan read
 the plan and the specification and raised three more cases, entered here as
 S1 to S3. A review of the sized design raised four more, T1 to T4. A review
 of the plan for the next steps, after the cell met its binding rows, raised
-five more, U1 to U5. U1 and U2 belong to the loop's stability and are entered
-below. U3 to U5 belong to the behavioural model, the square bench and the PTAT
-bench, and are entered with those parts.
+five more, U1 to U5. U1 and U2 belong to the loop's stability, U4 to the
+square bench and U5 to the PTAT bench, and are entered below. U3 belongs to
+the behavioural model and is entered with it.
 
 Some of the tests and runs named here belong to parts that are not built yet.
 For those, the state gives the row of the sign-off pending list
@@ -317,7 +317,15 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
      - ``square_error`` stays a measured stretch row, and the square bench
        prints the inversion coefficient of the pair beside the error.
      - Square bench.
-     - Not built yet (``hohgrid:stretch:square_error``).
+     - Confirmed. ``benches/square.sp`` runs in CI on the extracted cell at
+       the largest currents that keep its devices saturated at the row's
+       corners (Ib = 100 nA, Ix = 25 nA, from
+       ``benches/study/square_currents.py``, where MXHC leaves saturation
+       first above 125 nA at sf and ss, -40 C). The pair's inversion
+       coefficient there is 0.14 to 0.32, so the row is not measured and
+       stays pending (``hohgrid:stretch:square_error``). The cell in the
+       square mode is a schematic study in Similarity cell, section Square
+       mode.
    * - S1
      - not rated
      - The held-sum loop of variant B may oscillate at the planned sizes. By
@@ -503,6 +511,54 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        point of each the excursion against the step is the larger term
        (199.7 %, 31.8 % and 47.1 % against 25.1 %, 5.3 % and 3.1 % past the
        final value), so the old figure would have missed only the first.
+   * - U4
+     - medium
+     - The weak-inversion curve lies close to its best parabola where Io is
+       above zero (about 0.6 % of full scale at m = 4 and 2.3 % at m = 2), so
+       a cell that never reaches strong inversion would meet the square row
+       and claim a mode it does not have.
+     - ``fit_error_pct`` is printed only where the input pair's inversion
+       coefficient at Vin = 0 is at least 10, and the coefficient is always
+       printed. Below that the row reads not measured and its pending row
+       keeps the best coefficient reached.
+     - Square bench, and a test with a weak-inversion curve that must print
+       no fit error.
+     - Built. ``python -m hohgrid.measure square`` prints
+       ``inversion_coefficient`` from a replica of one pair unit in the deck
+       (within 0.6 % of MI1's own unit on the schematic,
+       ``benches/study/square_ic.py``) and ``fit_error_pct`` from 10 up, and
+       below it the same error as ``weak_fit_error_pct``, which no row reads.
+       ``tests/test_square_measure.py`` holds coefficients of 9.9 and 10.1,
+       a weak-inversion curve that prints no fit error, and the failures.
+       The relation's own curve lies 0.52 % from its parabola at m = 4 and
+       2.32 % at m = 2 (``tests/test_parabola.py``). On the drawn cell the
+       coefficient reaches 0.32, the row reads not measured, and the
+       weak-inversion curve lies 3.0 % to 12.0 % from its parabola, more
+       than the relation because the cut-off of the folded branches is soft.
+   * - U5
+     - medium
+     - With Ib proportional to absolute temperature and the settings fixed at
+       27 C, the widest setting falls to m = 0.97 at -40 C and the narrowest
+       rises to 47.7 nA at 85 C, outside the stated Ib range. A PTAT
+       expression evaluated once at 27 C would print a believable drift and
+       pass.
+     - The row runs at m = 2 at 27 C (Ib 15.5 nA to 23.9 nA over the range),
+       the deck writes Ib at each temperature, and the run fails unless
+       Ib(85 C)/Ib(-40 C) is 1.536 within 0.1 %.
+     - The ptat bench, and its test with a stuck source.
+     - Built. ``benches/ptat.sp`` sets each analysis's temperature with
+       ``option temp`` and its source follows ``temper``, and
+       ``python -m hohgrid.measure ptat`` holds every table's Ib within 0.1 %
+       of its source's value and the ratio within 0.1 % of 1.536.
+       ``tests/test_ptat_measure.py`` holds a stuck source, a ratio 0.09 %
+       and 0.11 % off, and a constant source that moves. The review's ideal
+       drift of about -4.5 % is not what the relation gives with kappa
+       constant: +3.3 % at -40 C and -1.4 % at 85 C. On the extracted cell
+       the PTAT drift is +10.0 % to +12.3 % at -40 C over the 15 points,
+       against -14.8 % to +15.3 % with Ib constant, and the relation with
+       kappa from the operating point at each temperature gives +7.3 % at
+       tt, 1.2 V, against the bench's +10.6 % (Similarity cell, section
+       Temperature).
 
 The second review gave no severities. Cases S1 to S3 have since been
 simulated on the schematic of variant B. What is still open stands in the

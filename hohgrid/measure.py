@@ -530,6 +530,154 @@ def step_figures(sweep, shortest=SHORTEST_WINDOW, half=None, tolerance=HALF_MAX_
     return figures
 
 
+# temperature drift of the width
+
+ZERO_CELSIUS = 273.15
+PTAT_IB = 20e-9
+PTAT_REFERENCE_C = 27.0
+PTAT_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
+FEWEST_TEMPS = 5
+# how far Ib may sit from its intended value, and the PTAT ratio from its ideal one
+IB_TOLERANCE = 1e-3
+
+
+def intended_ib(temp_c, source, ib=PTAT_IB, reference_c=PTAT_REFERENCE_C):
+    if source == "const":
+        return ib
+    return ib * (temp_c + ZERO_CELSIUS) / (reference_c + ZERO_CELSIUS)
+
+
+def largest_change_pct(widths, reference):
+    """The change of largest size against the reference, signed, in percent."""
+    if reference <= 0:
+        raise MeasureError(f"the reference width is {reference:g}, not positive")
+    changes = [100 * (width / reference - 1) for width in widths]
+    return max(changes, key=abs)
+
+
+def check_temps(temps, reference=PTAT_REFERENCE_C, fewest=FEWEST_TEMPS):
+    temps = [float(temp) for temp in temps]
+    if len(temps) < fewest:
+        raise MeasureError(f"{len(temps)} temperatures, at least {fewest} are needed")
+    if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
+        raise MeasureError(f"the temperatures {temps} do not rise strictly")
+    if reference not in temps:
+        raise MeasureError(f"the reference temperature {reference:g} C is not among {temps}")
+    return temps
+
+
+def checked_ib(curve, temp_c, source, tolerance=IB_TOLERANCE):
+    """The Ib column of a table, held to the value its source gives at temp_c."""
+    values = curve.sweep.column("ib")
+    wanted = intended_ib(temp_c, source)
+    for value in values:
+        if abs(value / wanted - 1) > tolerance:
+            raise MeasureError(f"{curve.path}: Ib is {value:.6g} A at {temp_c:g} C, the "
+                               f"{source} source gives {wanted:.6g} A")
+    return values[0]
+
+
+def ptat_figures(tables, temps, tolerance=IB_TOLERANCE):
+    """Width drift of both sources. tables maps (source, temperature) to a Curve."""
+    temps = check_temps(temps)
+    low, high = temps[0], temps[-1]
+    figures = Figures()
+
+    # a source evaluated once would hold one Ib at every temperature
+    ib_low = checked_ib(tables["ptat", low], low, "ptat", tolerance)
+    ib_high = checked_ib(tables["ptat", high], high, "ptat", tolerance)
+    for temp in temps:
+        for source in ("ptat", "const"):
+            checked_ib(tables[source, temp], temp, source, tolerance)
+    ratio = ib_high / ib_low
+    wanted = (high + ZERO_CELSIUS) / (low + ZERO_CELSIUS)
+    if abs(ratio / wanted - 1) > tolerance:
+        raise MeasureError(f"Ib({high:g} C)/Ib({low:g} C) is {ratio:.5f}, a source "
+                           f"proportional to absolute temperature gives {wanted:.5f}")
+    figures.add("ib_ratio", lambda: ratio)
+
+    for source, name in (("ptat", "width_drift_pct"), ("const", "width_drift_const_pct")):
+        widths = [tables[source, temp].fwhm() for temp in temps]
+        reference = widths[temps.index(PTAT_REFERENCE_C)]
+        for temp, width in zip(temps, widths):
+            label = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+            figures.add(f"width_{source}_{label}_mv", lambda width=width: 1e3 * width)
+        figures.add(name, largest_change_pct, widths, reference)
+    return figures
+
+
+# square mode
+
+# the square row counts only where the input pair has left weak inversion
+LEAST_IC = 10.0
+# the replica unit must carry the pair unit's current at the gate voltage
+UNIT_ID_TOLERANCE = 0.02
+# Id/gm must be least at a current this far below the gate's. The kit's units reach their
+# least Id/gm near 100 pA, 125 times below the 12.5 nA of the bench, where it lies within
+# 0.4 % of n VT, and the drain leakage raises it again below.
+WEAK_DEPTH = 30.0
+
+
+def inversion_coefficient(q):
+    """IC from q = n VT gm / Id, by the EKV interpolation gm n VT / Id = 2 / (1 + sqrt(1 + 4 IC))."""
+    if not 0 < q <= 1:
+        raise MeasureError(f"n VT gm / Id is {q:g}, outside 0 < q <= 1")
+    return ((2 / q - 1) ** 2 - 1) / 4
+
+
+def unit_point(sweep, gate, unit_id, tolerance=UNIT_ID_TOLERANCE):
+    """(IC, gm/Id, n VT) of the replica unit at the gate voltage, from its gate sweep."""
+    vg, ids, gms = (sweep.column(name) for name in ("vg", "id", "gm"))
+    for index, current in enumerate(ids):
+        if current <= 0:
+            raise MeasureError(f"{sweep.path}:{index + 2}: Id = {current:g} A, not positive")
+
+    # Walk down from the gate voltage. Cold, the drain leakage (about 1 pA at sf, -40 C)
+    # floors Id at the bottom of the sweep, where the derivative gm reaches zero or a
+    # little below, and the walk ends there.
+    top = bisect.bisect_right(vg, gate)
+    walked = []
+    for index in range(top - 1, -1, -1):
+        if gms[index] <= 0:
+            break
+        walked.append(index)
+    if not walked or gms[min(top, len(vg) - 1)] <= 0:
+        raise MeasureError(f"{sweep.path}: gm is not positive at the gate voltage {gate:g} V")
+    least = min(walked, key=lambda index: ids[index] / gms[index])
+    current, gm = value_at(vg, ids, gate), value_at(vg, gms, gate)
+    if ids[least] > current / WEAK_DEPTH:
+        raise MeasureError(f"{sweep.path}: Id/gm is least at VG = {vg[least]:g} V, where Id "
+                           f"is {ids[least]:.3g} A, not {WEAK_DEPTH:g} times below the "
+                           f"{current:.3g} A at the gate voltage, so the sweep never reached "
+                           "weak inversion")
+    n_vt = ids[least] / gms[least]
+
+    if abs(current / unit_id - 1) > tolerance:
+        raise MeasureError(f"{sweep.path}: the unit carries {current:.4g} A at VG = {gate:g} V, "
+                           f"not the pair unit's {unit_id:.4g} A")
+    q = min(n_vt * gm / current, 1.0)
+    return inversion_coefficient(q), gm / current, n_vt
+
+
+def square_figures(curve, unit, gate, unit_id, ix, least_ic=LEAST_IC):
+    # the fit module reads this one's curve checks, so it is imported here
+    from hohgrid.parabola import fit_parabola
+
+    ic, gm_over_id, n_vt = unit_point(unit, gate, unit_id)
+    figures = Figures()
+    figures.add("inversion_coefficient", lambda: ic)
+    figures.add("gm_over_id", lambda: gm_over_id)
+    figures.add("n_vt_mv", lambda: 1e3 * n_vt)
+    figures.add("peak_error_pct", peak_error_pct, curve, ix)
+    try:
+        fit = fit_parabola(curve.x, curve.y)
+    except MeasureError as error:
+        raise MeasureError(f"{curve.path}: {error}") from error
+    name = "fit_error_pct" if ic >= least_ic else "weak_fit_error_pct"
+    figures.add(name, lambda: fit.error_pct)
+    return figures, ic
+
+
 def run_folder(file):
     path = Path(file)
     signoff_dir = os.environ.get("SIGNOFF_DIR")
@@ -639,6 +787,26 @@ def run_step(args):
     return report([figures])
 
 
+def run_ptat(args):
+    # read every table before measuring, so a bad one leaves no figure at all
+    tables = {}
+    for temp in args.temps:
+        for source in ("ptat", "const"):
+            name = f"{source}_{temp:g}.txt"
+            tables[source, temp] = read_curve(run_folder(name), args.vin, args.io)
+    return report([ptat_figures(tables, args.temps)])
+
+
+def run_square(args):
+    curve = read_curve(run_folder(args.file), args.vin, args.io)
+    unit = read_wrdata(run_folder(args.unit))
+    figures, ic = square_figures(curve, unit, args.gate, args.unit_id, args.ix, args.least_ic)
+    if ic < args.least_ic:
+        print(f"measure square: fit_error_pct not printed, the input pair's inversion "
+              f"coefficient is {ic:.3g}, below {args.least_ic:g}", file=sys.stderr)
+    return report([figures])
+
+
 def current(text):
     value = float(text)
     if not math.isfinite(value) or value <= 0:
@@ -706,6 +874,34 @@ def main(argv=None):
                               f"within {HALF_MAX_TOLERANCE * 1e3:g} mV of the point above "
                               "the peak")
 
+    command = commands.add_parser(
+        "ptat", allow_abbrev=False,
+        help="half-maximum width of the similarity cell against temperature, with Ib "
+             "proportional to absolute temperature and with Ib constant")
+    command.add_argument("--temps", nargs="+", type=float, default=list(PTAT_TEMPS),
+                         metavar="C",
+                         help="reads ptat_C.txt and const_C.txt for each, relative to "
+                              "$SIGNOFF_DIR (default -40 -10 27 55 85)")
+    command.add_argument("--vin", default="vin", help="differential input (default vin)")
+    command.add_argument("--io", default="io", help="output current (default io)")
+
+    command = commands.add_parser(
+        "square", allow_abbrev=False,
+        help="error of the similarity cell's curve against its best-fit parabola, and the "
+             "input pair's inversion coefficient at Vin = 0")
+    command.add_argument("file", help="wrdata table of vin and io, relative to $SIGNOFF_DIR")
+    command.add_argument("--unit", required=True, metavar="FILE",
+                         help="wrdata table of vg, id and gm of one pair unit with its gate "
+                              "swept, relative to $SIGNOFF_DIR")
+    command.add_argument("--gate", default=0.65, type=float,
+                         help="gate voltage of the pair at Vin = 0 (default 0.65)")
+    command.add_argument("--unit-id", required=True, type=current,
+                         help="current of one pair unit at Vin = 0, in A")
+    command.add_argument("--least-ic", default=LEAST_IC, type=current,
+                         help="inversion coefficient from which fit_error_pct is printed "
+                              f"(default {LEAST_IC:g})")
+    cell_options(command)
+
     # argparse has printed its message by the time it exits
     try:
         args = parser.parse_args(argv)
@@ -714,7 +910,7 @@ def main(argv=None):
 
     try:
         runs = {"offset": run_offset, "centre": run_centre, "dc": run_dc, "mc": run_mc,
-                "step": run_step}
+                "step": run_step, "ptat": run_ptat, "square": run_square}
         left_out = runs[args.command](args)
     except MeasureError as error:
         print(f"measure {args.command}: {error}", file=sys.stderr)

@@ -68,11 +68,11 @@ The similarity cell is sized in `hohgrid/sizing/`, with one TOML parameter set f
 | `netlist/similarity.spice` | `python -m hohgrid.cells.similarity`, copied by `make views` | variant B as drawn, under the cell name, with the layout's device names and dummies |
 | `build/variants/a/similarity.spice`, `build/variants/b/similarity.spice` | `make variants` | each variant as sized, under the cell name, for the studies below |
 
-The drawn cell measures 69.12 um by 36.00 um, or 2488 um2, under the 2500 um2 of the area row. `signoff run signoff/similarity.toml --only drawn` gives 2488.3 um2, and DRC, LVS and extraction pass in that run.
+The drawn cell measures 69.12 um by 35.52 um, or 2455.1 um2, under the 2500 um2 of the area row, and DRC, LVS and extraction pass in the sign-off run of the note *Similarity cell* (section Results on the extracted cell).
 
 `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each in netgen with its netlist in `netlist/`, once with the kit's setup and once unit by unit with no tolerance on W and L. A schematic does not draw the layout's dummies, so the check leaves out of `netlist/similarity.spice` every device whose drain, gate and source sit on one net. The note *Similarity cell* describes the cell and its ports, and *Sizing of the similarity cell* the sizing, the choice of the variant and the area.
 
-The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt) and `benches/step.sp` (steps of Ib and Ix at Vin = 0 and at each corner's own half-maximum point, at the 45 corner crossings). Their post scripts are `python -m hohgrid.measure dc`, `mc` and `step`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. The project's own rows for the loop, overshoot and settling, are met there as well. For the cell `signoff/pending` holds the three faults of the behavioural model, which is not written.
+The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt), `benches/step.sp` (steps of Ib and Ix at Vin = 0 and at each corner's own half-maximum point, at the 45 corner crossings), `benches/ptat.sp` (the half-maximum width from -40 C to 85 C with Ib proportional to absolute temperature and with Ib constant) and `benches/square.sp` (the square mode against its best-fit parabola, with the input pair's inversion coefficient). Their post scripts are `python -m hohgrid.measure dc`, `mc`, `step`, `ptat` and `square`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. The project's own rows for the loop, overshoot and settling, are met there as well. For the cell `signoff/pending` holds the three faults of the behavioural model, which is not written, and the square row, which the drawn cell cannot reach: its input pair stays in weak inversion at every current that keeps its devices saturated.
 
 These studies run outside CI:
 
@@ -84,6 +84,12 @@ These studies run outside CI:
 | `make variants`, then `signoff sim benches/study/loop_range/loop.toml loop --schematic --samples 140` and `benches/study/loop_range/limit.sh` | current of the loop device over mismatch, and the capacity of its limit, on `build/variants/b/similarity.spice` |
 | `benches/study/loop_step.sh NETLIST PROCESS TEMP` | step response of the held-sum loop |
 | `make mc500` | the mc bench over 500 samples on the extracted cell, with the worst samples and the counts past each limit (`build/mc500/summary.txt`) |
+| `.venv/bin/python benches/study/ptat_relation.py [FOLDER]` | the ptat bench's widths against the relation with kappa from the operating point at each temperature |
+| `.venv/bin/python benches/study/square_currents.py` | the least saturation margin of the cell's devices against Ib at m = 4, at the square row's corners |
+| `.venv/bin/python benches/study/square_ic.py` | the square bench's replica unit against a unit of the cell's own input pair |
+| `.venv/bin/python benches/study/ptat_source/ptat_source.py` | PTAT sources from kit devices on the schematic, over the corners, with their start-up |
+| `.venv/bin/python benches/study/square_mode/square_mode.py` | scaled parameter sets of the cell in the square mode, on the schematic at the square row's corners |
+| `.venv/bin/python benches/study/plot_ptat_square.py [RUN]` | the pictures of sections Temperature and Square mode from a sign-off run's tables |
 | `make crossings` | the dc, headroom and step benches on the extracted cell at 40 crossings of process, temperature, supply and passives, then the mirror ratios on the schematic |
 | `.venv/bin/python -m hohgrid.margins build/signoff/similarity/spec/values.csv signoff/similarity.toml` | the least margin of each bounded row of a sign-off run |
 | `.venv/bin/python benches/study/widest/decks.py 12`, then `signoff sim benches/study/widest/widest.toml dc mc -D ib=12` | the dc and mc benches on the extracted cell with another widest Ib setting |

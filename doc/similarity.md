@@ -50,6 +50,8 @@ The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets 
 |---|---|---|
 | `benches/dc.sp` | 45 corners, with INN at 0.65, 0.46 and 0.70 V in one run | `peak_error_pct` at m = 1.25, 2 and 4, `width_ratio` (m = 1.25 against 4), `peak_change_pct` at m = 2 and 4 against 1.25, `tail_pct` at each setting, `supply_na` at m = 4, for each INN; `compliance_error_pct` at IOUT = 0.35 V and VDD, m = 1.25 and 4 |
 | `benches/step.sp` | 45 corners, Vin at 0 and at each corner's own half-maximum point of m = 4 | `overshoot_pct`, `settling_ms` and `glitch_pct` after each step of Ib and Ix, `half_max_mv` (section Loop stability) |
+| `benches/ptat.sp` | 15 corners (five processes, three supplies), -40, -10, 27, 55 and 85 C swept in the deck | `width_drift_pct` with Ib proportional to absolute temperature (20 nA at 27 C, m = 2), `width_drift_const_pct` with Ib at 20 nA, the width at each temperature, `ib_ratio` (section Temperature) |
+| `benches/square.sp` | 15 corners (five processes at -40, 27 and 85 C), Ib = 100 nA, Ix = 25 nA | `inversion_coefficient` of the input pair at Vin = 0, `gm_over_id`, `peak_error_pct`, and `fit_error_pct` from a coefficient of 10 (section Square mode) |
 | `benches/mc.sp` | 40 mismatch samples at tt | `centre_offset_wide_mv`, `centre_offset_narrow_mv`, `peak_error_pct` (m = 4), `peak_change_pct` (m = 4 against 1.25), `width_ratio`, and `loop_wide_v`, `loop_narrow_v`, the loop's control voltage V(NS) at Vin = 0 |
 
 `python -m hohgrid.measure dc` and `mc` turn the written sweeps into these figures. The peak is the largest sample refined by a parabola, the half-maximum crossings are interpolated linearly, the centre is their midpoint, and the tail is the larger of Io at the centre -200 mV and +200 mV over the peak. A sweep that never falls to half on one side prints no width, centre or tail for it, and the post script then fails the run, so that a row cannot lose the point unseen. A missing or garbled table prints nothing and fails.
@@ -58,7 +60,7 @@ The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets 
 
 ## Results on the extracted cell
 
-`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs the three testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run on the present cell (11 min 11 s under `taskset -c 0-5`, of which 442 s were the rows and 228 s the faults; all five faults of the cell were caught), and CI runs the same configuration on every landing.
+`signoff run signoff/similarity.toml` extracts the drawn cell with R and C (about 2300 resistors, most of them in VDD and VSS, and 700 capacitors) and runs the three testbenches on that netlist. DRC, LVS and extraction pass. These figures come from one such run on the present cell (11 min 11 s under `taskset -c 0-5`, of which 442 s were the rows and 228 s the faults; all five faults of the cell were caught), and CI runs the same configuration on every landing. A later run with the ptat and square benches added (`signoff run signoff/similarity.toml -j 6` under `taskset -c 2-7`, 9 min 31 s, of which 389 s were the rows and 181 s the faults) gave every figure of the table to the printed digit and the last three rows.
 
 | row | limit | extracted cell | worst at |
 |---|---|---|---|
@@ -77,6 +79,9 @@ The cost of a dc point came from ngspice's HSPICE mode, which the sign-off sets 
 | peak_change_mc (stretch) | -5 % to +5 % | -0.17 % to +0.68 % | tt |
 | width_ratio_mc (stretch) | at least 3 | 2.951, missed | tt |
 | glitch (the project's stretch row) | none | 7.9 % to 26.5 % | fs, 85 C, 1.2 V |
+| width_drift_ptat (stretch) | none | +10.0 % to +12.3 % | sf, 1.08 V, at -40 C |
+| width_drift_const (the project's stretch row) | none | -14.8 % to +15.3 % | fs, 1.08 V, at 85 C |
+| square_error (stretch) | at most 4 % | not measured, the input pair's inversion coefficient reaches 0.32 against 10 | |
 
 Against the schematic the extraction moves the dc figures very little, since the cell runs at nanoamperes and its wiring only adds capacitance that a dc sweep does not see. The worst values of the dc rows are those of the cell before the MIM capacitor (width ratio 3.0038, peak change 0.368 %, supply 135.48 nA, tail 1.82 %, compliance 5.13 %), as they should be, since neither CC nor MR carries a direct current. The width ratio keeps 0.1 % of margin at sf, -40 C, 1.08 V with INN at 0.70 V, as on the schematic. The 40 mismatch samples are other draws than those of the cell before (offset_wide was -10.40 mV to +9.92 mV there, peak_error_mc -20.5 % to +24.0 % and width_ratio_mc 2.968), because every device of the netlist draws its own mismatch and CC, MBC and MR joined it while MCC left. A run just before the mc deck moved from KLU to Sparse gave the same five mc figures to the printed digit.
 
@@ -293,3 +298,82 @@ Design review R8 asks for I(MPA)/I(MPD) and I(MT)/(2 I(MBH)) at sf, -40 C, 1.08 
 | fs | 0.9978 | 0.9973 | 1.0000 | 1.0001 | -0.22 % | -0.28 % | 4.94 nA |
 
 A rerun on the present set, with MBC and MR (`.venv/bin/python benches/study/mirror_ratios.py B --temp -40 --vdd 1.08 --workers 3`, 36 s), gave the figures of the table. The run before them differed only at fs, where it gave I(MT)/(2 I(MBH)) of 1.0001 and 1.0002 and a term of -0.23 % and -0.29 %. The sweep peak change of the rerun lies between 0.286 % and 0.341 %. The top-source gain error at sf, -40 C, 1.08 V is the largest of the five and of all 45 points (the full run of `mirror_ratios.py B` gives the same worst figures). The loop device takes it back, so the peak change of the Io sweep at these points lies between 0.29 % and 0.34 %.
+
+## Temperature
+
+In weak inversion the half-maximum width is (4 VT / kappa) atanh(1 / (m sqrt 2)), so with the settings fixed it grows with the absolute temperature. A bias current proportional to absolute temperature (PTAT) moves m with it. For m well above 1 the atanh is close to its argument and the width becomes 4 VT Ix / (sqrt 2 kappa Ib), which a PTAT Ib holds constant. At m = 2 the argument is 0.35, where the atanh is still 4.5 % above it, so a PTAT Ib with Ix fixed leaves some drift by the relation alone.
+
+`benches/ptat.sp` runs the extracted cell at m = 2 (Ib = 20 nA at 27 C, Ix = 10 nA) and sweeps the temperature itself (-40, -10, 27, 55 and 85 C, each analysis with its own `option temp`), because the locked row runs over the supplies only. At each temperature it takes one dc sweep with Ib from a behavioural source proportional to the analysis temperature (15.5 nA at -40 C to 23.9 nA at 85 C), and one with Ib held at 20 nA. With the settings fixed at 27 C a PTAT Ib would leave the stated Ib range at m = 1.25 or 4 (design review U5), hence m = 2. `python -m hohgrid.measure ptat` prints the width at each temperature, `width_drift_pct`, the change of largest size against 27 C with the PTAT source, and `width_drift_const_pct`, the same with Ib constant (a stretch row of the project's own). It fails the run unless every table's Ib is what its source gives at that temperature within 0.1 %, and so Ib(85 C)/Ib(-40 C) is 1.536 within 0.1 %, which a source evaluated once at 27 C cannot pass. The bench runs in CI at the 15 points of the row (five processes, three supplies, each at its corner's 27 C). The deck solves with Sparse, because at sf, 1.32 V KLU failed gmin stepping at some points, and then the transient fallback at one of them.
+
+![Half-maximum width against temperature](pictures/ptat_width.png)
+
+| Ib | width at tt, 1.2 V, -40 / 27 / 85 C | largest change against 27 C, 15 points | at |
+|---|---|---|---|
+| PTAT, 20 nA at 27 C | 54.67 / 49.45 / 47.20 mV | +10.0 % to +12.3 % | -40 C in every run |
+| 20 nA constant | 42.29 / 49.45 / 56.14 mV | -14.8 % to +15.3 % | -40 C at tt, ss, ff and at sf above 1.08 V; 85 C at fs and at sf, 1.08 V |
+
+The figures come from `signoff sim signoff/similarity.toml ptat` on the extracted cell (67 s on two cores), and the picture from `.venv/bin/python benches/study/plot_ptat_square.py` on the tables of the sign-off run. With Ib constant the width moves by 28 % of its 27 C value over the range. With the PTAT source it moves by 15 %, two thirds of it below 27 C. So the source halves the drift but does not hold the width. Two things stay. One is the atanh of the relation at m = 2, which with kappa constant gives +3.3 % at -40 C and -1.4 % at 85 C. The other is kappa, which rises from 0.733 at -40 C to 0.771 at 85 C at the input pair's operating point, so that the width falls with temperature on top of VT.
+
+`benches/study/ptat_relation.py` compares the bench with the sizing code's relation once, at tt, 1.2 V, with kappa from the operating point of MI1 at each temperature and Ib (gm VT / Id, on the schematic of variant B):
+
+| T (C) | Ib (nA) | kappa | bench width (mV) | relation width (mV) | bench change | relation change |
+|---|---|---|---|---|---|---|
+| -40 | 15.54 | 0.7325 | 54.672 | 53.889 | +10.56 % | +7.25 % |
+| -10 | 17.53 | 0.7485 | 51.843 | 51.812 | +4.84 % | +3.11 % |
+| 27 | 20.00 | 0.7608 | 49.452 | 50.248 | 0 | 0 |
+| 55 | 21.87 | 0.7669 | 48.200 | 49.475 | -2.53 % | -1.54 % |
+| 85 | 23.86 | 0.7714 | 47.204 | 48.883 | -4.55 % | -2.72 % |
+
+The two changes differ by at most 3.3 percentage points, at -40 C. With VT held at its 27 C value the relation would differ from the bench by 27.5 points there, so the comparison, with its tolerance of 8 points, catches a temperature that does not reach the devices or the relation. The cell drifts about 1.5 times as much as the relation predicts, in the same direction. The relation leaves out the moderate inversion of the pair's units at the cold end and the mirror errors that move the effective m, and we have not split the difference between them. `tests/test_square_studies.py` holds the comparison's tolerance from both sides, the worst temperature in both orders, and a relation with VT held at 27 C, which must fail.
+
+### A PTAT source from kit devices
+
+The ideal source stays in the bench. `benches/study/ptat_source/ptat_source.py` (4 min 47 s with two ngspice runs at a time, `tests/test_ptat_source.py` for its figures) sizes four sources from kit devices on the schematic, each feeding the cell's IB input as drawn (MBC over the two MBD units), at the five processes, 1.08 V to 1.32 V and -40 C to 85 C, and the resistor forms also at the kit's low and high resistor corners. The width drift in this table comes from the relation at m = I(T)/10 nA with kappa held at 0.7, so it leaves out the kappa drift that the bench above shows.
+
+| source | what it is | I(85)/I(-40), tt (15 points) | width drift at m = 2 | I(27) over the processes | area, resistors included |
+|---|---|---|---|---|---|
+| ideal, in the bench | | 1.536 | +3.3 % | | |
+| `beta` | weak-inversion beta multiplier, K = 8, res_xhigh_po | 2.044 (2.026 to 2.085) | +23.0 % | -1.4 % to +1.4 %, and -13 % to +18 % over the resistor corners | 2595 um2 |
+| `compensated` | as `beta`, with res_high_po in series against the temperature coefficient | 1.535 (1.519 to 1.581) | +3.0 % | -1.3 % to +1.3 %, and -13 % to +18 % over the resistor corners | 9694 um2 |
+| `mos` | as `beta`, with a long nfet in triode for the resistor, a cascode on the pair and long PMOS units | 1.672 (1.660 to 1.752) | +11.0 % | -14.4 % to +15.2 % | 1261 um2 |
+| `mos_plain` | `mos` without the cascode, with short PMOS units | 1.612 (1.547 to 2.170) | +6.6 % (-26 % at fs) | -17.2 % to +18.1 % | 569 um2 |
+
+ngspice leaves res_xhigh_po flat over temperature, because the kit gives its body value as an equation, to which ngspice does not apply tc1 and tc2. The study puts the model card's -2470 ppm/K back with a controlled source under each resistor chain, and with it the resistor beta multiplier rises far past PTAT. Only `compensated` follows PTAT, at four times the cell's area. `mos` is the starting point we would take for a later block. It is nearly supply-independent (1 % from 1.08 V to 1.32 V) and starts from a supply ramp at every point run, with a start-up that lifts a node through a coupling device during the ramp, without which `mos` never leaves its dead state. Its current follows the MOS specific current rather than the absolute temperature, so it rises 9 % past the PTAT ratio and widens the cold width. None of the four fits in the 45 um2 that the area row leaves, so the source must sit outside the cell, where one core with an output branch for each cell could feed a row. It needs an output trim of about +-16 % in 1 % steps. Its own 10 nA to 14 nA of supply, with the 7.7 nA that a PTAT Ib adds at m = 4 and 85 C, would not fit in the 14.5 nA that the supply row leaves beside the cell's 135.5 nA, so its core would have to run at about half the current. Mismatch, the cell fed from the source, m = 1.25 and 4, noise, supply rejection and layout were not run.
+
+## Square mode
+
+In strong inversion the pair's current difference follows a square law, and the same cell then computes a parabola-like bump, the square mode of the source paper (A Tunable Gaussian/Square Function Computation Circuit, Section II-A), whose error against the best-fit parabola the paper gives as below 4 %. The cell is sized for nanoamperes, though. Its input pair is four 2/4 units a side, which reach an inversion coefficient of 10 only near 34 uA of Ib (design review R15), and the top sources cannot carry such currents within 1.2 V.
+
+`benches/square.sp` therefore runs the drawn cell at the largest currents that keep its devices saturated. `benches/study/square_currents.py` found them on the schematic at the row's corners (five processes at -40, 27 and 85 C, 1.2 V), at m = 4, with every device of the cell in saturation at Vin = 0 (|VDS| at least |VDSAT|) apart from the resistors MR and MRZ, the lower devices of the correlator stacks, MC2 and MC4, which work in triode, and the lower units of the series stacks. MLB and MLX are left out as well. They sink the PREF replica from NLL, whose voltage the loop sets near 40 mV, below their VDSAT at the cell's own currents too (a margin of -14 mV to -35 mV at 40 nA), and the loop takes up their error. Every other device stays saturated up to Ib = 125 nA, with 2 mV to spare at sf, -40 C, where the cascode MXHC leaves saturation first. The bench runs at Ib = 100 nA and Ix = 25 nA, which keeps 20 mV there for the extraction.
+
+The figure that the row judges counts only where the pair has left weak inversion (design review U4), since a weak-inversion curve is already close to a parabola (0.52 % at m = 4 and 2.32 % at m = 2 by the relation, `tests/test_parabola.py`). The deck holds one unit of the pair outside the cell, biased like a pair unit at Vin = 0 (gate on INN, Ib/8 of current), and sweeps its gate at the same source voltage from deep weak inversion upwards. `python -m hohgrid.measure square` takes n VT from the least Id/gm of that sweep and the inversion coefficient from q = n VT gm / Id at the pair's gate voltage by the EKV interpolation IC = ((2/q - 1)^2 - 1) / 4. It prints `inversion_coefficient` at every corner, and `fit_error_pct` only where that coefficient is at least 10. Below that it prints the same error as `weak_fit_error_pct`, which no row reads, and the row reads not measured.
+
+The fit follows the paper. `hohgrid/parabola.py` finds the parabola Ix (1 - (Vin - c)^2 / Vw^2) whose peak, centre and width give the least largest difference to the simulated curve over the range where the curve lies above 1 % of its peak (the simulated curve never reaches zero exactly), by an exact minimax exchange on the quadratic, and the error is that largest difference over the peak. `tests/test_parabola.py` checks it on a true parabola (no error), a Gaussian and the weak-inversion relation against values worked out by the chord and tangent of the squared variable, and a curve with no zero crossing on either side, which must fail.
+
+Once, at tt, 27 C, 1.2 V on the schematic, the replica unit gives an inversion coefficient of 0.1835, and MI1's own first unit inside the cell 0.1825 with the same n VT (`.venv/bin/python benches/study/square_ic.py`), so the replica stands for the pair within 0.6 %. The unit in the cell carries 12.10 nA, 3 % under Ib/8, because the tail takes the ratio of its mirror, so per unit of current the replica reads about 3 % low. Neither changes the verdict, which is thirty times short.
+
+![Io of the square bench and its best-fit parabola](pictures/square_fit.png)
+
+| corner | inversion coefficient, -40 / 27 / 85 C | error against the parabola, -40 / 27 / 85 C |
+|---|---|---|
+| tt | 0.317 / 0.184 / 0.140 | 4.20 / 3.20 / 3.97 % |
+| ss | 0.318 / 0.185 / 0.141 | 3.83 / 2.99 / 3.70 % |
+| ff | 0.316 / 0.182 / 0.139 | 4.55 / 3.40 / 6.40 % |
+| sf | 0.319 / 0.184 / 0.140 | 4.19 / 3.39 / 4.34 % |
+| fs | 0.315 / 0.183 / 0.140 | 3.61 / 4.30 / 12.02 % |
+
+The figures come from `signoff sim signoff/similarity.toml square` on the extracted cell (21 s on two cores). The coefficient reaches 0.32 at best, at -40 C, thirty times short of 10, so the square row is not measured on the drawn cell and `hohgrid:stretch:square_error` stays in the pending list. The error column is the weak-inversion curve's, which no row judges. At 85 C the cut-off of the folded branches is soft, and Io lies between 3 % and 1 % of its peak over about 3 mV on each side before it falls towards its floor of 0.3 %, which the parabola cannot follow (12.0 % at fs). The study below gives what a cell in the square mode would need.
+
+### What the square mode would take
+
+`benches/study/square_mode/square_mode.py` (62 runs, 9 min 11 s with two ngspice runs at a time, `tests/test_square_mode.py` for its figures) scales the schematic of variant B with its loop, MIM capacitor and triode devices, through parameter sets of its own (`square.toml` and two sets built on it), sweeps Vin over +-300 mV in 1 mV steps, and judges every point by the square bench's rules: the pair's inversion coefficient at Vin = 0 (from MI1's own unit and a lone copy for n VT), the fit error, and every device saturated at Vin = 0 with the exclusions above. None of these sets was drawn, extracted or signed off.
+
+| set | Ib, m, INN | IC at tt, 27 C | fit error at tt, 27 C | worst of the 15 points | points met | supply | device area (scaled to a drawn estimate) |
+|---|---|---|---|---|---|---|---|
+| the drawn cell | 100 nA, 4, 0.65 V | 0.2 | 3.20 %, does not count | | | 0.33 uA | 1386 um2 (2455 um2) |
+| `square_m4`: pair one 0.42/8 unit a side, top sources 4/8 x 2 | 800 nA, 4, 0.90 V | 14.0 | 2.39 % | 35.3 % (fs, 85 C), and MIR out of saturation at sf, -40 C | 8 of 15 | 2.64 uA | 820 um2 (1452 um2) |
+| `square_m2`, the same set | 800 nA, 2, 0.90 V | 13.9 | 3.06 % | no fit at fs, 85 C, where Io stays above 1 % on one side | 7 of 15 | 3.34 uA | 820 um2 (1452 um2) |
+| `wide_m4`: top sources 4/8 x 8, MFA and MFB 0.42/4 | 800 nA, 4, 0.85 V | 13.6 | 2.53 % | 22.4 % (fs, 85 C) | 12 of 15 | 2.63 uA | 1893 um2 (3352 um2) |
+| `wide_long_m4`: MFA and MFB 0.42/12, at 1.4 V, outside the row | 800 nA, 4, 0.85 V | 13.6 | 2.44 % | 8.35 % (sf, -40 C) | 11 of 15 | 2.63 uA | 1912 um2 (3386 um2) |
+
+The pair reaches a coefficient of 10 easily once it is one narrow unit a side at about 600 nA to 800 nA, and at tt every m = 4 set lies near 2.5 % from its parabola, inside the paper's 4 %. The corners are what fail, through headroom. The folding devices' gates sit on TAIL, so each input device's VDS is its folding device's VSG. As a folded current falls towards zero at the edge of the curve, that VSG collapses and the input device enters triode before the fold has cut off, which bends the flank and leaves a tail above the 1 % floor, worst when hot. A narrower folding device cures the hot points, but when cold at sf its larger VSG at a folded current of Ix then pushes the top source on that side out of saturation. No size of the folding device served both ends, even at 1.4 V. The best set meets 12 of the 15 points at 2.6 uA and an estimated 3350 um2, over the area row, and needs INN near 0.85 V, outside the Gaussian mode's range. We read this as a need for another bias of the folding devices' gates than TAIL, not only for other sizes. The supplies 1.08 V and 1.32 V, mismatch, the loop's stability at these currents (its transconductance is about 20 times the drawn cell's with CC unchanged), the Gaussian mode of these sets and any layout were not run.
