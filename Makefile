@@ -8,8 +8,8 @@ STAMP := $(VENV)/.installed
 CONFIGS := signoff/primitives.toml signoff/similarity.toml
 SINGLE_NET := tap_p:VSS tap_p_long:VSS tap_n:VDD ring_psub:VSS ring_nwell:VDD
 
-.PHONY: all venv layouts views variants signoff test pytest check-nets check-layout check-schematic \
-        mc500 crossings datasheet clean
+.PHONY: all venv layouts model views variants signoff test pytest check-nets check-layout \
+        check-schematic check-model mc500 crossings datasheet clean
 
 all: layouts
 
@@ -21,7 +21,17 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP)
 
-layouts: $(STAMP)
+# The behavioural model, which every similarity bench loads (the model bench runs it), so a
+# fault's copy gets it from the same build as its layouts.
+OSDI := build/models/similarity.osdi
+
+$(OSDI): models/similarity.va models/similarity_params.vams
+	@mkdir -p $(dir $@)
+	openvaf models/similarity.va -o $@
+
+model: $(OSDI)
+
+layouts: $(STAMP) $(OSDI)
 	$(PY) -m hohgrid.build
 	$(PY) -m hohgrid.sizing.netlist --out build/cell
 	$(PY) -m hohgrid.cells.similarity --out build
@@ -52,13 +62,18 @@ check-nets: layouts
 	  $(PY) -m hohgrid.checks.single_net build/gds/$$cell.gds $$cell $$port || exit 1; \
 	done
 
+# the compiled model and the relation against the extracted cell at tt, 27 C, 1.2 V
+check-model: layouts
+	signoff extract signoff/similarity.toml similarity
+	$(PY) -m hohgrid.model check
+
 pytest: $(STAMP)
 	$(PY) -m pytest -q
 
 signoff: layouts
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest check-layout check-schematic check-nets signoff
+test: pytest check-layout check-schematic check-nets check-model signoff
 
 # 500 mismatch samples of the mc bench on the extracted cell, outside CI. signoff sim
 # starts runs in parallel, so start make under taskset to keep it on its own cores. A

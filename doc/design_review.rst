@@ -9,9 +9,8 @@ Baseline circuit, Budgets and Verification. A second review of the plan read
 the plan and the specification and raised three more cases, entered here as
 S1 to S3. A review of the sized design raised four more, T1 to T4. A review
 of the plan for the next steps, after the cell met its binding rows, raised
-five more, U1 to U5. U1 and U2 belong to the loop's stability, U4 to the
-square bench and U5 to the PTAT bench, and are entered below. U3 belongs to
-the behavioural model and is entered with it.
+five more, U1 to U5. U1 and U2 belong to the loop's stability, U3 to the
+behavioural model, U4 to the square bench and U5 to the PTAT bench.
 
 Some of the tests and runs named here belong to parts that are not built yet.
 For those, the state gives the row of the sign-off pending list
@@ -21,8 +20,10 @@ the library (simple and cascoded mirror, common-centroid pair, correlator quad,
 well tap, guard rings and MIM capacitor), the GDS exporter, the schema tests, the test on the
 layout of ``tests/``, the GDS read-back test, the guard-ring and dummy check,
 signoff drc, lvs, pex and the primitive rows of the locked specification and
-the project (among them the MIM capacitance) on the primitives that are drawn, the similarity cell's layout (``hohgrid/cells/similarity.py``), its
-dc, mc and stability benches and its five fault patches, which ``signoff run
+the project (among them the MIM capacitance) on the primitives that are
+drawn, the similarity cell's layout (``hohgrid/cells/similarity.py``), its
+dc, mc, stability, ptat, square and model benches, its eight fault patches
+and its Verilog-A model with ``make check-model``, which ``signoff run
 signoff/similarity.toml`` runs in CI on the cell's R and C extraction, and the
 studies ``make mc500`` and ``make crossings``, which run outside CI.
 
@@ -306,9 +307,20 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        the measured error and half the smallest fault error.
      - A test that fails when that window is empty, and the faults
        ``model_kappa``, ``model_swap`` and ``model_centre``.
-     - Not built yet (``hohgrid:model:tracking``,
-       ``similarity:faults:model_kappa``, ``similarity:faults:model_swap``,
-       ``similarity:faults:model_centre``).
+     - Built. ``models/similarity.va`` takes kappa (0.7608) from gm VT / Id
+       of MI1 on the extracted cell at tt, 27 C, and g and Vc from the mean
+       peak and centre at m = 1.25 and 4, in one generated parameter file
+       that the model and ``hohgrid.sizing.relation.calibrated_io`` read.
+       ``make check-model`` gives 7.0 % to 16.0 % of Ix for the model and
+       the relation alike, and the three faults 76.4 % (``model_kappa``),
+       101.8 % (``model_centre``) and 404.2 % (``model_swap``), recorded in
+       ``models/tracking.txt``. The tolerance is 35 % of Ix, inside the
+       window of 32.0 % to 38.2 %, and ``tests/test_model.py`` fails when it
+       leaves that window. The sign-off's faults check runs all three. The
+       model's error stays near the 15 % that the review expected, because
+       the relation with the operating point's kappa is 6 % too wide at
+       m = 1.25 and 6 % too narrow at m = 4 (Similarity cell, section
+       Behavioural model).
    * - R15
      - low
      - The input pair reaches strong inversion only near 34 uA of Ib, which
@@ -511,6 +523,21 @@ studies ``make mc500`` and ``make crossings``, which run outside CI.
        point of each the excursion against the step is the larger term
        (199.7 %, 31.8 % and 47.1 % against 25.1 %, 5.3 % and 3.1 % past the
        final value), so the old figure would have missed only the first.
+   * - U3
+     - high
+     - Io is even in Vin - Vc and the cell's own centre is a fraction of a
+       millivolt, so a model centre mirrored about the cell's zero would move
+       the curve by less than the model's real error, and the fault could not
+       be caught at INN = 0.65 V.
+     - The tracking check runs with INN at 0.63 V and at 0.67 V while the
+       sweep stays centred on 0.65 V, and the fault ``model_centre`` mirrors
+       the centre against INN, so that the bump moves down when INN moves up.
+     - ``make check-model`` at both INN values, and the fault
+       ``model_centre``.
+     - Built. ``python -m hohgrid.model check`` sweeps INP from 0.50 V to
+       0.80 V at INN 0.63 V and 0.67 V. Under ``model_centre`` the model's
+       bump lies 40 mV from the cell's at both values and its error is
+       101.8 % of Ix, against 16.0 % clean and a tolerance of 35 %.
    * - U4
      - medium
      - The weak-inversion curve lies close to its best parabola where Io is

@@ -678,6 +678,29 @@ def square_figures(curve, unit, gate, unit_id, ix, least_ic=LEAST_IC):
     return figures, ic
 
 
+# behavioural model against the cell
+
+MODEL_COLUMNS = {"model_error_pct": "fixed", "model_error_kappa_pct": "moving"}
+
+
+def model_error_pct(sweep, column, ix=IX):
+    """Largest |Io(model) - Io(cell)| of one table, over Ix, in percent."""
+    cell, model = sweep.column("io"), sweep.column(column)
+    if max(cell) <= 0:
+        raise MeasureError(f"{sweep.path}: the cell's Io never rises above zero")
+    if max(model) <= 0:
+        raise MeasureError(f"{sweep.path}: the model's Io ({column}) never rises above zero")
+    return 100 * max(abs(a - b) for a, b in zip(model, cell)) / ix
+
+
+def model_figures(sweeps, ix=IX):
+    figures = Figures()
+    for name, column in MODEL_COLUMNS.items():
+        for sweep in sweeps:
+            figures.add(name, model_error_pct, sweep, column, ix)
+    return figures
+
+
 def run_folder(file):
     path = Path(file)
     signoff_dir = os.environ.get("SIGNOFF_DIR")
@@ -807,6 +830,14 @@ def run_square(args):
     return report([figures])
 
 
+def run_model(args):
+    sweeps = [read_wrdata(run_folder(file)) for file in args.files]
+    for sweep in sweeps:
+        for column in ("io", *MODEL_COLUMNS.values()):
+            sweep.column(column)
+    return report([model_figures(sweeps, args.ix)])
+
+
 def current(text):
     value = float(text)
     if not math.isfinite(value) or value <= 0:
@@ -902,6 +933,15 @@ def main(argv=None):
                               f"(default {LEAST_IC:g})")
     cell_options(command)
 
+    command = commands.add_parser(
+        "model", allow_abbrev=False,
+        help="largest difference of the behavioural model's Io to the cell's, over Ix")
+    command.add_argument("files", nargs="+", help="wrdata tables of vin, io (the cell), fixed "
+                                                  "and moving (the model with kappa fixed "
+                                                  "and moving with temperature), relative to "
+                                                  "$SIGNOFF_DIR")
+    command.add_argument("--ix", default=IX, type=current, help="Ix in A (default 10e-9)")
+
     # argparse has printed its message by the time it exits
     try:
         args = parser.parse_args(argv)
@@ -910,7 +950,8 @@ def main(argv=None):
 
     try:
         runs = {"offset": run_offset, "centre": run_centre, "dc": run_dc, "mc": run_mc,
-                "step": run_step, "ptat": run_ptat, "square": run_square}
+                "step": run_step, "ptat": run_ptat, "square": run_square,
+                "model": run_model}
         left_out = runs[args.command](args)
     except MeasureError as error:
         print(f"measure {args.command}: {error}", file=sys.stderr)

@@ -1,6 +1,8 @@
 """Weak-inversion relation of the similarity cell, Io = Ix (1 - m^2 tanh^2(kappa Vin / 2VT))."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -153,3 +155,56 @@ def correlator(il, ir, a=2):
     total = np.where(on, left + right, 1.0)
     current = np.where(on, 2 * a * left * right / total, 0.0)
     return _result(current, il)
+
+
+# the calibrated form, with the behavioural model's parameters
+
+PARAMS = Path(__file__).resolve().parents[2] / "models" / "similarity_params.vams"
+MODEL_PARAMS = ("KAPPA", "KAPPA_TC", "GAIN", "VC", "IB_IS", "IB_N", "IX_IS", "IX_N",
+                "SUPPLY_IB", "SUPPLY_IX", "SUPPLY_0")
+DEFINE = re.compile(r"`define SIMILARITY_(\w+) (\S+)")
+
+
+class ModelParamsError(ValueError):
+    pass
+
+
+def read_model_params(path=PARAMS):
+    """The model's parameters from the generated Verilog-A include, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelParamsError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("//"):
+            continue
+        match = DEFINE.fullmatch(line.strip())
+        if not match:
+            raise ModelParamsError(f"{path}:{number}: not a `define SIMILARITY_NAME value line")
+        name, text = match.groups()
+        if name not in MODEL_PARAMS:
+            raise ModelParamsError(f"{path}:{number}: unknown parameter {name}")
+        if name in values:
+            raise ModelParamsError(f"{path}:{number}: {name} is defined twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelParamsError(f"{path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelParamsError(f"{path}:{number}: {text!r} is not finite")
+        values[name] = value
+    missing = [name for name in MODEL_PARAMS if name not in values]
+    if missing:
+        raise ModelParamsError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def calibrated_io(vin, ix, ib, temp_c=27.0, params=None, kappa_at_temp=False):
+    """Io of the cell as the behavioural model gives it: the relation with the calibrated
+    kappa, peak gain and centre. kappa_at_temp moves kappa with temperature as the
+    extracted cell's did from -40 C to 85 C."""
+    params = read_model_params() if params is None else params
+    kappa = params["KAPPA"]
+    if kappa_at_temp:
+        kappa *= 1 + params["KAPPA_TC"] * (_finite(temp_c, "temp_c") - 27.0)
+    return params["GAIN"] * io(vin, ix, ib, kappa, temp_c, params["VC"])

@@ -13,7 +13,7 @@ On a fresh machine two commands do all the set-up:
 
 Nothing has to be installed by hand. The Makefile creates `.venv` with `python3 -m venv` (Python 3.11 or newer) and installs `hohgrid` with its dependencies from PyPI. Note that laygo2 0.6.9 imports numpy, matplotlib and PyYAML without declaring them, so `pyproject.toml` lists all three.
 
-The project needs these tools on the PATH: `signoff`, Magic, Netgen, ngspice, xschem and KLayout, with the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the PATH: `signoff`, Magic, Netgen, ngspice (45 or later, for OSDI), OpenVAF (`openvaf`), xschem and KLayout, with the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Layout path
 
@@ -100,11 +100,32 @@ These studies run outside CI:
 | `python -m hohgrid.sizing.report` and `python -m hohgrid.sizing.corners` | the budgets and headroom asserts, and the Vin sweeps of the sizing netlists over the corners |
 | `.venv/bin/python -m hohgrid.views.picture GDS PNG [--width N] [--labels]` | a picture of a GDS rendered with KLayout, with the label texts when `--labels` is given |
 
+### Behavioural model
+
+`models/similarity.va` is a Verilog-A model of the cell with the cell's ports, for simulating a chip of many cells without their transistors. It gives Io = Ix g (1 - m^2 tanh^2(kappa (Vin - Vc) / 2VT)), clipped at zero, with m = Ib/Ix from the currents that flow into IB and IX, and VT from the simulator's temperature. IB and IX look like diodes at the cell's voltages, IOUT sinks Io down to about 0.2 V, and VDD draws the cell's supply current. kappa, the peak gain g, the centre Vc and the pin and supply terms come from the extracted cell at tt, 27 C, 1.2 V and sit in the generated file `models/similarity_params.vams` (`python -m hohgrid.model calibrate`). `make model` compiles it with OpenVAF into `build/models/similarity.osdi`. In ngspice the model is loaded and placed like this:
+
+    .control
+    pre_osdi build/models/similarity.osdi
+    .endc
+    N1 vdd 0 inp inn ib ix iout similarity_model
+    .model similarity_model similarity
+
+Add `kappa_at_temp=1` to the `.model` line to move kappa with temperature as the extracted cell's did. In xschem the same lines go into a code block of the testbench, and the instance takes the cell's symbol with its `format` changed to an N device of model `similarity_model`; this xschem route has not been run. The model stays within 16 % of Ix of the extracted cell at tt, 27 C and within 33 % over the corners; the note *Similarity cell* (section Behavioural model) says where. `make check-model` compares the compiled model and the relation with the extracted cell and fails with `model tracking` past its tolerance.
+
+The same calibrated form is in Python:
+
+    from hohgrid.sizing.relation import calibrated_io
+    import numpy as np
+
+    vin = np.linspace(-0.1, 0.1, 201)            # V, INP - INN
+    io = calibrated_io(vin, ix=10e-9, ib=20e-9)  # A, at 27 C; temp_c= for another
+
 ## Folders
 
 | folder | contents |
 |---|---|
-| `hohgrid/` | the package: `tech/`, `primitives/`, `cells/`, `sizing/`, `checks/`, `views/`, `measure.py`, `export.py`, `build.py` |
+| `hohgrid/` | the package: `tech/`, `primitives/`, `cells/`, `sizing/`, `checks/`, `views/`, `measure.py`, `parabola.py`, `model.py`, `export.py`, `build.py` |
+| `models/` | the Verilog-A model of the similarity cell, its generated parameters and the generated record of its tracking errors |
 | `netlist/` | subcircuits written by the generators and the sizing code, committed with a line naming their generator |
 | `xschem/` | schematics of the two variants and of the cell, and the cell symbol |
 | `schemas/` | JSON Schema of every parameter model, written by `hohgrid.build` |

@@ -36,7 +36,7 @@ The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rin
 | IX | current input, sunk by the stacked diode of the Ix mirror | 10 nA | 10 nA, fed from VDD |
 | IOUT | current output, sinks Io | 0.35 V to VDD | held at 0.6 V, and at 0.35 V and VDD for the compliance row |
 
-V(IB) lies between 0.59 V (ff, 85 C, 1.32 V at 12.5 nA) and 1.00 V (ss, -40 C, 1.08 V at 40 nA), and V(IX) between 0.59 V and 0.91 V at the same two points, with Vin = 0 and INN at 0.65 V (an operating point of ngspice on `netlist/similarity.spice` with the kit's process models at those two points, outside the sign-off). A source that feeds IB from a 1.08 V supply therefore keeps only about 80 mV when slow and cold. The benches feed both inputs from ideal sources, so no row judges the headroom of the driver; the Ib source of the PTAT stretch row will be the first to meet it.
+V(IB) lies between 0.59 V (ff, 85 C, 1.32 V at 12.5 nA) and 1.00 V (ss, -40 C, 1.08 V at 40 nA), and V(IX) between 0.59 V and 0.91 V at the same two points, with Vin = 0 and INN at 0.65 V (an operating point of ngspice on `netlist/similarity.spice` with the kit's process models at those two points, outside the sign-off). A source that feeds IB from a 1.08 V supply therefore keeps only about 80 mV when slow and cold. The benches feed both inputs from ideal sources, so no row judges the headroom of the driver. The PTAT sources of section Temperature, drawn from kit devices on the schematic, keep 0.13 V across their output device at fs, 1.08 V and 20 nA.
 
 The INN range comes from the dc testbench on the schematic. `benches/study/inn_range.sh` ran it with other ends of the range at the 15 points of 1.08 V, and the committed bench then ran 0.46 V and 0.70 V at all 45 points (`make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b`), where every binding row and the tail row hold. At the bottom the tail device leaves saturation when INP is 200 mV below INN. At 0.45 V the width ratio falls to 2.97 at fs, -40 C, 1.08 V, and at 0.40 V the tail at m = 1.25 reaches 36 % of the peak at ss, -40 C. At the top the top sources run out of headroom when INP is 200 mV above INN, since the tail node and with it their drains follow INP. The width ratio at sf, -40 C, 1.08 V is 3.0035 at 0.70 V, 3.0001 at 0.71 V and 2.98 at 0.72 V, so the top end has almost no margin on the schematic. Sizing of the similarity cell, section INN range, gives the runs. A rerun on the present set, with MBC and MR (`benches/study/inn_range.sh 0.46 0.70` and `benches/study/inn_range.sh 0.45 0.71`, at 1.08 V, 29 s and 31 s under `taskset -c 2-7` after `make variants`), gives 3.0042 at 0.70 V and 3.0009 at 0.71 V at sf, -40 C, and 3.0519 at 0.46 V and 2.9716 at 0.45 V at fs, -40 C, where every other row holds at 0.46 V and 0.70 V. So the stated range of 0.46 V to 0.70 V keeps 0.14 % of width-ratio margin at its top end and 1.7 % at its bottom end, and the bottom end lies 10 mV from a miss.
 
@@ -377,3 +377,49 @@ The figures come from `signoff sim signoff/similarity.toml square` on the extrac
 | `wide_long_m4`: MFA and MFB 0.42/12, at 1.4 V, outside the row | 800 nA, 4, 0.85 V | 13.6 | 2.44 % | 8.35 % (sf, -40 C) | 11 of 15 | 2.63 uA | 1912 um2 (3386 um2) |
 
 The pair reaches a coefficient of 10 easily once it is one narrow unit a side at about 600 nA to 800 nA, and at tt every m = 4 set lies near 2.5 % from its parabola, inside the paper's 4 %. The corners are what fail, through headroom. The folding devices' gates sit on TAIL, so each input device's VDS is its folding device's VSG. As a folded current falls towards zero at the edge of the curve, that VSG collapses and the input device enters triode before the fold has cut off, which bends the flank and leaves a tail above the 1 % floor, worst when hot. A narrower folding device cures the hot points, but when cold at sf its larger VSG at a folded current of Ix then pushes the top source on that side out of saturation. No size of the folding device served both ends, even at 1.4 V. The best set meets 12 of the 15 points at 2.6 uA and an estimated 3350 um2, over the area row, and needs INN near 0.85 V, outside the Gaussian mode's range. We read this as a need for another bias of the folding devices' gates than TAIL, not only for other sizes. The supplies 1.08 V and 1.32 V, mismatch, the loop's stability at these currents (its transconductance is about 20 times the drawn cell's with CC unchanged), the Gaussian mode of these sets and any layout were not run.
+
+## Behavioural model
+
+`models/similarity.va` describes the cell for chip-level simulation with the relation Io = Ix g (1 - m^2 tanh^2(kappa (Vin - Vc) / 2VT)), clipped at zero. It reads m from the currents that flow into IB and IX, which it presents as diodes (V = n VT ln(I/Is), two stacked diodes' worth, n = 3.14), sinks Io at IOUT down to about 0.2 V (within 1 %), and draws a Ib + b Ix + c from VDD. OpenVAF compiles it (`make model`) and ngspice loads it through OSDI. Its parameters sit in one generated file, `models/similarity_params.vams`, which `python -m hohgrid.model calibrate` writes from the extracted cell at tt, 27 C, 1.2 V and which both the model and `hohgrid.sizing.relation.calibrated_io` read:
+
+| parameter | value | from |
+|---|---|---|
+| kappa | 0.7608 | gm VT / Id of the four units of MI1 at Vin = 0, Ib = 20 nA, as the sizing code takes it |
+| kappa's change with temperature | +5.8e-4 per K | the same at -40 C and 85 C, used only with `kappa_at_temp=1` |
+| g | 1.0165 | the mean peak over Ix at m = 1.25 and 4, INN 0.65 V |
+| Vc | -0.13 mV | the mean centre at the same two settings |
+| IB and IX | Is 1.29 pA and 1.13 pA, n 3.14 | V(IB) at 12.5 nA and 40 nA, V(IX) at 10 nA and 20 nA |
+| supply | 2.46 Ib + 3.42 Ix + 0.72 nA | the current from VDD at three operating points |
+
+Only g and Vc are fitted, once. kappa stays the operating point's figure, m and the centre stay absolute, and the check never fits anything, because a fit inside it would give kappa/2 back to a model with twice kappa, or -Vc to a mirrored centre (design review R14 and U3).
+
+### Tracking
+
+`make check-model` extracts the drawn cell (`signoff extract`), then runs the extracted cell and the compiled model in ngspice and the calibrated relation in Python at tt, 27 C, 1.2 V, at m = 1.25 and 4, with INN at 0.63 V and at 0.67 V while INP sweeps from 0.50 V to 0.80 V, centred on 0.65 V. A centre that moves against INN is therefore 40 mV off at both values, where one mirrored about the cell's own centre of a fraction of a millivolt would not show. It prints the largest |Io(model) - Io(cell)| and |Io(relation) - Io(cell)| over Ix for each setting and fails with `model tracking` past the tolerance of 35 % of Ix. `python -m hohgrid.model faults` applies each of the three model faults to a copy of `models/`, compiles it and records the errors in the generated `models/tracking.txt`, and `tests/test_model.py` fails when the tolerance leaves the window between twice the clean error and half the smallest fault's.
+
+| run (`python -m hohgrid.model check`, then `faults`) | largest error over Ix |
+|---|---|
+| model, m = 1.25, INN 0.63 V / 0.67 V | 7.02 % / 8.43 % |
+| model, m = 4, INN 0.63 V / 0.67 V | 16.01 % / 14.91 % |
+| relation, the same four | within 0.01 % of the model's |
+| fault `model_kappa` (kappa doubled) | 76.4 % |
+| fault `model_centre` (centre mirrored against INN about 0.65 V) | 101.8 % |
+| fault `model_swap` (IB and IX swapped) | 404.2 % |
+
+The window is 32.0 % to 38.2 % of Ix. Each fault patches only `models/similarity.va`, so it reaches the model and not the relation, which reads the parameter file alone. The sign-off's faults check runs `make check-model` on each patched copy.
+
+The model is not a close fit of the cell. With kappa from the operating point it is 6 % too wide at m = 1.25 (87.2 mV against 82.1 mV of half-maximum width) and 6 % too narrow at m = 4 (24.3 mV against 25.9 mV), and it cuts off sharply where the cell's flanks are soft, so its error at m = 4 is largest on the flank, 17 mV from the centre. The relation's ideal width ratio of 3.59 against the cell's 3.2 says the same. Tracking as the specification asks it, with one gain and one centre, therefore holds to 16 % of Ix and no better.
+
+![The model against the extracted cell](pictures/model_tracking.png)
+
+### Over the corners
+
+The model bench (`benches/model.sp`) runs the extracted cell and two instances of the model side by side at the 45 points of the dc bench, INN 0.65 V, m = 1.25 and 4, one with kappa at its 27 C value and one with `kappa_at_temp=1`. `python -m hohgrid.measure model` prints `model_error_pct` and `model_error_kappa_pct`, the project's stretch rows `model_error` and `model_error_kappa`, as the largest |Io(model) - Io(cell)| over Ix of each setting. From `signoff sim signoff/similarity.toml model -j 4` (24 s under `taskset -c 2-5`):
+
+| temperature | kappa at 27 C, least to largest (worst at) | kappa at temperature (worst at) |
+|---|---|---|
+| -40 C | 2.5 % to 33.1 % (fs, 1.32 V) | 2.3 % to 29.3 % (fs, 1.32 V) |
+| 27 C | 3.0 % to 19.7 % (fs, 1.32 V) | the same |
+| 85 C | 4.7 % to 16.8 % (sf, 1.2 V) | 3.8 % to 20.3 % (fs, 1.08 V) |
+
+The largest errors lie at m = 4 in every case. A user can trust the model to about 16 % of Ix at 27 C and typical silicon, to 20 % over the processes at 27 C and 85 C, and only to a third of Ix when cold. Moving kappa with temperature helps at -40 C and makes 85 C worse, because the model at m = 4 is already too narrow and a larger kappa narrows it further. The figure was computed again from the relation in Python at tt, -40 C and 85 C, 1.2 V (`python -m hohgrid.model second FOLDER TEMP` on the bench's run folders), which gives the model's eight figures within 0.0002 % of Ix, so the model and the relation carry the same equation and parameters. The pictures come from `.venv/bin/python benches/study/plot_model.py` on the bench's tables.
