@@ -9,7 +9,7 @@ CONFIGS := signoff/primitives.toml signoff/similarity.toml
 SINGLE_NET := tap_p:VSS tap_p_long:VSS tap_n:VDD ring_psub:VSS ring_nwell:VDD
 
 .PHONY: all venv layouts model views variants signoff test pytest check-nets check-layout \
-        check-schematic check-model mc500 crossings datasheet clean
+        check-schematic check-model mc500 crossings datasheet check-datasheet clean
 
 all: layouts
 
@@ -35,12 +35,14 @@ layouts: $(STAMP) $(OSDI)
 	$(PY) -m hohgrid.build
 	$(PY) -m hohgrid.sizing.netlist --out build/cell
 	$(PY) -m hohgrid.cells.similarity --out build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc hohgrid/views/lef.tcl < /dev/null
 
 # copy the built netlists and schemas over the committed ones, after a change
 views: layouts
 	cp build/netlist/*.spice netlist/primitives/
 	cp build/cell/*.spice netlist/
 	cp build/schemas/*.json schemas/
+	cp build/lef/similarity.lef lef/
 
 # both variants under the cell name, for benches/study/variants/variants.toml. Variant A
 # has no loop, so its mc deck leaves out the two lines that read V(NS).
@@ -73,7 +75,7 @@ pytest: $(STAMP)
 signoff: layouts
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest check-layout check-schematic check-nets check-model signoff
+test: pytest check-layout check-schematic check-nets check-model signoff check-datasheet
 
 # 500 mismatch samples of the mc bench on the extracted cell, outside CI. signoff sim
 # starts runs in parallel, so start make under taskset to keep it on its own cores. A
@@ -83,7 +85,9 @@ MC500_RUN := build/signoff/similarity.sim.mc/spec
 
 mc500: layouts
 	@mkdir -p build/mc500
-	@signoff sim signoff/similarity.toml mc --samples $(MC500_SAMPLES); status=$$?; \
+	@$(PY) -m hohgrid.progress $(MC500_RUN)/mc --total $(MC500_SAMPLES) --label mc500 & watcher=$$!; \
+	signoff sim signoff/similarity.toml mc --samples $(MC500_SAMPLES); status=$$?; \
+	kill $$watcher 2>/dev/null; \
 	$(PY) benches/study/mc500.py $(MC500_RUN) --samples $(MC500_SAMPLES) > build/mc500/summary.txt \
 	  || exit 1; \
 	cat build/mc500/summary.txt; exit $$status
@@ -101,18 +105,32 @@ RATIO_JOBS = $(shell if [ $(JOBS) -gt 3 ]; then echo 3; else echo $(JOBS); fi)
 CROSSING_ROWS := peak_error,width_ratio,peak_change,supply,tail,vds_mi1,input_headroom,vsd_mpa,top_headroom,overshoot,settling,glitch
 
 # each step runs even when one before it failed, so that every figure is printed
+# 10 corners, 2 temperatures, 2 supplies and 3 benches
+CROSSING_RUNS := 120
+
 crossings: layouts
 	@status=0; \
+	$(PY) -m hohgrid.progress build/signoff/crossings/spec --total $(CROSSING_RUNS) \
+	  --label crossings & watcher=$$!; \
 	signoff sim $(CROSSINGS) dc headroom step --corner $(CROSSING_CORNERS) --at temp=$(CROSSING_TEMPS) \
 	  --at vdd=$(CROSSING_SUPPLIES) -j $(JOBS) --out build/signoff/crossings || status=1; \
+	kill $$watcher 2>/dev/null; \
 	$(PY) benches/study/crossings/crossings.py build/signoff/crossings/spec/values.csv \
 	  --config $(CROSSINGS) --corners $(CROSSING_CORNERS) --temp=$(CROSSING_TEMPS) \
 	  --vdd $(CROSSING_SUPPLIES) --rows $(CROSSING_ROWS) || status=1; \
 	$(PY) benches/study/mirror_ratios.py B --temp -40 --vdd 1.08 --workers $(RATIO_JOBS) || status=1; \
 	exit $$status
 
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# The datasheet from the tables of the last sign-off of the similarity cell (make signoff),
+# and its check against them, which CI runs right after that sign-off.
+DATASHEET := $(PY) -m hohgrid.views.datasheet build/signoff/similarity --config signoff/similarity.toml \
+  --out doc/datasheet
+
+datasheet: $(STAMP)
+	$(DATASHEET)
+
+check-datasheet: $(STAMP)
+	$(DATASHEET) --check
 
 clean:
 	rm -rf build spec

@@ -64,11 +64,9 @@ def simulate(deck, folder, names=None):
     return run(deck, folder, names, startup=False, timeout=TIMEOUT_S)
 
 
-def cell_head(netlist, title):
-    return f"""* {title}
-.lib {library()} tt
-.include {Path(netlist).resolve()}
-.temp {TEMP_C}
+def bench(instance):
+    """The bench around the cell or the model, one instance line or more."""
+    return f""".temp {TEMP_C}
 .option num_threads=1
 Vdd vdd 0 {VDD}
 Vinn inn 0 {CENTRE}
@@ -76,26 +74,19 @@ Vinp inp 0 {CENTRE}
 Iib vdd ib {SETTINGS['wide']:g}
 Iix vdd ix {IX:g}
 Vout iout 0 0.6
-Xdut vdd 0 inp inn ib ix iout similarity
+{instance}
 """
+
+
+def cell_head(netlist, title):
+    return (f"* {title}\n.lib {library()} tt\n.include {Path(netlist).resolve()}\n"
+            + bench("Xdut vdd 0 inp inn ib ix iout similarity"))
 
 
 def model_head(osdi, title):
-    return f"""* {title}
-.control
-pre_osdi {Path(osdi).resolve()}
-.endc
-.temp {TEMP_C}
-.option num_threads=1
-Vdd vdd 0 {VDD}
-Vinn inn 0 {CENTRE}
-Vinp inp 0 {CENTRE}
-Iib vdd ib {SETTINGS['wide']:g}
-Iix vdd ix {IX:g}
-Vout iout 0 0.6
-Ndut vdd 0 inp inn ib ix iout similarity_model
-.model similarity_model similarity
-"""
+    return (f"* {title}\n.control\npre_osdi {Path(osdi).resolve()}\n.endc\n"
+            + bench("Ndut vdd 0 inp inn ib ix iout similarity_model\n"
+                    ".model similarity_model similarity"))
 
 
 def sweeps(centres):

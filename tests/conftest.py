@@ -40,3 +40,24 @@ def edited(source, target, change):
     change(layout, layout.top_cell())
     layout.write(str(target))
     return target
+
+
+FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d{4})$")
+
+
+def wrdata_text(columns, names, digits=8):
+    """A table in the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    lines = ["".join(f" {name:<{digits + 7}}" for name in names)]
+    for row in zip(*columns):
+        lines.append("".join(f"{value: .{digits}e} " for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def printed(out):
+    """{name: value} of the figure lines that a post script printed, each name once."""
+    found = {}
+    for line in out.splitlines():
+        match = FIGURE.fullmatch(line)
+        assert match, f"not a figure line: {line!r}"
+        found[match[1]] = float(match[2])
+    return found

@@ -1,10 +1,10 @@
 """Width drift of the ptat bench, from tables written from the weak-inversion relation."""
 
 import math
-import re
 
 import pytest
 
+from conftest import printed as figures, wrdata_text
 from hohgrid.measure import main
 from hohgrid.sizing.relation import fwhm, io
 
@@ -12,7 +12,6 @@ IX = 10e-9
 IB = 20e-9
 KAPPA = 0.7
 TEMPS = (-40, -10, 27, 55, 85)
-FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d{4})$")
 
 # 0.5 mV over +-100 mV, off the centre
 GRID = [-0.10013 + 0.5e-3 * index for index in range(401)]
@@ -22,19 +21,13 @@ def ptat_ib(temp_c):
     return IB * (temp_c + 273.15) / 300.15
 
 
-def table(columns, names):
-    # the layout of ngspice's wrdata with wr_singlescale and wr_vecnames
-    lines = ["".join(f" {name:<15}" for name in names)]
-    for row in zip(*columns):
-        lines.append("".join(f"{value: .8e} " for value in row))
-    return "\n".join(lines) + "\n"
 
 
 def write(folder, source, temp_c, ib, kappa=KAPPA, written_ib=None):
     current = io(GRID, IX, ib, kappa, temp_c)
     column = [written_ib if written_ib is not None else ib] * len(GRID)
     name = folder / f"{source}_{temp_c:g}.txt"
-    name.write_text(table([list(range(len(GRID))), GRID, list(current), column],
+    name.write_text(wrdata_text([list(range(len(GRID))), GRID, list(current), column],
                           ["v-sweep", "vin", "io", "ib"]))
     return name
 
@@ -59,13 +52,6 @@ def run(capsys, *argv):
     return code, out, err
 
 
-def figures(out):
-    found = {}
-    for line in out.splitlines():
-        match = FIGURE.fullmatch(line)
-        assert match, f"not a figure line: {line!r}"
-        found[match[1]] = float(match[2])
-    return found
 
 
 def drift(widths):
@@ -167,7 +153,7 @@ def test_table_without_ib_fails(bench, capsys):
     write_all(bench)
     path = bench / "ptat_55.txt"
     current = io(GRID, IX, ptat_ib(55), KAPPA, 55)
-    path.write_text(table([list(range(len(GRID))), GRID, list(current)],
+    path.write_text(wrdata_text([list(range(len(GRID))), GRID, list(current)],
                           ["v-sweep", "vin", "io"]))
     code, out, err = run(capsys)
     assert (code, out) == (1, "")
@@ -192,7 +178,7 @@ def test_curve_without_a_crossing_fails(bench, capsys):
     write_all(bench)
     # Io flat at Ix, so it has no half maximum
     path = bench / "ptat_-10.txt"
-    path.write_text(table([list(range(len(GRID))), GRID, [IX] * len(GRID),
+    path.write_text(wrdata_text([list(range(len(GRID))), GRID, [IX] * len(GRID),
                            [ptat_ib(-10)] * len(GRID)], ["v-sweep", "vin", "io", "ib"]))
     code, out, err = run(capsys)
     assert (code, out) == (1, "")

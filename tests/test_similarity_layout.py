@@ -309,3 +309,18 @@ def test_a_plate_run_keeps_the_met3_spacing_to_the_buses(cell, gap, refused):
             place()
     else:
         place()
+
+
+def test_committed_lef_is_the_size_of_the_drawn_cell(drawn):
+    # the sign-off's lef check lets a SIZE a little under the cell pass, so a row placed
+    # at the LEF's pitch would overlap; this holds it to the drawn bounding box
+    layout, _ = drawn
+    box = layout.top_cell().dbbox()
+    text = (ROOT / "lef" / "similarity.lef").read_text()
+    size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", text, flags=re.MULTILINE)
+    origin = re.search(r"^\s*ORIGIN (\S+) (\S+) ;", text, flags=re.MULTILINE)
+    assert size and origin
+    assert (float(size[1]), float(size[2])) == (pytest.approx(box.width(), abs=1e-6),
+                                                pytest.approx(box.height(), abs=1e-6))
+    assert (float(origin[1]), float(origin[2])) == (pytest.approx(-box.left, abs=1e-6),
+                                                    pytest.approx(-box.bottom, abs=1e-6))

@@ -1,10 +1,10 @@
 """Inversion coefficient and parabola error of the square bench, from tables written here."""
 
 import math
-import re
 
 import pytest
 
+from conftest import printed as figures, wrdata_text
 from hohgrid.measure import MeasureError, inversion_coefficient, main
 from hohgrid.sizing.relation import io
 
@@ -13,23 +13,16 @@ IB = 100e-9
 UNIT_ID = IB / 8
 N_VT = 0.032
 GATE = 0.65
-FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d{4})$")
 
 # 0.5 mV over +-100 mV, off the centre
 GRID = [-0.10013 + 0.5e-3 * index for index in range(401)]
 
 
-def table(columns, names):
-    # the layout of ngspice's wrdata with wr_singlescale and wr_vecnames
-    lines = ["".join(f" {name:<15}" for name in names)]
-    for row in zip(*columns):
-        lines.append("".join(f"{value: .10e} " for value in row))
-    return "\n".join(lines) + "\n"
 
 
 def write_curve(folder, current, name="square.txt"):
     values = [current(vin) for vin in GRID]
-    (folder / name).write_text(table([list(range(len(GRID))), GRID, values],
+    (folder / name).write_text(wrdata_text([list(range(len(GRID))), GRID, values],
                                      ["v-sweep", "vin", "io"]))
 
 
@@ -60,7 +53,7 @@ def acm_unit(ic_at_gate, gate=GATE, unit_id=UNIT_ID, n_vt=N_VT):
 
 def write_unit(folder, ic_at_gate, **changes):
     vg, ids, gms = acm_unit(ic_at_gate, **changes)
-    (folder / "unit.txt").write_text(table([list(range(len(vg))), vg, ids, gms],
+    (folder / "unit.txt").write_text(wrdata_text([list(range(len(vg))), vg, ids, gms],
                                            ["v-sweep", "vg", "id", "gm"]))
 
 
@@ -77,13 +70,6 @@ def run(capsys, *extra):
     return code, out, err
 
 
-def figures(out):
-    found = {}
-    for line in out.splitlines():
-        match = FIGURE.fullmatch(line)
-        assert match, f"not a figure line: {line!r}"
-        found[match[1]] = float(match[2])
-    return found
 
 
 # hand calculation
@@ -194,7 +180,7 @@ def test_unit_sweep_that_never_reaches_weak_inversion_fails(bench, capsys):
     vg, ids, gms = acm_unit(20)
     # keep only the points at and above the gate, so Id/gm is least at the gate itself
     start = min(range(len(vg)), key=lambda index: abs(vg[index] - GATE))
-    (bench / "unit.txt").write_text(table(
+    (bench / "unit.txt").write_text(wrdata_text(
         [list(range(len(vg) - start)), vg[start:], ids[start:], gms[start:]],
         ["v-sweep", "vg", "id", "gm"]))
     code, out, err = run(capsys)
@@ -205,7 +191,7 @@ def test_unit_sweep_that_never_reaches_weak_inversion_fails(bench, capsys):
 def write_edited(folder, edit, ic=20):
     vg, ids, gms = acm_unit(ic)
     edit(vg, ids, gms)
-    (folder / "unit.txt").write_text(table([list(range(len(vg))), vg, ids, gms],
+    (folder / "unit.txt").write_text(wrdata_text([list(range(len(vg))), vg, ids, gms],
                                            ["v-sweep", "vg", "id", "gm"]))
 
 
@@ -295,7 +281,7 @@ def test_garbled_unit_table_fails(bench, capsys):
 def test_unit_table_without_gm_fails(bench, capsys):
     write_curve(bench, weak)
     vg, ids, _ = acm_unit(20)
-    (bench / "unit.txt").write_text(table([list(range(len(vg))), vg, ids],
+    (bench / "unit.txt").write_text(wrdata_text([list(range(len(vg))), vg, ids],
                                           ["v-sweep", "vg", "id"]))
     code, out, err = run(capsys)
     assert (code, out) == (1, "")

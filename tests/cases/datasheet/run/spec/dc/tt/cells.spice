@@ -1,0 +1,2 @@
+.subckt similarity VDD VSS INP INN IB IX IOUT
+.ends

@@ -2,6 +2,8 @@
 
 HOHGRID draws reusable analog primitives on SKY130 (current mirrors, input pairs, correlator quads, well taps and guard rings) and proves them on a real cell, the tunable Gaussian/square similarity cell with a folded current correlator. Every primitive is one Python generator that returns both its layout and its SPICE subcircuit from the same parameters, so a size changed in one place changes both.
 
+The similarity cell's datasheet is [doc/datasheet/similarity.md](doc/datasheet/similarity.md): its ports and ranges, every row of the specification with its worst corner and margin, and its curves, generated from the tables of the last sign-off run. The design note is [doc/similarity.md](doc/similarity.md).
+
 ## Getting started
 
 On a fresh machine two commands do all the set-up:
@@ -9,7 +11,9 @@ On a fresh machine two commands do all the set-up:
 | command | does |
 |---|---|
 | `make` | makes the virtual environment `.venv`, installs the package into it, then writes every netlist and draws every test instance into `build/` |
-| `make test` | pytest, the guard-ring and dummy check, the schematic check, the stand-in net check of the taps and rings, then sign-off of every configuration |
+| `make test` | pytest, the guard-ring and dummy check, the schematic check, the stand-in net check of the taps and rings, the behavioural model's tracking check, sign-off of every configuration, then the datasheet against that sign-off's tables |
+
+Once `make test` has run, `make datasheet` writes the datasheet again from the sign-off's tables (`doc/datasheet/`), `make views` copies the built netlists, schemas and LEF over the committed ones, and `make model` compiles the Verilog-A model.
 
 Nothing has to be installed by hand. The Makefile creates `.venv` with `python3 -m venv` (Python 3.11 or newer) and installs `hohgrid` with its dependencies from PyPI. Note that laygo2 0.6.9 imports numpy, matplotlib and PyYAML without declaring them, so `pyproject.toml` lists all three.
 
@@ -72,7 +76,7 @@ The drawn cell measures 69.12 um by 35.52 um, or 2455.1 um2, under the 2500 um2 
 
 `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each in netgen with its netlist in `netlist/`, once with the kit's setup and once unit by unit with no tolerance on W and L. A schematic does not draw the layout's dummies, so the check leaves out of `netlist/similarity.spice` every device whose drain, gate and source sit on one net. The note *Similarity cell* describes the cell and its ports, and *Sizing of the similarity cell* the sizing, the choice of the variant and the area.
 
-The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt), `benches/step.sp` (steps of Ib and Ix at Vin = 0 and at each corner's own half-maximum point, at the 45 corner crossings), `benches/ptat.sp` (the half-maximum width from -40 C to 85 C with Ib proportional to absolute temperature and with Ib constant) and `benches/square.sp` (the square mode against its best-fit parabola, with the input pair's inversion coefficient). Their post scripts are `python -m hohgrid.measure dc`, `mc`, `step`, `ptat` and `square`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. The project's own rows for the loop, overshoot and settling, are met there as well. For the cell `signoff/pending` holds the three faults of the behavioural model, which is not written, and the square row, which the drawn cell cannot reach: its input pair stays in weak inversion at every current that keeps its devices saturated.
+The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt), `benches/step.sp` (steps of Ib and Ix at Vin = 0 and at each corner's own half-maximum point, at the 45 corner crossings), `benches/ptat.sp` (the half-maximum width from -40 C to 85 C with Ib proportional to absolute temperature and with Ib constant) `benches/square.sp` (the square mode against its best-fit parabola, with the input pair's inversion coefficient) and `benches/model.sp` (the behavioural model beside the extracted cell at the 45 corner crossings). Their post scripts are `python -m hohgrid.measure dc`, `mc`, `step`, `ptat`, `square` and `model`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. The project's own rows for the loop, overshoot and settling, are met there as well. For the cell `signoff/pending` holds the square row, which the drawn cell cannot reach (its input pair stays in weak inversion at every current that keeps its devices saturated), and the mismatch stretch rows that miss. The sign-off also judges the cell's LEF, and plants the three faults of the behavioural model, which `make check-model` catches.
 
 These studies run outside CI:
 

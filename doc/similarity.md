@@ -22,7 +22,17 @@ CC, the loop's compensation capacitor, is a 23 um by 23 um MIM of the kit (`sky1
 
 Every row ends in a dummy at each side. The input pair row has dummies of the pair's own size. Every other row has dummies of the row's W and an L of 0.5 um, because each unit is a diffusion island of its own, so a dummy only has to repeat the poly and diffusion edges that the end unit sees. Dummies of full length would make the row of the three 2/20 devices 106 um wide instead of 66 um. The tracks of each row's nets lie over its diffusion, which keeps a 2/8 row 2.88 um tall.
 
-The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rings, carried to both side edges at the bottom and the top. IB, IX and IOUT are met3 buses across the whole width, at y = 27.1 um, 24.7 um and 23.8 um, each over a via to one of its tracks, and they pass above the capacitor. Four cells placed side by side tie these five ports by abutment, and the n-well of the PMOS ring reaches both side edges so that the wells of neighbours merge. INP and INN leave on met2 at the top edge, so that each cell keeps its own inputs. NS, the loop's control node, carries a met1 label in the top cell for the mc testbench's probe. A one-off check on the cell before the MIM placed four cells side by side with klayout.db: the sign-off's drc (KLayout and Magic rules) passes on the row of four, and IB, IX, IOUT, VDD and VSS each form one net while INP, INN and NS stay four apart. That script is not in the repository yet and was not run on the present cell, whose buses lie at other heights; the row of four is the next release's block.
+The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rings, carried to both side edges at the bottom and the top. IB, IX and IOUT are met3 buses across the whole width, at y = 27.1 um, 24.7 um and 23.8 um, each over a via to one of its tracks, and they pass above the capacitor. Four cells placed side by side tie these five ports by abutment, and the n-well of the PMOS ring reaches both side edges so that the wells of neighbours merge. INP and INN leave on met2 at the top edge, so that each cell keeps its own inputs. NS, the loop's control node, carries a met1 label in the top cell for the mc testbench's probe. A one-off check on the cell before the MIM placed four cells side by side with klayout.db: the sign-off's drc (KLayout and Magic rules) passes on the row of four, and IB, IX, IOUT, VDD and VSS each form one net while INP, INN and NS stay four apart. That script is not in the repository yet and was not run on the present cell, whose buses lie at other heights; the row of four is the next release's block. On the present cell the LEF's pin shapes show the same ties: `.venv/bin/python benches/study/lef_abutment.py lef/similarity.lef` places four abstracts at the cell's pitch of 69.12 um and finds VDD and VSS (met1) and IB, IX and IOUT (met3) tied at all three junctions, and INP and INN apart. The GDS of four cells was not checked again.
+
+## LEF abstract
+
+`make layouts` writes `build/lef/similarity.lef` from the drawn GDS with Magic (`hohgrid/views/lef.tcl`, `lef write -pinonly`), and `make views` copies it to the committed `lef/similarity.lef`. It is a CLASS BLOCK of 69.12 um by 35.52 um. Each port is a pin on the metal that its label sits on (VDD and VSS on met1, INP and INN on met2, IB, IX and IOUT on met3), and all other metal from li1 to met5 is obstruction. NS keeps its label but is not a pin. The sign-off names the LEF for the cell, so its lef check (size, pins on their own net's metal, all metal under a pin or an obstruction) and its rebuilt check (the committed LEF equals the built one) run on every landing. The lef check let a SIZE 0.12 um narrower than the cell pass in a trial on a copy, so `tests/test_similarity_layout.py` holds the committed SIZE and ORIGIN to the drawn cell's bounding box.
+
+## Symbol and datasheet
+
+`xschem/similarity.sym` is the cell's symbol. `python -m hohgrid.checks.symbol xschem/similarity.sym netlist/similarity.spice doc/similarity.md`, run by `tests/test_symbol.py`, fails when a pin of the symbol is missing, extra, of another direction than the port table below gives, or in another order than the subcircuit's ports, which xschem would wire wrongly.
+
+`make datasheet` writes `doc/datasheet/similarity.md` and its plots from the tables of the last sign-off run (`spec/table.md`, `spec/values.csv` and the runs' own sweeps), with the least margins of `hohgrid.margins`. The ranges of the port table come from the decks as they ran and from the corners, never from numbers in the generator. `make check-datasheet`, the last step of `make test`, compares the committed datasheet's port, row and typical tables with the tables of the sign-off that ran just before it in the same run, and fails on the first figure that differs or on a table or row that is missing or garbled. The datasheet names the configuration, the commit and the date of the tables it was made from.
 
 ## Ports
 
