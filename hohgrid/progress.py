@@ -7,6 +7,7 @@ command has written its log since it started, and stops once all N have.
 """
 
 import argparse
+import signal
 import sys
 import time
 from pathlib import Path
@@ -30,11 +31,16 @@ def line(label, done, total, elapsed):
     return f"{label}: {done} of {total} runs, {elapsed:.0f} s"
 
 
-def watch(folder, total, label, poll=POLL_S, clock=time.time, sleep=time.sleep, out=print):
-    start = clock()
+def count(folder, since):
+    return finished(folder, since) if Path(folder).exists() else 0
+
+
+def watch(folder, total, label, poll=POLL_S, clock=time.time, sleep=time.sleep, out=print,
+          start=None):
+    start = clock() if start is None else start
     last = -1
     while True:
-        done = finished(folder, start) if Path(folder).exists() else 0
+        done = count(folder, start)
         if done != last:
             out(line(label, done, total, clock() - start))
             last = done
@@ -52,7 +58,17 @@ def main(argv=None):
     if args.total < 1:
         print(f"progress: --total {args.total} is not a count of runs", file=sys.stderr)
         return 2
-    watch(args.folder, args.total, args.label, out=lambda text: print(text, flush=True))
+    start = time.time()
+
+    # make stops the watcher once the simulation is over, and the count then is the last line
+    def stop(signum, frame):
+        print(line(args.label, count(args.folder, start), args.total, time.time() - start),
+              flush=True)
+        raise SystemExit(0)
+
+    signal.signal(signal.SIGTERM, stop)
+    watch(args.folder, args.total, args.label, out=lambda text: print(text, flush=True),
+          start=start)
     return 0
 
 

@@ -73,3 +73,25 @@ def test_a_total_that_is_no_count_fails(tmp_path, total, capsys):
 def test_a_total_that_is_no_number_fails(tmp_path):
     with pytest.raises(SystemExit):
         progress.main([str(tmp_path), "--total", "many"])
+
+
+def test_stopped_watcher_prints_its_last_count(tmp_path):
+    import signal
+    import subprocess
+    import sys
+    import time
+
+    watcher = subprocess.Popen([sys.executable, "-m", "hohgrid.progress", str(tmp_path),
+                                "--total", "5", "--label", "mc500"],
+                               stdout=subprocess.PIPE, text=True)
+    first = watcher.stdout.readline()
+    # file times come from the kernel's coarse clock, which may trail the watcher's start
+    # by a tick, so the runs finish a little later
+    time.sleep(0.1)
+    run_folder(tmp_path, "mc/tt_sample_1")
+    run_folder(tmp_path, "mc/tt_sample_2")
+    watcher.send_signal(signal.SIGTERM)
+    out, _ = watcher.communicate(timeout=30)
+    assert first.startswith("mc500: 0 of 5 runs")
+    assert out.strip().splitlines()[-1].startswith("mc500: 2 of 5 runs")
+    assert watcher.returncode == 0
