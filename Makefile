@@ -104,10 +104,10 @@ CROSSING_SUPPLIES := 1.08,1.32
 RATIO_JOBS = $(shell if [ $(JOBS) -gt 3 ]; then echo 3; else echo $(JOBS); fi)
 CROSSING_ROWS := peak_error,width_ratio,peak_change,supply,tail,vds_mi1,input_headroom,vsd_mpa,top_headroom,overshoot,settling,glitch
 
-# each step runs even when one before it failed, so that every figure is printed
 # 10 corners, 2 temperatures, 2 supplies and 3 benches
 CROSSING_RUNS := 120
 
+# each step runs even when one before it failed, so that every figure is printed
 crossings: layouts
 	@status=0; \
 	$(PY) -m hohgrid.progress build/signoff/crossings/spec --total $(CROSSING_RUNS) \

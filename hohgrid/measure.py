@@ -616,6 +616,7 @@ UNIT_ID_TOLERANCE = 0.02
 # least Id/gm near 100 pA, 125 times below the 12.5 nA of the bench, where it lies within
 # 0.4 % of n VT, and the drain leakage raises it again below.
 WEAK_DEPTH = 30.0
+Q_ROUNDING = 1e-6
 
 
 def inversion_coefficient(q):
@@ -655,11 +656,15 @@ def unit_point(sweep, gate, unit_id, tolerance=UNIT_ID_TOLERANCE):
     if abs(current / unit_id - 1) > tolerance:
         raise MeasureError(f"{sweep.path}: the unit carries {current:.4g} A at VG = {gate:g} V, "
                            f"not the pair unit's {unit_id:.4g} A")
-    q = min(n_vt * gm / current, 1.0)
-    return inversion_coefficient(q), gm / current, n_vt
+    # the gate's Id/gm can only be the least one to within rounding
+    q = n_vt * gm / current
+    if q > 1 + Q_ROUNDING:
+        raise MeasureError(f"{sweep.path}: Id/gm at the gate voltage is {1 / q:.4g} of the "
+                           "least one below it, the sweep is garbled")
+    return inversion_coefficient(min(q, 1.0)), gm / current, n_vt
 
 
-def square_figures(curve, unit, gate, unit_id, ix, least_ic=LEAST_IC):
+def square_figures(curve, unit, gate, unit_id, ix):
     # the fit module reads this one's curve checks, so it is imported here
     from hohgrid.parabola import fit_parabola
 
@@ -673,7 +678,7 @@ def square_figures(curve, unit, gate, unit_id, ix, least_ic=LEAST_IC):
         fit = fit_parabola(curve.x, curve.y)
     except MeasureError as error:
         raise MeasureError(f"{curve.path}: {error}") from error
-    name = "fit_error_pct" if ic >= least_ic else "weak_fit_error_pct"
+    name = "fit_error_pct" if ic >= LEAST_IC else "weak_fit_error_pct"
     figures.add(name, lambda: fit.error_pct)
     return figures, ic
 
@@ -823,10 +828,10 @@ def run_ptat(args):
 def run_square(args):
     curve = read_curve(run_folder(args.file), args.vin, args.io)
     unit = read_wrdata(run_folder(args.unit))
-    figures, ic = square_figures(curve, unit, args.gate, args.unit_id, args.ix, args.least_ic)
-    if ic < args.least_ic:
+    figures, ic = square_figures(curve, unit, args.gate, args.unit_id, args.ix)
+    if ic < LEAST_IC:
         print(f"measure square: fit_error_pct not printed, the input pair's inversion "
-              f"coefficient is {ic:.3g}, below {args.least_ic:g}", file=sys.stderr)
+              f"coefficient is {ic:.3g}, below {LEAST_IC:g}", file=sys.stderr)
     return report([figures])
 
 
@@ -928,9 +933,6 @@ def main(argv=None):
                          help="gate voltage of the pair at Vin = 0 (default 0.65)")
     command.add_argument("--unit-id", required=True, type=current,
                          help="current of one pair unit at Vin = 0, in A")
-    command.add_argument("--least-ic", default=LEAST_IC, type=current,
-                         help="inversion coefficient from which fit_error_pct is printed "
-                              f"(default {LEAST_IC:g})")
     cell_options(command)
 
     command = commands.add_parser(

@@ -294,20 +294,24 @@ def fault_errors(netlist=EXTRACTED, params_path=PARAMS):
     """Largest model error of each planted model fault, on a patched copy of models/."""
     params = read_model_params(params_path)
     cell = cell_curves(netlist, RUNS / "faults" / "cell")
-    clean = tracking(cell, model_curves(OSDI, RUNS / "faults" / "clean"), params)
-    errors = {"clean": max(max(item.model, item.relation) for item in clean)}
-    for patch in sorted(FAULTS.glob("model_*.patch")):
+    errors = {}
+    # the clean model is compiled here too, so that a stale build cannot stand in for it
+    for patch in [None, *sorted(FAULTS.glob("model_*.patch"))]:
+        name = "clean" if patch is None else patch.stem
         with tempfile.TemporaryDirectory() as scratch:
             copy = Path(scratch)
             shutil.copytree(ROOT / "models", copy / "models")
-            result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)],
-                                    capture_output=True, text=True)
-            if result.returncode:
-                raise ModelError(f"{patch.name} does not apply: {result.stdout}{result.stderr}")
+            if patch is not None:
+                result = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)],
+                                        capture_output=True, text=True)
+                if result.returncode:
+                    raise ModelError(f"{patch.name} does not apply: "
+                                     f"{result.stdout}{result.stderr}")
             osdi = copy / "similarity.osdi"
             compile_model(copy / "models" / "similarity.va", osdi)
-            found = tracking(cell, model_curves(osdi, RUNS / "faults" / patch.stem), params)
-        errors[patch.stem] = max(item.model for item in found)
+            found = tracking(cell, model_curves(osdi, RUNS / "faults" / name), params)
+        errors[name] = max(max(item.model, item.relation) if patch is None else item.model
+                           for item in found)
     return errors
 
 

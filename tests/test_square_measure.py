@@ -246,6 +246,23 @@ def test_weak_inversion_depth_either_side_of_30(bench, capsys, depth, passes):
         assert "never reached weak inversion" in err
 
 
+def test_gate_below_the_least_id_over_gm_fails(bench, capsys):
+    # a gm at the gate larger than any weak-inversion gm can give is a garbled sweep
+    vg, ids, _ = acm_unit(20)
+    top = min(range(len(vg)), key=lambda index: abs(vg[index] - GATE))
+    # the gate between two points, and the upper one, which no walk reaches, garbled
+    gate = (vg[top] + vg[top + 1]) / 2
+
+    def steep(vg, ids, gms):
+        gms[top + 1] = 4 * ids[top + 1] / N_VT
+    write_curve(bench, weak)
+    write_edited(bench, steep)
+    code, out, err = run(capsys, "--gate", f"{gate:.12g}", "--unit-id",
+                         f"{(ids[top] + ids[top + 1]) / 2:.12g}")
+    assert (code, out) == (1, "")
+    assert "the sweep is garbled" in err
+
+
 def test_negative_id_fails(bench, capsys):
     def negative(vg, ids, gms):
         ids[5] = -ids[5]
