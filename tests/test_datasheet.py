@@ -127,6 +127,9 @@ def test_ports_by_hand(written):
     assert "from 10 nA to 12 nA" in ports["IX"]["from"]
     assert "low at 0.46 V, high at 0.70 V" in ports["INN"]["from"]
     assert "and at 0.35 V and VDD" in ports["IOUT"]["from"]
+    assert "keeps Ib with its output less than 0.1 V below VDD" in ports["IB"]["kind"]
+    assert "keeps Ix with its output less than 0.1 V below VDD" in ports["IX"]["kind"]
+    assert "the width ratio then misses 3:1" in section(written[1], "Ports")
     assert [port["direction"] for port in ports.values()] == [
         "inout", "inout", "in", "in", "in", "in", "out", ""]
 

@@ -620,6 +620,17 @@ def element_value(deck, name):
 
 # ports
 
+# The benches feed IB and IX from ideal sources, so what a real driver must do is stated
+# here, from operating points of the cell, and not read from a run.
+DRIVEN = ("current input, from a source that keeps {current} with its output less than 0.1 V "
+          "below VDD")
+DRIVERS = ("IB and IX must be fed by current sources that keep their current with their output "
+           "less than 0.1 V below VDD when cold at 1.08 V (V(IB) is highest at fs and 40 nA). "
+           "Every row is judged with ideal sources. A simple PMOS mirror on the cell's own VDD "
+           "does not keep Ib there, and the width ratio then misses 3:1, so feed the inputs from "
+           "a source on a higher supply.")
+
+
 @dataclass
 class Port:
     name: str
@@ -827,13 +838,14 @@ def port_table(config, bench, dc_runs, step_runs, symbol):
             ms = sorted(value / ix for value, _ in values)
             settings = ", ".join(f"{setting} at {spelled(value, 'A')}"
                                  for setting, value in bench.ib.items())
-            ports.append(Port(name, direction, "current input",
+            ports.append(Port(name, direction, DRIVEN.format(current="Ib"),
                               f"{range_text(values, 'A')} (m = {ms[0]:g} to {ms[-1]:g}) at "
                               f"Ix {spelled(bench.ix, 'A')}",
                               f"the dc deck as run, the settings {settings}"))
         elif name == "IX":
             low, high = step_ix(step_runs)
-            ports.append(Port(name, direction, "current input", spelled(bench.ix, "A"),
+            ports.append(Port(name, direction, DRIVEN.format(current="Ix"),
+                              spelled(bench.ix, "A"),
                               f"the dc deck as run, and the step bench steps it from "
                               f"{amps(low)} to {amps(high)} and back"))
         elif name == "INP":
@@ -1026,7 +1038,7 @@ def markdown(data, args, pictures, root, out):
               "headroom of an external driver.", ""]
     lines += table_lines(PORT_HEADER, [(port.name, port.direction, port.kind, port.range,
                                         port.source) for port in data.ports])
-    lines.append("")
+    lines += ["", DRIVERS, ""]
 
     # rows
     for source, title in (("specification", "Rows of the specification"),

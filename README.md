@@ -76,7 +76,7 @@ The drawn cell measures 69.12 um by 35.52 um, or 2455.1 um2, under the 2500 um2 
 
 `make check-schematic` netlists the hand-drawn schematics `xschem/similarity_a.sch`, `xschem/similarity_b.sch` and `xschem/similarity.sch` with xschem and compares each in netgen with its netlist in `netlist/`, once with the kit's setup and once unit by unit with no tolerance on W and L. A schematic does not draw the layout's dummies, so the check leaves out of `netlist/similarity.spice` every device whose drain, gate and source sit on one net. The note *Similarity cell* describes the cell and its ports, and *Sizing of the similarity cell* the sizing, the choice of the variant and the area.
 
-The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt), `benches/step.sp` (steps of Ib and Ix at Vin = 0 and at each corner's own half-maximum point, at the 45 corner crossings), `benches/ptat.sp` (the half-maximum width from -40 C to 85 C with Ib proportional to absolute temperature and with Ib constant) `benches/square.sp` (the square mode against its best-fit parabola, with the input pair's inversion coefficient) and `benches/model.sp` (the behavioural model beside the extracted cell at the 45 corner crossings). Their post scripts are `python -m hohgrid.measure dc`, `mc`, `step`, `ptat`, `square` and `model`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. The project's own rows for the loop, overshoot and settling, are met there as well. For the cell `signoff/pending` holds the square row, which the drawn cell cannot reach (its input pair stays in weak inversion at every current that keeps its devices saturated), and the mismatch stretch rows that miss. The sign-off also judges the cell's LEF, and plants the three faults of the behavioural model, which `make check-model` catches.
+The cell's testbenches are `benches/dc.sp` (the 45 corner crossings, three Ib settings, INN at 0.65 V and at both ends of its range, IOUT held at 0.6 V, 0.35 V and VDD), `benches/mc.sp` (40 mismatch samples at tt), `benches/step.sp` (steps of Ib and Ix at Vin = 0 and at each corner's own half-maximum point, at the 45 corner crossings), `benches/ptat.sp` (the half-maximum width from -40 C to 85 C with Ib proportional to absolute temperature and with Ib constant) `benches/square.sp` (the square mode against its best-fit parabola, with the input pair's inversion coefficient) and `benches/model.sp` (the behavioural model beside the extracted cell at the 45 corner crossings). Their post scripts are `python -m hohgrid.measure dc`, `mc`, `step`, `ptat`, `square` and `model`. `signoff/similarity.toml` judges them on the RC extraction of the drawn cell and plants the cell's faults, and `make test` runs it. Every binding row is met there. The project's own rows for the loop, overshoot and settling, are met there as well, with Vin at 0 and at each corner's own half-maximum point of m = 4, where the step bench runs them. An Ib step with Vin outside the narrow setting's bump fails both (the note *Similarity cell*, section Loop stability). For the cell `signoff/pending` holds the square row, which the drawn cell cannot reach (its input pair stays in weak inversion at every current that keeps its devices saturated), and the mismatch stretch rows that miss. It also holds every row and fault of the next release's two blocks, the four-input row (`signoff/euclid4.limits.toml`) and the integrating pool (`signoff/pool.limits.toml`), whose locked specifications are in the repository and whose cells are not built yet. The sign-off also judges the cell's LEF, and plants the three faults of the behavioural model, which `make check-model` catches.
 
 These studies run outside CI:
 
@@ -106,7 +106,7 @@ These studies run outside CI:
 
 ### Behavioural model
 
-`models/similarity.va` is a Verilog-A model of the cell with the cell's ports, for simulating a chip of many cells without their transistors. It gives Io = Ix g (1 - m^2 tanh^2(kappa (Vin - Vc) / 2VT)), clipped at zero, with m = Ib/Ix from the currents that flow into IB and IX, and VT from the simulator's temperature. IB and IX look like diodes at the cell's voltages, IOUT sinks Io down to about 0.2 V, and VDD draws the cell's supply current. kappa, the peak gain g, the centre Vc and the pin and supply terms come from the extracted cell at tt, 27 C, 1.2 V and sit in the generated file `models/similarity_params.vams` (`python -m hohgrid.model calibrate`). `make model` compiles it with OpenVAF into `build/models/similarity.osdi`. In ngspice the model is loaded and placed like this:
+`models/similarity.va` is a Verilog-A model of the cell with the cell's ports, for simulating a chip of many cells without their transistors. It gives Io = Ix g (1 - m^2 tanh^2(kappa (Vin - Vc) / 2VT)), clipped at zero, with m = Ib/Ix from the currents that flow into IB and IX, and VT from the simulator's temperature. IB and IX look like diodes at the cell's voltages at 27 C. Away from 27 C the pins' voltages do not follow the cell's, so the model cannot show how much room an IB or IX driver has. The port table of the datasheet gives that room. IOUT sinks Io down to about 0.2 V. VDD draws 2.46 Ib + 3.42 Ix + 0.72 nA, the supply row's total, which already holds the currents into IB and IX, so a testbench that also feeds IB and IX from VDD counts them twice. kappa, the peak gain g, the centre Vc and the pin and supply terms come from the extracted cell at tt, 27 C, 1.2 V and sit in the generated file `models/similarity_params.vams` (`python -m hohgrid.model calibrate`). `make model` compiles it with OpenVAF into `build/models/similarity.osdi`. In ngspice the model is loaded and placed like this:
 
     .control
     pre_osdi build/models/similarity.osdi

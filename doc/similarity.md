@@ -32,7 +32,7 @@ The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rin
 
 `xschem/similarity.sym` is the cell's symbol. `python -m hohgrid.checks.symbol xschem/similarity.sym netlist/similarity.spice doc/similarity.md`, run by `tests/test_symbol.py`, fails when a pin of the symbol is missing, extra, of another direction than the port table below gives, or in another order than the subcircuit's ports, which xschem would wire wrongly.
 
-`make datasheet` writes `doc/datasheet/similarity.md` and its plots from the tables of the last sign-off run (`spec/table.md`, `spec/values.csv` and the runs' own sweeps), with the least margins of `hohgrid.margins`. The ranges of the port table come from the decks as they ran and from the corners, never from numbers in the generator. `make check-datasheet`, the last step of `make test`, compares the committed datasheet's port, row and typical tables with the tables of the sign-off that ran just before it in the same run, and fails on the first figure that differs or on a table or row that is missing or garbled. The datasheet names the configuration, the commit and the date of the tables it was made from.
+`make datasheet` writes `doc/datasheet/similarity.md` and its plots from the tables of the last sign-off run (`spec/table.md`, `spec/values.csv` and the runs' own sweeps), with the least margins of `hohgrid.margins`. The ranges of the port table come from the decks as they ran and from the corners, never from numbers in the generator. What IB and IX need from their drivers is the one statement of the port section that the generator states rather than reads, since every bench feeds those inputs from ideal sources (section Ports gives the operating points behind it). `make check-datasheet`, the last step of `make test`, compares the committed datasheet's port, row and typical tables with the tables of the sign-off that ran just before it in the same run, and fails on the first figure that differs or on a table or row that is missing or garbled. The datasheet names the configuration, the commit and the date of the tables it was made from.
 
 ## Ports
 
@@ -46,7 +46,9 @@ The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rin
 | IX | current input, sunk by the stacked diode of the Ix mirror | 10 nA | 10 nA, fed from VDD |
 | IOUT | current output, sinks Io | 0.35 V to VDD | held at 0.6 V, and at 0.35 V and VDD for the compliance row |
 
-V(IB) lies between 0.59 V (ff, 85 C, 1.32 V at 12.5 nA) and 1.00 V (ss, -40 C, 1.08 V at 40 nA), and V(IX) between 0.59 V and 0.91 V at the same two points, with Vin = 0 and INN at 0.65 V (an operating point of ngspice on `netlist/similarity.spice` with the kit's process models at those two points, outside the sign-off). A source that feeds IB from a 1.08 V supply therefore keeps only about 80 mV when slow and cold. The benches feed both inputs from ideal sources, so no row judges the headroom of the driver. The PTAT sources of section Temperature, drawn from kit devices on the schematic, keep 0.13 V across their output device at fs, 1.08 V and 20 nA.
+V(IB) lies between 0.57 V (sf, 85 C at 12.5 nA) and 1.02 V (fs, -40 C at 40 nA), and V(IX) between 0.57 V and 0.93 V at the same two points, with Vin = 0 and INN at 0.65 V. Neither moves with VDD, so at fs, -40 C, 1.08 V an IB driver keeps 60 mV and an IX driver 0.15 V. These figures are operating points of ngspice on `netlist/similarity.spice` at the 45 points of the dc bench with Ib at 12.5 nA and at 40 nA, outside the sign-off.
+
+IB and IX must be fed by current sources that keep their current with their output less than 0.1 V below VDD when cold at 1.08 V (V(IB) is highest at fs and 40 nA). Every row is judged with ideal sources. A simple PMOS mirror on the cell's own VDD does not keep Ib there, and the width ratio then misses 3:1, so feed the inputs from a source on a higher supply. No row judges this room yet. The project's row driver_headroom, at least 0.2 V for both inputs at every corner, is not built, and the cell as drawn would miss it by 140 mV at IB and by 50 mV at IX. The PTAT sources of section Temperature, drawn from kit devices on the schematic, keep 0.13 V across their output device at fs, 1.08 V and 20 nA.
 
 The INN range comes from the dc testbench on the schematic. `benches/study/inn_range.sh` ran it with other ends of the range at the 15 points of 1.08 V, and the committed bench then ran 0.46 V and 0.70 V at all 45 points (`make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b`), where every binding row and the tail row hold. At the bottom the tail device leaves saturation when INP is 200 mV below INN. At 0.45 V the width ratio falls to 2.97 at fs, -40 C, 1.08 V, and at 0.40 V the tail at m = 1.25 reaches 36 % of the peak at ss, -40 C. At the top the top sources run out of headroom when INP is 200 mV above INN, since the tail node and with it their drains follow INP. The width ratio at sf, -40 C, 1.08 V is 3.0035 at 0.70 V, 3.0001 at 0.71 V and 2.98 at 0.72 V, so the top end has almost no margin on the schematic. Sizing of the similarity cell, section INN range, gives the runs. A rerun on the present set, with MBC and MR (`benches/study/inn_range.sh 0.46 0.70` and `benches/study/inn_range.sh 0.45 0.71`, at 1.08 V, 29 s and 31 s under `taskset -c 2-7` after `make variants`), gives 3.0042 at 0.70 V and 3.0009 at 0.71 V at sf, -40 C, and 3.0519 at 0.46 V and 2.9716 at 0.45 V at fs, -40 C, where every other row holds at 0.46 V and 0.70 V. So the stated range of 0.46 V to 0.70 V keeps 0.14 % of width-ratio margin at its top end and 1.7 % at its bottom end, and the bottom end lies 10 mV from a miss.
 
@@ -164,7 +166,7 @@ When Ib falls at a half-maximum point, the tail takes the new current at once, w
 
 `python -m hohgrid.measure step` finds the steps in the written drive currents. For each step of Ib or Ix it prints `settling_ms`, the time until Io stays within 1 % of its value at the end of the window. A step that moves Io prints `overshoot_pct` over the step of Io, the larger of two excursions: past the final value in the direction of the step, and past the start against it (design review U2). A tail that lags PREF first moves Io the wrong way, and the second term is what sees it. At Vin = 0 an Ib step should leave Io at the peak, so an overshoot over its step of a few picoamperes means nothing. Those two steps print `glitch_pct` instead, the largest distance from the final value over the final value, which the project's stretch row `glitch` shows without a limit. A step that moves Io by less than 5 %, a window shorter than 1.5 ms, two drives that step together, or a table without a step fails the run. `tests/test_step_measure.py` holds the overshoot of a second-order step against the textbook exp(-pi zeta / sqrt(1 - zeta^2)) within 0.05 % at three dampings. It also holds a wrong-way excursion of 25 % on a rising and on a falling step, and a wrong-way excursion beside a larger and a smaller one past the final value in both orders, each against the value the test puts in, and a half-maximum sweep without a crossing above the peak, a step 0.101 mV off the point and a missing half table, which fail.
 
-The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the 45 points of the other rows. On the extracted cell (the sign-off run of section Results on the extracted cell) both are met at all 45 points. The worst overshoot is 3.50 %, on the Ix step up at the half-maximum point with Ib at 40 nA, at ff, 85 C, 1.08 V, and every step settles within 0.110 ms (ss, -40 C, 1.08 V). At tt, 27 C, 1.2 V the ten overshoots are 0.92 % to 2.33 % and the half-maximum point lies at 12.85 mV. Over the 45 points it lies between 10.93 mV (sf, -40 C, 1.32 V) and 15.14 mV (fs, 85 C, 1.32 V).
+The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the 45 points of the other rows, with Vin at 0 and at each corner's own half-maximum point of m = 4. On the extracted cell (the sign-off run of section Results on the extracted cell) both are met at all 45 points with Vin at those two values. An Ib step with Vin outside the narrow setting's bump, where Io leaves or reaches zero, overshoots by more than 10 % of its step and can take more than 1 ms to settle, so both rows fail there. The worst overshoot is 3.50 %, on the Ix step up at the half-maximum point with Ib at 40 nA, at ff, 85 C, 1.08 V, and every step settles within 0.110 ms (ss, -40 C, 1.08 V). At tt, 27 C, 1.2 V the ten overshoots are 0.92 % to 2.33 % and the half-maximum point lies at 12.85 mV. Over the 45 points it lies between 10.93 mV (sf, -40 C, 1.32 V) and 15.14 mV (fs, 85 C, 1.32 V).
 
 | step | worst overshoot | at |
 |---|---|---|
@@ -390,7 +392,7 @@ The pair reaches a coefficient of 10 easily once it is one narrow unit a side at
 
 ## Behavioural model
 
-`models/similarity.va` describes the cell for chip-level simulation with the relation Io = Ix g (1 - m^2 tanh^2(kappa (Vin - Vc) / 2VT)), clipped at zero. It reads m from the currents that flow into IB and IX, which it presents as diodes (V = n VT ln(I/Is), two stacked diodes' worth, n = 3.14), sinks Io at IOUT down to about 0.2 V (within 1 %), and draws a Ib + b Ix + c from VDD. OpenVAF compiles it (`make model`) and ngspice loads it through OSDI. Its parameters sit in one generated file, `models/similarity_params.vams`, which `python -m hohgrid.model calibrate` writes from the extracted cell at tt, 27 C, 1.2 V and which both the model and `hohgrid.sizing.relation.calibrated_io` read:
+`models/similarity.va` describes the cell for chip-level simulation with the relation Io = Ix g (1 - m^2 tanh^2(kappa (Vin - Vc) / 2VT)), clipped at zero. It reads m from the currents that flow into IB and IX, which it presents as diodes at 27 C (V = n VT ln(I/Is), two stacked diodes' worth, n = 3.14). Away from 27 C the pins' voltages do not follow the cell's, so the model cannot show how much room an IB or IX driver has. Section Ports gives that room. The model sinks Io at IOUT down to about 0.2 V (within 1 %). VDD draws 2.46 Ib + 3.42 Ix + 0.72 nA, the supply row's total, which already holds the currents into IB and IX, so a testbench that also feeds IB and IX from VDD counts them twice. OpenVAF compiles the model (`make model`) and ngspice loads it through OSDI. Its parameters sit in one generated file, `models/similarity_params.vams`, which `python -m hohgrid.model calibrate` writes from the extracted cell at tt, 27 C, 1.2 V and which both the model and `hohgrid.sizing.relation.calibrated_io` read:
 
 | parameter | value | from |
 |---|---|---|
@@ -399,7 +401,7 @@ The pair reaches a coefficient of 10 easily once it is one narrow unit a side at
 | g | 1.0165 | the mean peak over Ix at m = 1.25 and 4, INN 0.65 V |
 | Vc | -0.13 mV | the mean centre at the same two settings |
 | IB and IX | Is 1.29 pA and 1.13 pA, n 3.14 | V(IB) at 12.5 nA and 40 nA, V(IX) at 10 nA and 20 nA |
-| supply | 2.46 Ib + 3.42 Ix + 0.72 nA | the current from VDD at three operating points |
+| supply | 2.46 Ib + 3.42 Ix + 0.72 nA | the current from VDD at three operating points, with IB and IX fed from VDD |
 
 Only g and Vc are fitted, once. kappa stays the operating point's figure, m and the centre stay absolute, and the check never fits anything, because a fit inside it would give kappa/2 back to a model with twice kappa, or -Vc to a mirrored centre (design review R14 and U3).
 
