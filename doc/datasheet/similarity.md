@@ -20,10 +20,12 @@ Every range is one that the benches ran, and the last column says where it is re
 | VSS | inout | ground | 0 V | the decks tie VSS to ground |
 | INP | in | voltage input, against INN | INN - 200 mV to INN + 200 mV | the dc tables sweep Vin = INP - INN from -230 mV to +230 mV, and the tail row judges Io at 200 mV either side of the centre |
 | INN | in | voltage input, sets the centre | 0.46 V to 0.70 V | the dc deck as run, Vinn at 0.65 V with the groups nominal at 0.65 V, low at 0.46 V, high at 0.70 V, in every one of the 45 dc runs |
-| IB | in | current input | 12.5 nA to 40 nA (m = 1.25 to 4) at Ix 10 nA | the dc deck as run, the settings wide at 12.5 nA, middle at 20 nA, narrow at 40 nA |
-| IX | in | current input | 10 nA | the dc deck as run, and the step bench steps it from 10 nA to 12 nA and back |
+| IB | in | current input, from a source that keeps Ib with its output less than 0.1 V below VDD | 12.5 nA to 40 nA (m = 1.25 to 4) at Ix 10 nA | the dc deck as run, the settings wide at 12.5 nA, middle at 20 nA, narrow at 40 nA |
+| IX | in | current input, from a source that keeps Ix with its output less than 0.1 V below VDD | 10 nA | the dc deck as run, and the step bench steps it from 10 nA to 12 nA and back |
 | IOUT | out | current output, sinks Io | 0.35 V to VDD | the dc deck as run, held at 0.6 V, and at 0.35 V and VDD for the compliance tables |
 | temperature |  | operating condition | -40 C to 85 C | the temperatures of the 45 dc runs and the 45 step runs |
+
+IB and IX must be fed by current sources that keep their current with their output less than 0.1 V below VDD when cold at 1.08 V (V(IB) is highest at fs and 40 nA). Every row is judged with ideal sources. A simple PMOS mirror on the cell's own VDD does not keep Ib there, and the width ratio then misses 3:1, so feed the inputs from a source on a higher supply.
 
 ## Rows of the specification
 
@@ -42,7 +44,7 @@ Each row is judged at every run of its bench, and its least and greatest value s
 | square_error | strong-inversion output against the best-fit parabola, largest error over full scale | at most 4 % |  |  |  |  |  |  | not measured |
 | compliance | peak output current against Ix with IOUT held at 0.35 V and at VDD | -10 % to 10 % | -2.2302 % | 5.1313 % | 5.1313 % | fs, 85 C, 1.32 V | 4.869 % | 49 % | stretch, met |
 | peak_error_mc | peak output current against Ix at m = 4, mean plus and minus three sigma over mismatch | -10 % to 10 % | -20.844 % | 22.681 % | 22.681 % | tt, 3 sigma of 40 samples | -12.68 % | -130 % | stretch, missed |
-| peak_change_mc | peak at m = 4 against the peak at m = 1.25, mean plus and minus three sigma over mismatch | -5 % to 5 % | -0.16721 % | 0.68239 % | 0.68239 % | tt, 3 sigma of 40 samples | 4.318 % | 86 % | stretch, met |
+| peak_change_mc | peak at the narrowest setting (m = 4) against the peak at the widest setting, mean plus and minus three sigma over mismatch | -5 % to 5 % | -0.16721 % | 0.68239 % | 0.68239 % | tt, 3 sigma of 40 samples | 4.318 % | 86 % | stretch, met |
 | width_ratio_mc | width ratio over mismatch, mean minus three sigma | at least 3 | 2.9514 | 3.3856 | 2.9514 | tt, 3 sigma of 40 samples | -0.04861 | -1.6 % | stretch, missed |
 
 ## Rows of the project
@@ -55,8 +57,8 @@ The project holds the cell to these rows as well, at the corners of the specific
 | width_drift_const | half-maximum width change from -40 to 85 C with Ib constant at 20 nA (m = 2) | none | -14.78 % | 15.267 % | 15.267 % | fs, 1.08 V |  |  | stretch, no limit |
 | model_error | largest \|Io(model) - Io(cell)\| over Ix at m = 1.25 and 4, kappa at 27 C | none | 2.4952 % | 33.057 % | 33.057 % | fs, -40 C, 1.32 V |  |  | stretch, no limit |
 | model_error_kappa | as model_error, with kappa moving with temperature | none | 2.2905 % | 29.264 % | 29.264 % | fs, -40 C, 1.32 V |  |  | stretch, no limit |
-| overshoot | overshoot of Io after an Ib or Ix step, over the step of Io | at most 10 % | 0.6164 % | 3.4961 % | 3.4961 % | ff, 85 C, 1.08 V | 6.504 % | 65 % | met |
-| settling | time from an Ib or Ix step until Io stays within 1 % of its final value | at most 1 ms | 0.0235 ms | 0.1095 ms | 0.1095 ms | ss, -40 C, 1.08 V | 0.8905 ms | 89 % | met |
+| overshoot | overshoot of Io after an Ib or Ix step with Vin at 0 or at the half-maximum point of m = 4, over the step of Io | at most 10 % | 0.6164 % | 3.4961 % | 3.4961 % | ff, 85 C, 1.08 V | 6.504 % | 65 % | met |
+| settling | time from an Ib or Ix step with Vin at 0 or at the half-maximum point of m = 4 until Io stays within 1 % of its final value | at most 1 ms | 0.0235 ms | 0.1095 ms | 0.1095 ms | ss, -40 C, 1.08 V | 0.8905 ms | 89 % | met |
 | glitch | largest excursion of Io after an Ib step at Vin = 0, over its final value | none | 7.9021 % | 26.52 % | 26.52 % | fs, 85 C, 1.2 V |  |  | stretch, no limit |
 
 ## Typical curves
@@ -93,7 +95,7 @@ The histograms hold the 40 samples of the mc bench at tt, and the dashed lines t
 
 ## Run
 
-The figures come from the sign-off run in `build/signoff/similarity` of the configuration `signoff/similarity.toml`, whose tables (`spec/table.md` and `spec/values.csv`) were written at 2026-12-25 04:41 UTC. Its report (signoff 1.6c) was written at 2026-12-25 04:44 UTC and gives the verdict PASS. The datasheet was written from the work tree at commit `b3b9e53ed20404b0a23708c1a2a1eb845d4d88e4`.
+The figures come from the sign-off run in `build/signoff/similarity` of the configuration `signoff/similarity.toml`, whose tables (`spec/table.md` and `spec/values.csv`) were written at 2026-12-25 15:05 UTC. Its report (signoff 1.6c) was written at 2026-12-25 15:08 UTC and gives the verdict PASS. The datasheet was written from the work tree at commit `5bdafee97f16ed5d79db31563d893bef6efb6973`.
 
 ## Open items
 
@@ -110,3 +112,41 @@ The open items of the project, as `signoff/pending` lists them when the datashee
 | `hohgrid:stretch:mismatch_peak` | peak_error_mc misses on the extracted cell, 3 sigma -20.8 % to +22.7 % of Ix at m = 4 over the 40 samples at tt against +-10 %; width_ratio_mc misses there too (mean minus 3 sigma 2.951 against 3); peak_change_mc is met (-0.17 % to +0.68 %); make mc500 on the present cell gives the same picture, peak sigma 6.3 % of Ix, 3 sigma -17.2 % to +20.8 %, 59 of 500 samples past +-10 % (Similarity cell, section Mismatch over 500 samples) |
 | `hohgrid:block:euclid4` | the row of four cells with tied outputs is not built yet |
 | `hohgrid:block:pool_neuron` | the integrating pool neuron is not built yet |
+| `euclid4:spec:peak_error` | the row of four cells is not built yet |
+| `euclid4:spec:peak_change` | the row of four cells is not built yet |
+| `euclid4:spec:supply` | the row of four cells is not built yet |
+| `euclid4:spec:width_ratio` | the row of four cells is not built yet |
+| `euclid4:spec:axis_spread_wide` | the row of four cells is not built yet |
+| `euclid4:spec:axis_spread_narrow` | the row of four cells is not built yet |
+| `euclid4:spec:additivity_error` | the row of four cells is not built yet |
+| `euclid4:spec:offset_wide_1` | the row of four cells is not built yet |
+| `euclid4:spec:offset_narrow_1` | the row of four cells is not built yet |
+| `euclid4:spec:offset_wide_2` | the row of four cells is not built yet |
+| `euclid4:spec:offset_narrow_2` | the row of four cells is not built yet |
+| `euclid4:spec:offset_wide_3` | the row of four cells is not built yet |
+| `euclid4:spec:offset_narrow_3` | the row of four cells is not built yet |
+| `euclid4:spec:offset_wide_4` | the row of four cells is not built yet |
+| `euclid4:spec:offset_narrow_4` | the row of four cells is not built yet |
+| `euclid4:spec:area` | the row of four cells is not built yet |
+| `euclid4:spec:peak_error_mc` | the row of four cells is not built yet |
+| `euclid4:spec:euclid_error` | the row of four cells is not built yet |
+| `euclid4:spec:compliance` | the row of four cells is not built yet |
+| `euclid4:spec:tail` | a row of the project's own (tail of each input at most 2 % of Ix); the row of four cells is not built yet |
+| `euclid4:spec:overshoot` | a row of the project's own (IB and IX steps, overshoot at most 10 %); the step bench of the row is not built yet |
+| `euclid4:spec:settling` | a row of the project's own (IB and IX steps, settling within 1 ms); the step bench of the row is not built yet |
+| `euclid4:faults:iout_cut` | the IOUT bus fault is not planted yet |
+| `euclid4:faults:inputs_crossed` | the crossed input fault is not planted yet |
+| `euclid4:faults:cell_dropped` | the three-cell fault is not planted yet |
+| `euclid4:faults:tails_joined` | the joined tail fault is not planted yet |
+| `pool:spec:adder_error` | the pool is not built yet |
+| `pool:spec:subtractor_error` | the pool is not built yet |
+| `pool:spec:inverter_error` | the pool is not built yet |
+| `pool:spec:supply` | the pool is not built yet |
+| `pool:spec:capacitance` | the pool is not built yet |
+| `pool:spec:integration_error` | the pool is not built yet |
+| `pool:spec:settling` | the pool is not built yet |
+| `pool:spec:overshoot` | the pool is not built yet |
+| `pool:spec:offset` | the pool is not built yet |
+| `pool:spec:area` | the pool is not built yet |
+| `pool:faults:cap_open` | the open capacitor fault is not planted yet |
+| `pool:faults:outward_swapped` | the swapped transconductor fault is not planted yet |
