@@ -32,7 +32,7 @@ The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rin
 
 `xschem/similarity.sym` is the cell's symbol. `python -m hohgrid.checks.symbol xschem/similarity.sym netlist/similarity.spice doc/similarity.md`, run by `tests/test_symbol.py`, fails when a pin of the symbol is missing, extra, of another direction than the port table below gives, or in another order than the subcircuit's ports, which xschem would wire wrongly.
 
-`make datasheet` writes `doc/datasheet/similarity.md` and its plots from the tables of the last sign-off run (`spec/table.md`, `spec/values.csv` and the runs' own sweeps), with the least margins of `hohgrid.margins`. The ranges of the port table come from the decks as they ran and from the corners, never from numbers in the generator. What IB and IX need from their drivers is the one statement of the port section that the generator states rather than reads, since every bench feeds those inputs from ideal sources (section Ports gives the operating points behind it). `make check-datasheet`, the last step of `make test`, compares the committed datasheet's port, row and typical tables with the tables of the sign-off that ran just before it in the same run, and fails on the first figure that differs or on a table or row that is missing or garbled. The datasheet names the configuration, the commit and the date of the tables it was made from.
+`make datasheet` writes `doc/datasheet/similarity.md` and its plots from the tables of the last sign-off run (`spec/table.md`, `spec/values.csv` and the runs' own sweeps), with the least margins of `hohgrid.margins`. The ranges of the port table come from the decks as they ran and from the corners, never from numbers in the generator. What IB and IX need from their drivers is stated by the generator rather than read from a run, since every bench feeds those inputs from ideal sources (section Ports gives the runs behind it). `make check-datasheet`, the last step of `make test`, compares the committed datasheet's port, row and typical tables with the tables of the sign-off that ran just before it in the same run, and fails on the first figure that differs or on a table or row that is missing or garbled. The datasheet names the configuration, the commit and the date of the tables it was made from.
 
 ## Ports
 
@@ -48,7 +48,7 @@ The ports lie at the cell's edges. VDD and VSS are the met1 sides of the two rin
 
 V(IB) lies between 0.57 V (sf, 85 C at 12.5 nA) and 1.02 V (fs, -40 C at 40 nA), and V(IX) between 0.57 V and 0.93 V at the same two points, with Vin = 0 and INN at 0.65 V. Neither moves with VDD, so at fs, -40 C, 1.08 V an IB driver keeps 60 mV and an IX driver 0.15 V. These figures are operating points of ngspice on `netlist/similarity.spice` at the 45 points of the dc bench with Ib at 12.5 nA and at 40 nA, outside the sign-off.
 
-IB and IX must be fed by current sources that keep their current with their output less than 0.1 V below VDD when cold at 1.08 V (V(IB) is highest at fs and 40 nA). Every row is judged with ideal sources. A simple PMOS mirror on the cell's own VDD does not keep Ib there, and the width ratio then misses 3:1, so feed the inputs from a source on a higher supply. No row judges this room yet. The project's row driver_headroom, at least 0.2 V for both inputs at every corner, is not built, and the cell as drawn would miss it by 140 mV at IB and by 50 mV at IX. The PTAT sources of section Temperature, drawn from kit devices on the schematic, keep 0.13 V across their output device at fs, 1.08 V and 20 nA.
+IB and IX must be fed by current sources that keep their current with their output less than 0.1 V below VDD when cold at 1.08 V (V(IB) is highest at fs and 40 nA). Every row is judged with ideal sources. A simple PMOS mirror on the cell's own VDD does not keep Ib there, and the width ratio then misses 3:1, so feed the inputs from a source on a higher supply. With each input fed from a 1:1 pfet_01v8_lvt mirror of 4/4 on VDD, the width ratio falls from 3.109 to 2.924 at ss and from 3.141 to 2.821 at fs, -40 C, 1.08 V (ngspice on `netlist/similarity.spice`, INN at 0.65 V, the dc bench's sweeps at m = 1.25 and 4, outside the sign-off). No row judges this room yet. The project's row driver_headroom, at least 0.2 V for both inputs at every corner, is not built, and the cell as drawn would miss it by 140 mV at IB and by 50 mV at IX. The PTAT sources of section Temperature, drawn from kit devices on the schematic, keep 0.13 V across their output device at fs, 1.08 V and 20 nA.
 
 The INN range comes from the dc testbench on the schematic. `benches/study/inn_range.sh` ran it with other ends of the range at the 15 points of 1.08 V, and the committed bench then ran 0.46 V and 0.70 V at all 45 points (`make variants`, then `signoff sim benches/study/variants/variants.toml dc --schematic -D variant=b`), where every binding row and the tail row hold. At the bottom the tail device leaves saturation when INP is 200 mV below INN. At 0.45 V the width ratio falls to 2.97 at fs, -40 C, 1.08 V, and at 0.40 V the tail at m = 1.25 reaches 36 % of the peak at ss, -40 C. At the top the top sources run out of headroom when INP is 200 mV above INN, since the tail node and with it their drains follow INP. The width ratio at sf, -40 C, 1.08 V is 3.0035 at 0.70 V, 3.0001 at 0.71 V and 2.98 at 0.72 V, so the top end has almost no margin on the schematic. Sizing of the similarity cell, section INN range, gives the runs. A rerun on the present set, with MBC and MR (`benches/study/inn_range.sh 0.46 0.70` and `benches/study/inn_range.sh 0.45 0.71`, at 1.08 V, 29 s and 31 s under `taskset -c 2-7` after `make variants`), gives 3.0042 at 0.70 V and 3.0009 at 0.71 V at sf, -40 C, and 3.0519 at 0.46 V and 2.9716 at 0.45 V at fs, -40 C, where every other row holds at 0.46 V and 0.70 V. So the stated range of 0.46 V to 0.70 V keeps 0.14 % of width-ratio margin at its top end and 1.7 % at its bottom end, and the bottom end lies 10 mV from a miss.
 
