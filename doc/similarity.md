@@ -166,7 +166,7 @@ When Ib falls at a half-maximum point, the tail takes the new current at once, w
 
 `python -m hohgrid.measure step` finds the steps in the written drive currents. For each step of Ib or Ix it prints `settling_ms`, the time until Io stays within 1 % of its value at the end of the window. A step that moves Io prints `overshoot_pct` over the step of Io, the larger of two excursions: past the final value in the direction of the step, and past the start against it (design review U2). A tail that lags PREF first moves Io the wrong way, and the second term is what sees it. At Vin = 0 an Ib step should leave Io at the peak, so an overshoot over its step of a few picoamperes means nothing. Those two steps print `glitch_pct` instead, the largest distance from the final value over the final value, which the project's stretch row `glitch` shows without a limit. A step that moves Io by less than 5 %, a window shorter than 1.5 ms, two drives that step together, or a table without a step fails the run. `tests/test_step_measure.py` holds the overshoot of a second-order step against the textbook exp(-pi zeta / sqrt(1 - zeta^2)) within 0.05 % at three dampings. It also holds a wrong-way excursion of 25 % on a rising and on a falling step, and a wrong-way excursion beside a larger and a smaller one past the final value in both orders, each against the value the test puts in, and a half-maximum sweep without a crossing above the peak, a step 0.101 mV off the point and a missing half table, which fail.
 
-The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the 45 points of the other rows, with Vin at 0 and at each corner's own half-maximum point of m = 4. On the extracted cell (the sign-off run of section Results on the extracted cell) both are met at all 45 points with Vin at those two values. An Ib step with Vin outside the narrow setting's bump, where Io leaves or reaches zero, overshoots by more than 10 % of its step and can take more than 1 ms to settle, so both rows fail there. The worst overshoot is 3.50 %, on the Ix step up at the half-maximum point with Ib at 40 nA, at ff, 85 C, 1.08 V, and every step settles within 0.110 ms (ss, -40 C, 1.08 V). At tt, 27 C, 1.2 V the ten overshoots are 0.92 % to 2.33 % and the half-maximum point lies at 12.85 mV. Over the 45 points it lies between 10.93 mV (sf, -40 C, 1.32 V) and 15.14 mV (fs, 85 C, 1.32 V).
+The rows `overshoot` (at most 10 %) and `settling` (at most 1 ms) are the project's own and run at the 45 points of the other rows, with Vin at 0 and at each corner's own half-maximum point of m = 4. On the extracted cell (the sign-off run of section Results on the extracted cell) both are met at all 45 points with Vin at those two values. An Ib step with Vin outside the narrow setting's bump, where Io leaves or reaches zero, overshoots by more than 10 % of its step and can take more than 1 ms to settle, so both rows fail there. On the schematic at tt, 27 C, 1.2 V an Ib step from 40 nA to 12.5 nA at Vin = 20 mV overshoots by 13.9 % and one from 20 nA to 12.5 nA at 50 mV by 28.8 %, and a rise from 12.5 nA to 40 nA at 50 mV takes 1.10 ms at ff, -40 C, 1.32 V to come within 1 % of its step (ngspice on `netlist/similarity.spice` with ideal sources and 1 us edges, outside the sign-off). The worst overshoot is 3.50 %, on the Ix step up at the half-maximum point with Ib at 40 nA, at ff, 85 C, 1.08 V, and every step settles within 0.110 ms (ss, -40 C, 1.08 V). At tt, 27 C, 1.2 V the ten overshoots are 0.92 % to 2.33 % and the half-maximum point lies at 12.85 mV. Over the 45 points it lies between 10.93 mV (sf, -40 C, 1.32 V) and 15.14 mV (fs, 85 C, 1.32 V).
 
 | step | worst overshoot | at |
 |---|---|---|
