@@ -621,14 +621,15 @@ def element_value(deck, name):
 # ports
 
 # The benches feed IB and IX from ideal sources, so what a real driver must do is stated
-# here, from operating points of the cell, and not read from a run.
+# here rather than read from a run. The design note's section Ports gives the runs behind it.
 DRIVEN = ("current input, from a source that keeps {current} with its output less than 0.1 V "
           "below VDD")
 DRIVERS = ("IB and IX must be fed by current sources that keep their current with their output "
            "less than 0.1 V below VDD when cold at 1.08 V (V(IB) is highest at fs and 40 nA). "
            "Every row is judged with ideal sources. A simple PMOS mirror on the cell's own VDD "
            "does not keep Ib there, and the width ratio then misses 3:1, so feed the inputs from "
-           "a source on a higher supply.")
+           "a source on a higher supply. The design note, section Ports, gives the operating "
+           "points and the mirror runs behind these figures.")
 
 
 @dataclass
