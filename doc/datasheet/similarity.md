@@ -25,7 +25,7 @@ Every range is one that the benches ran, and the last column says where it is re
 | IOUT | out | current output, sinks Io | 0.35 V to VDD | the dc deck as run, held at 0.6 V, and at 0.35 V and VDD for the compliance tables |
 | temperature |  | operating condition | -40 C to 85 C | the temperatures of the 45 dc runs and the 45 step runs |
 
-IB and IX must be fed by current sources that keep their current with their output less than 0.1 V below VDD when cold at 1.08 V (V(IB) is highest at fs and 40 nA). Every row is judged with ideal sources. A simple PMOS mirror on the cell's own VDD does not keep Ib there, and the width ratio then misses 3:1, so feed the inputs from a source on a higher supply.
+IB and IX must be fed by current sources that keep their current with their output less than 0.1 V below VDD when cold at 1.08 V (V(IB) is highest at fs and 40 nA). Every row is judged with ideal sources. A simple PMOS mirror on the cell's own VDD does not keep Ib there, and the width ratio then misses 3:1, so feed the inputs from a source on a higher supply. The design note, section Ports, gives the operating points and the mirror runs behind these figures.
 
 ## Rows of the specification
 
@@ -95,7 +95,7 @@ The histograms hold the 40 samples of the mc bench at tt, and the dashed lines t
 
 ## Run
 
-The figures come from the sign-off run in `build/signoff/similarity` of the configuration `signoff/similarity.toml`, whose tables (`spec/table.md` and `spec/values.csv`) were written at 2026-12-25 15:05 UTC. Its report (signoff 1.6c) was written at 2026-12-25 15:08 UTC and gives the verdict PASS. The datasheet was written from the work tree at commit `5bdafee97f16ed5d79db31563d893bef6efb6973`.
+The figures come from the sign-off run in `build/signoff/similarity` of the configuration `signoff/similarity.toml`, whose tables (`spec/table.md` and `spec/values.csv`) were written at 2026-12-25 15:05 UTC. Its report (signoff 1.6c) was written at 2026-12-25 15:08 UTC and gives the verdict PASS. The datasheet was written from the work tree at commit `4fc88caffa006cc590bdfcc2926f7fac8ca83fc4`.
 
 ## Open items
 
